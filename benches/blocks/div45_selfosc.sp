@@ -1,0 +1,63 @@
+div45 selfosc: CK held at VBCK, the .ic state as the kick: self-oscillation and its Q2 frequency
+.param fin=2.5e9 ack=0 mc5=0 tr5=100n tf5=200n skew=0
+.include "$ROOT/spice/div45.spice"
+vdd vdd 0 {vdd}
+* div45 alone on its own rail, for its current
+vddd vddd 0 {vdd}
+* VBCK as bias makes it: 25 uA into a W=1 L=0.15 diode
+ibck vdd vbck 25u
+XMB vbck vbck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* CK: differential sine, 500 ohm per side (inbuf's load), 0.5 pF MIM, 5 kohm res_high_po to VBCK
+vsp sp 0 dc 0 sin(0 {1.15*ack/4} {fin} 0 0 0)
+vsn sn 0 dc 0 sin(0 {-1.15*ack/4} {fin} 0 0 0)
+rsp sp cp1 500
+rsn sn cn1 500
+XCP cp1 ckp sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
+XCN cn1 ckn sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
+XRBP ckp vbck 0 sky130_fd_pr__res_high_po W=0.69 L=10 mult=1
+XRBN ckn vbck 0 sky130_fd_pr__res_high_po W=0.69 L=10 mult=1
+* MC5: PWL with 100 ps edges through kit inverters; a pulse from tr5 to tf5, MC5N skewed out by skew
+vmp mcip 0 pwl(0 {vdd*(1-mc5)} {tr5} {vdd*(1-mc5)} {tr5+100p} 0 {tf5} 0 {tf5+100p} {vdd*(1-mc5)})
+vmn mcin 0 pwl(0 {vdd*mc5} {tr5-skew} {vdd*mc5} {tr5-skew+100p} {vdd} {tf5+skew} {vdd} {tf5+skew+100p} {vdd*mc5})
+Xip mcip 0 0 vdd vdd mc5p sky130_fd_sc_hd__inv_1
+Xin mcin 0 0 vdd vdd mc5n sky130_fd_sc_hd__inv_1
+Xdut vddd 0 ckp ckn mc5p mc5n q2p q2n div45
+* lshift's input: two nfet_01v8 W=2 L=0.15 gates per side, 5 fF wire
+XL1 vdd q2p cl 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XL2 vdd q2p cl 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XL3 vdd q2n cl 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XL4 vdd q2n cl 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+ilt cl 0 100u
+cwp q2p 0 5f
+cwn q2n 0 5f
+* defined start: state Q1Q2Q3 = 000, masters too
+.ic v(xdut.q1p)={vdd-0.45} v(xdut.q1n)={vdd} v(q2p)={vdd-0.45} v(q2n)={vdd} v(xdut.q3p)={vdd-0.45} v(xdut.q3n)={vdd}
+.ic v(xdut.m1p)={vdd-0.45} v(xdut.m1n)={vdd} v(xdut.m2p)={vdd-0.45} v(xdut.m2n)={vdd} v(xdut.m3p)={vdd-0.45} v(xdut.m3n)={vdd}
+.save v(ckp) v(ckn) v(q2p) v(q2n) i(vddd)
+.control
+set num_threads=1
+tran 2p 30n
+let dq = v(q2p) - v(q2n)
+let nn = length(dq)
+let qa = dq[0,nn-2]
+let qb = dq[1,nn-1]
+let qt = time[1,nn-1]
+let qc = (qa gt 0) and (qb le 0) and (qt gt 10n)
+let nfall = floor(mean(qc)*length(qc) + 0.5)
+if nfall >= 3
+ meas tran t1 when dq=0 fall=1 from=10n
+ meas tran t2 when dq=0 fall=last from=10n
+ meas tran qmax max dq from=10n to=30n
+ let fself = (nfall - 1)/(t2 - t1)/1e9
+ let f4 = 4*fself
+ let amp = qmax*1000
+ echo "self_osc = 1"
+ echo "f_self_ghz = $&fself"
+ echo "f_self_x4_ghz = $&f4"
+ echo "q2_self_amp_mv = $&amp"
+else
+ echo "self_osc = 0"
+ echo "f_self_ghz = 0"
+end
+.endc
+.end

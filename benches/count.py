@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+"""Counts input cycles between output edges of the prescaler benches and prints their figures."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "vin", "vsupply", "out", "mc", "q2", "mc5p", "mc5n", "idd")
+MC_GUARD_S = 1.0e-9        # MC must not cross within this of an OUT rising edge
+ASSERT_HOLD_PERIODS = 2.0  # an MC5 rise shorter than this is a ripple glitch
+WRAP_AFTER = 3             # Q2 falls from OUT's launching fall to the counter's wrap
+SETTLED_SHARE = 0.1        # MC5 settled: within 10% of each rail
+
+
+class BenchError(Exception):
+    """The waveform cannot give a trustworthy figure."""
+
+
+# WAVEFORMS
+def read_waveforms(path):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into named columns."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path}: no waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"{path}: unreadable line: {error}") from None
+    if [name.lower() for name in header] != [name.lower() for name in COLUMNS[:len(header)]] \
+            or len(header) != len(COLUMNS):
+        raise BenchError(f"{path}: columns {header}, expected {list(COLUMNS)}")
+    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS):
+        raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not a number")
+    wave = {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    if np.any(np.diff(wave["time"]) <= 0):
+        raise BenchError(f"{path}: time does not increase")
+    return wave
+
+
+def crossings(time, value, level, hysteresis, rising=True):
+    """Interpolated times where value crosses level, re-armed only past level -+ hysteresis."""
+    sign = 1.0 if rising else -1.0
+    signal = sign * (np.asarray(value) - level)
+    armed = signal[0] < -hysteresis
+    result = []
+    for index in range(1, len(signal)):
+        if not armed:
+            armed = signal[index] < -hysteresis
+            continue
+        if signal[index] >= 0.0:
+            before, after = signal[index - 1], signal[index]
+            share = 0.0 if after == before else -before / (after - before)
+            result.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(result)
+
+
+def value_at(time, value, instant):
+    return float(np.interp(instant, time, value))
+
+
+# INPUT CYCLES
+def input_edges(wave):
+    """Rising zero crossings of the differential input, with the input period."""
+    amplitude = np.max(np.abs(wave["vin"]))
+    if amplitude <= 0.0:
+        raise BenchError("the input is flat")
+    edges = crossings(wave["time"], wave["vin"], 0.0, 0.2 * amplitude)
+    if len(edges) < 10:
+        raise BenchError(f"only {len(edges)} input cycles")
+    period = float(np.median(np.diff(edges)))
+    return edges, period
+
+
+def cycle_counts(in_edges, period, out_edges):
+    """Input cycles between consecutive OUT edges, each edge referred to its mean input phase.
+
+    Each count is the number of input rising crossings between two cut points placed half an
+    input period away from the mean position of OUT within a cycle, so an edge that moves by
+    less than half a cycle keeps its count (a ripple shift is no miscount).
+    """
+    if len(out_edges) < 2:
+        raise BenchError("fewer than two OUT edges to count between")
+    index = np.searchsorted(in_edges, out_edges, side="right") - 1
+    if np.any(index < 0):
+        raise BenchError("an OUT edge comes before the first input edge")
+    phase = (out_edges - in_edges[index]) / period
+    mean = math.atan2(np.mean(np.sin(2 * np.pi * phase)), np.mean(np.cos(2 * np.pi * phase)))
+    mean_phase = (mean / (2 * np.pi)) % 1.0
+    cuts = out_edges - (mean_phase - 0.5) * period
+    found = np.searchsorted(in_edges, cuts, side="left")
+    return np.diff(found).astype(int)
+
+
+# LABELS
+def modulus_labels(wave, out_edges, threshold):
+    """The MC pin's level at each OUT rising edge; an MC edge too close to OUT is an error."""
+    mc_edges = np.concatenate([
+        crossings(wave["time"], wave["mc"], threshold, 0.1 * threshold, rising=True),
+        crossings(wave["time"], wave["mc"], threshold, 0.1 * threshold, rising=False)])
+    labels = []
+    for edge in out_edges:
+        if mc_edges.size and np.min(np.abs(mc_edges - edge)) < MC_GUARD_S:
+            raise BenchError(f"MC changes within {MC_GUARD_S * 1e9:.1f} ns of OUT at {edge * 1e9:.2f} ns")
+        labels.append(1 if value_at(wave["time"], wave["mc"], edge) > threshold else 0)
+    return labels
+
+
+# PERIODS
+def supply_half(wave, settle):
+    window = wave["time"] >= settle
+    return 0.5 * float(np.median(wave["vsupply"][window]))
+
+
+def measured_periods(wave, settle):
+    """OUT periods after settle: (start, end, count, label), with the input edges and period."""
+    time = wave["time"]
+    half = supply_half(wave, settle)
+    rises = crossings(time, wave["out"], half, 0.2 * half, rising=True)
+    falls = crossings(time, wave["out"], half, 0.2 * half, rising=False)
+    toggles = np.concatenate([rises, falls])
+    if not np.any(toggles < settle):
+        raise BenchError("OUT did not toggle before the counting window")
+    if settle >= time[-1]:
+        raise BenchError("the run ends before its settling time")
+    in_edges, period = input_edges(wave)
+    out_edges = rises[rises >= settle]
+    if len(out_edges) < 2:
+        raise BenchError("fewer than two OUT rising edges in the counting window")
+    counts = cycle_counts(in_edges, period, out_edges)
+    labels = modulus_labels(wave, out_edges[:-1], half)
+    periods = [(out_edges[k], out_edges[k + 1], int(counts[k]), labels[k]) for k in range(len(counts))]
+    return periods, in_edges, period
+
+
+def average_current_ma(wave, start, end):
+    window = (wave["time"] >= start) & (wave["time"] <= end)
+    time, current = wave["time"][window], wave["idd"][window]
+    if len(time) < 2:
+        raise BenchError("no samples to average the supply current over")
+    mean = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+    if mean <= 0.0:
+        raise BenchError(f"the supply current averages {mean * 1e3:.3f} mA: check its sign")
+    return mean * 1e3
+
+
+# MODULUS FEEDBACK
+def launch_edge(wave, in_period, instant, polarity):
+    """The last input crossing of the launching polarity before an instant."""
+    amplitude = np.max(np.abs(wave["vin"]))
+    edges = crossings(wave["time"], wave["vin"], 0.0, 0.2 * amplitude, rising=(polarity == "rising"))
+    before = edges[edges < instant]
+    if not before.size or instant - before[-1] > in_period:
+        raise BenchError(f"no launching input edge within a period before {instant * 1e9:.3f} ns")
+    return before[-1]
+
+
+def settled_after(wave, start, vdd, high):
+    """First instant after start where MC5P and MC5N both sit within 10% of their rails."""
+    time = wave["time"]
+    if high:
+        good = (wave["mc5p"] >= (1 - SETTLED_SHARE) * vdd) & (wave["mc5n"] <= SETTLED_SHARE * vdd)
+    else:
+        good = (wave["mc5p"] <= SETTLED_SHARE * vdd) & (wave["mc5n"] >= (1 - SETTLED_SHARE) * vdd)
+    candidates = np.nonzero(good & (time >= start))[0]
+    return time[candidates[0]] if candidates.size else None
+
+
+def modulus_settling(wave, periods, in_period, polarity):
+    """Assert and release times of MC5, in input periods, for every period with MC high."""
+    time = wave["time"]
+    vdd = 2.0 * supply_half(wave, periods[0][0])
+    q2_falls = crossings(time, wave["q2"], 0.0, 0.05 * vdd, rising=False)
+    difference = wave["mc5p"] - wave["mc5n"]
+    results = []
+    for start, end, _count, label in periods:
+        if label != 1:
+            continue
+        launch_q2 = q2_falls[q2_falls < start]
+        if not launch_q2.size:
+            raise BenchError("no Q2 fall before an OUT edge")
+        position = len(launch_q2) - 1
+        if position + WRAP_AFTER + 1 >= len(q2_falls):
+            raise BenchError("the run ends before the modulus decision")
+        wrap = q2_falls[position + WRAP_AFTER]
+        decision = q2_falls[position + WRAP_AFTER + 1]
+        if wrap >= end:
+            raise BenchError("the counter wraps after the period ends")
+        launch = launch_edge(wave, in_period, wrap, polarity)
+        assert_time = genuine_assert(time, difference, wrap, end, in_period, vdd)
+        settled = None if assert_time is None else settled_after(wave, assert_time, vdd, high=True)
+        # never settled in the period: the period's end is printed, a bound that fails the row
+        assert_periods = (end - launch) / in_period if settled is None else (settled - launch) / in_period
+        release_launch = launch_edge(wave, in_period, decision, polarity)
+        released = settled_after(wave, release_launch, vdd, high=False)
+        release_periods = (end - release_launch) / in_period if released is None \
+            else (released - release_launch) / in_period
+        results.append((assert_periods, release_periods))
+    return results
+
+
+def genuine_assert(time, difference, start, end, in_period, vdd):
+    """The first MC5 rise after start that stays high for ASSERT_HOLD_PERIODS (not a glitch)."""
+    rises = crossings(time, difference, 0.0, 0.1 * vdd, rising=True)
+    falls = crossings(time, difference, 0.0, 0.1 * vdd, rising=False)
+    for rise in rises[(rises >= start) & (rises < end)]:
+        later = falls[falls > rise]
+        if not later.size or later[0] - rise >= ASSERT_HOLD_PERIODS * in_period:
+            return rise
+    return None
+
+
+def out_delays_ps(wave, periods, in_period, polarity):
+    """From the launching input edge to each OUT rising edge, through Q2's fall."""
+    time = wave["time"]
+    vdd = 2.0 * supply_half(wave, periods[0][0])
+    q2_falls = crossings(time, wave["q2"], 0.0, 0.05 * vdd, rising=False)
+    delays = []
+    for start, _end, _count, _label in periods:
+        before = q2_falls[q2_falls < start]
+        if not before.size:
+            raise BenchError("no Q2 fall before an OUT edge")
+        delays.append((start - launch_edge(wave, in_period, before[-1], polarity)) * 1e12)
+    return delays
+
+
+# FIGURES
+def divide_figures(wave, settle, polarity, need=3):
+    periods, _in_edges, in_period = measured_periods(wave, settle)
+    lines = []
+    for modulus, label in ((32, 0), (33, 1)):
+        chosen = [p for p in periods if p[3] == label]
+        if len(chosen) < need:
+            raise BenchError(f"{len(chosen)} periods with MC = {label}, {need} needed")
+        lines += [f"n{modulus} = {p[2]}" for p in chosen]
+        charge = sum(average_current_ma(wave, p[0], p[1]) * (p[1] - p[0]) for p in chosen)
+        lines.append(f"idd_ma = {charge / sum(p[1] - p[0] for p in chosen):.4f}")
+    for assert_periods, release_periods in modulus_settling(wave, periods, in_period, polarity):
+        lines.append(f"mc_settle = {assert_periods:.3f}")
+        lines.append(f"mc_settle = {release_periods:.3f}")
+    delays = out_delays_ps(wave, periods, in_period, polarity)
+    lines.append(f"out_delay_ps = {float(np.median(delays)):.2f}")
+    return lines
+
+
+def modulus_33_figures(wave, settle, need=3):
+    periods, _in_edges, _in_period = measured_periods(wave, settle)
+    if any(p[3] != 1 for p in periods):
+        raise BenchError("MC is low in a period of a divide-by-33 bench")
+    if len(periods) < need:
+        raise BenchError(f"{len(periods)} periods, {need} needed")
+    return [f"n33 = {p[2]}" for p in periods]
+
+
+def edge_shift_ps(free, rippled, settle, window):
+    """Peak-to-peak shift of OUT's rising edges against the ripple-free run, over one window."""
+    half = supply_half(free, settle)
+    free_edges = crossings(free["time"], free["out"], half, 0.2 * half, rising=True)
+    ripple_edges = crossings(rippled["time"], rippled["out"], half, 0.2 * half, rising=True)
+    if free_edges.size < 4 or ripple_edges.size < 4:
+        raise BenchError("too few OUT edges to compare")
+    if free_edges[-1] < settle + window:
+        raise BenchError("the run ends inside the ripple window")
+    chosen = free_edges[(free_edges >= settle) & (free_edges <= settle + window)]
+    if chosen.size < 3:
+        raise BenchError("fewer than three OUT edges in the ripple window")
+    out_period = float(np.median(np.diff(free_edges)))
+    nearest = ripple_edges[np.argmin(np.abs(ripple_edges[None, :] - chosen[:, None]), axis=1)]
+    shift = nearest - chosen
+    if np.max(np.abs(shift)) > 0.25 * out_period:
+        raise BenchError("an OUT edge moved by over a quarter period: the edges do not pair")
+    return (float(np.max(shift)) - float(np.min(shift))) * 1e12
+
+
+# COMMAND
+def run_directory():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("divide", "ripple", "startup"))
+    parser.add_argument("--settle-ns", type=float, required=True)
+    parser.add_argument("--launch", choices=("rising", "falling"),
+                        help="input crossing that launches Q2's fall (divide)")
+    parser.add_argument("--window-ns", type=float, default=100.0, help="ripple period")
+    args = parser.parse_args(argv)
+    if args.bench == "divide" and args.launch is None:
+        parser.error("divide needs --launch")
+    settle = args.settle_ns * 1e-9
+    folder = run_directory()
+    try:
+        if args.bench == "divide":
+            lines = divide_figures(read_waveforms(folder / "divide.dat"), settle, args.launch)
+        elif args.bench == "startup":
+            lines = modulus_33_figures(read_waveforms(folder / "startup.dat"), settle)
+        else:
+            free = read_waveforms(folder / "ripple_free.dat")
+            rippled = read_waveforms(folder / "ripple.dat")
+            lines = modulus_33_figures(rippled, settle)
+            lines.append(f"shift_ps = {edge_shift_ps(free, rippled, settle, args.window_ns * 1e-9):.2f}")
+    except BenchError as error:
+        print(f"count: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

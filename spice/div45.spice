@@ -1,0 +1,17 @@
+* div45: MCML divide-by-4/5, three master-slave flip-flops of tailless latches
+* states Q1Q2Q3: 000 -> 100 -> 110 -> 010 -> 000; MC5 high at the edge leaving 010 -> 001 -> 000
+* masters are transparent while CKP is high: the flip-flops switch on CKP falling (CKN rising)
+.subckt div45 VDD VSS CKP CKN MC5P MC5N Q2P Q2N
+* FF1: D1 = NOR(Q2, Q3) merged into the master
+Xm1 VDD VSS CKP CKN Q2P Q2N Q3P Q3N M1P M1N mcml_latch_nor
+Xs1 VDD VSS CKN CKP M1P M1N Q1P Q1N mcml_latch
+* FF2: D2 = Q1; its slave drives Q2 (output, lshift and the FF1/FF3 masters)
+Xm2 VDD VSS CKP CKN Q1P Q1N M2P M2N mcml_latch
+Xs2 VDD VSS CKN CKP M2P M2N Q2P Q2N mcml_latch
+* FF3: D3 = AND(Q2, MC5) merged into the master, MC5 pair above the Q2 pair
+Xm3 VDD VSS CKP CKN Q2P Q2N MC5P MC5N M3P M3N mcml_latch_and
+Xs3 VDD VSS CKN CKP M3P M3N Q3P Q3N mcml_latch
+* wire load estimate: Q2 runs to two masters and the output
+CwQ2P Q2P VSS 3f
+CwQ2N Q2N VSS 3f
+.ends div45

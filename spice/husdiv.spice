@@ -1,0 +1,21 @@
+* Husdiv: divide-by-32/33 dual-modulus prescaler, top level
+* The levels below are included by the deck: div45.spice, div8.spice.
+
+.subckt husdiv VDD VSS INP INN IREF MC RSTN OUT
+
+* BIAS AND INPUT
+xbias VDD VSS IREF vbn vbck vcmi bias
+xinbuf VDD VSS INP INN vbn vbck vcmi ckp ckn inbuf
+
+* MCML DIVIDE-BY-4/5
+xdiv45 VDD VSS ckp ckn mc5p mc5n q2p q2n div45
+
+* CMOS DIVIDE-BY-8 WITH MODULUS FEEDBACK
+xlshift VDD VSS q2p q2n vbn lckp lckn lshift
+xdiv8 VDD VSS lckp lckn mcq OUT mc5p mc5n div8
+
+* MODULUS REGISTER
+* kit cell until the logic is routed; clocked by OUT, cleared by RSTN
+xmcreg OUT MC RSTN VSS VSS VDD VDD mcq sky130_fd_sc_hd__dfrtp_1
+
+.ends husdiv

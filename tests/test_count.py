@@ -1,0 +1,320 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import count  # noqa: E402
+
+FIN = 2.5e9
+VDD = 1.8
+STEP = 5e-12
+EDGE = 30e-12
+CLK_TO_Q = 60e-12
+OUT_DELAY = 450e-12
+ASSERT_DELAY = 700e-12
+RELEASE_DELAY = 400e-12
+SETTLE = 10e-9
+
+
+def ramp_wave(time, changes, low, high, start_high=False):
+    """A logic waveform from a list of (instant, new level) with EDGE-long ramps."""
+    level = high if start_high else low
+    points_t, points_v = [time[0]], [level]
+    for instant, rising in sorted(changes):
+        target = high if rising else low
+        points_t += [instant - EDGE / 2, instant + EDGE / 2]
+        points_v += [level, target]
+        level = target
+    points_t.append(time[-1])
+    points_v.append(level)
+    return np.interp(time, points_t, points_v)
+
+
+def synthetic(labels, out_shift=None, drop_pulse=None, mc_changes=None, idd=(5.0e-3, 5.2e-3),
+              fin=FIN, lead_periods=1):
+    """A divider that behaves as the plan says: per output period, eight Q2 periods of four
+    input cycles, the fifth one five cycles long when the period's label is 1."""
+    cycle = 1.0 / fin
+    q2_falls, labels_of_fall = [], []
+    position = 4
+    all_labels = [0] * lead_periods + list(labels)
+    for label in all_labels:
+        for index in range(8):
+            q2_falls.append(position)
+            labels_of_fall.append((label, index))
+            position += 5 if (index == 4 and label) else 4
+    q2_falls.append(position)
+    labels_of_fall.append((0, 0))
+    end = (position + 8) * cycle
+    time = np.arange(0.0, end, STEP)
+    vin = 0.2 * np.sin(2 * np.pi * fin * time)
+
+    q2_changes, out_changes, mc5_changes = [], [], []
+    for count_index, (fall, (label, index)) in enumerate(zip(q2_falls, labels_of_fall)):
+        instant = fall * cycle + CLK_TO_Q
+        q2_changes.append((instant, False))
+        q2_changes.append((instant + 2 * cycle, True))
+        if index == 0:
+            shift = 0.0
+            if out_shift and count_index // 8 in out_shift:
+                shift = out_shift[count_index // 8]
+            if drop_pulse is None or count_index // 8 != drop_pulse:
+                out_changes.append((instant + OUT_DELAY + shift, True))
+        if index == 4:
+            out_changes.append((instant + OUT_DELAY, False))
+        if label and index == 1:
+            mc5_changes += [(instant + 300e-12, True), (instant + 450e-12, False)]  # ripple glitch
+        if label and index == 3:
+            mc5_changes.append((instant + ASSERT_DELAY, True))
+        if label and index == 4:
+            mc5_changes.append((instant + RELEASE_DELAY, False))
+
+    out_rises = sorted(t for t, rising in out_changes if rising)
+    if mc_changes is None:
+        mc_changes = []
+        previous = 0
+        for number, label in enumerate(all_labels):
+            if label != previous:
+                mc_changes.append((out_rises[number] - 0.5 * 32 * cycle, bool(label)))
+                previous = label
+    wave = {
+        "time": time,
+        "vin": vin,
+        "vsupply": np.full_like(time, VDD),
+        "out": ramp_wave(time, out_changes, 0.0, VDD),
+        "mc": ramp_wave(time, mc_changes, 0.0, VDD),
+        "q2": ramp_wave(time, q2_changes, -0.2, 0.2, start_high=True),
+        "mc5p": ramp_wave(time, mc5_changes, 0.0, VDD),
+        "mc5n": VDD - ramp_wave(time, mc5_changes, 0.0, VDD),
+    }
+    current = np.full_like(time, idd[0])
+    for number, label in enumerate(all_labels):
+        if label and number + 1 < len(out_rises):
+            current[(time >= out_rises[number]) & (time < out_rises[number + 1])] = idd[1]
+    wave["idd"] = current
+    return wave
+
+
+def figures(lines):
+    result = {}
+    for line in lines:
+        name, value = line.split(" = ")
+        result.setdefault(name, []).append(float(value))
+    return result
+
+
+LABELS = [0, 0, 0, 1, 1, 1, 1, 0, 0]
+
+
+# KNOWN SIGNAL
+def test_counts_labels_and_current_read_right():
+    got = figures(count.divide_figures(synthetic(LABELS), SETTLE, "rising"))
+    assert got["n32"] == [32] * 5
+    assert got["n33"] == [33] * 4
+    assert got["idd_ma"] == pytest.approx([5.0, 5.2], abs=0.01)
+
+
+def test_first_period_after_a_change_is_counted():
+    periods, _edges, _period = count.measured_periods(synthetic(LABELS), SETTLE)
+    labels = [p[3] for p in periods]
+    counts = [p[2] for p in periods]
+    first_high = labels.index(1)
+    assert counts[first_high] == 33
+    first_low_again = labels.index(0, first_high)
+    assert counts[first_low_again] == 32
+
+
+def test_modulus_settling_in_input_periods():
+    got = figures(count.divide_figures(synthetic(LABELS), SETTLE, "rising"))
+    cycle = 1.0 / FIN
+    # settled (90 % of the rail) a half edge after the crossing
+    expected_assert = (CLK_TO_Q + ASSERT_DELAY + 0.4 * EDGE) / cycle
+    expected_release = (CLK_TO_Q + RELEASE_DELAY + 0.4 * EDGE) / cycle
+    values = got["mc_settle"]
+    assert len(values) == 2 * 4
+    assert values[0::2] == pytest.approx([expected_assert] * 4, abs=0.03)
+    assert values[1::2] == pytest.approx([expected_release] * 4, abs=0.03)
+
+
+def test_out_delay_from_the_launching_edge():
+    got = figures(count.divide_figures(synthetic(LABELS), SETTLE, "rising"))
+    assert got["out_delay_ps"][0] == pytest.approx((CLK_TO_Q + OUT_DELAY) * 1e12, abs=2)
+
+
+# EDGES THAT MOVE OR GO MISSING
+def test_shifted_edge_still_reads_33():
+    wave = synthetic(LABELS, out_shift={5: 80e-12})
+    periods, _edges, _period = count.measured_periods(wave, SETTLE)
+    assert [p[2] for p in periods if p[3] == 1] == [33, 33, 33, 33]
+
+
+def test_edges_at_the_cycle_boundary_keep_their_count():
+    # OUT sits just before and just after an input crossing in turn
+    cycle = 1.0 / FIN
+    boundary = cycle - (CLK_TO_Q + OUT_DELAY) % cycle
+    shifts = {n: (boundary - 0.03 * cycle if n % 2 else boundary + 0.03 * cycle) for n in range(11)}
+    periods, _edges, _period = count.measured_periods(synthetic(LABELS, out_shift=shifts), SETTLE)
+    assert [p[2] for p in periods] == [32, 32, 32, 33, 33, 33, 33, 32, 32]
+
+
+def test_halved_frequency_is_caught():
+    wave = synthetic(LABELS)
+    wave["vin"] = 0.2 * np.sin(2 * np.pi * 2 * FIN * wave["time"])
+    periods, _edges, _period = count.measured_periods(wave, SETTLE)
+    assert {p[2] for p in periods if p[3] == 0} == {64}
+    assert {p[2] for p in periods if p[3] == 1} == {66}
+
+
+def test_missing_out_edge_is_caught():
+    periods, _edges, _period = count.measured_periods(synthetic(LABELS, drop_pulse=5), SETTLE)
+    counts = [p[2] for p in periods]
+    assert 65 in counts or 66 in counts
+    assert len(counts) == len(LABELS) - 1
+
+
+def test_swapped_out_edge_is_caught():
+    wave = synthetic(LABELS)
+    wave["out"] = VDD - wave["out"]
+    with pytest.raises(count.BenchError):
+        count.divide_figures(wave, SETTLE, "rising")
+
+
+def test_mc_change_just_before_out_is_caught():
+    wave = synthetic(LABELS)
+    periods, _edges, _period = count.measured_periods(wave, SETTLE)
+    edge = periods[3][0]
+    late = synthetic(LABELS, mc_changes=[(edge - 0.3e-9, True), (periods[7][0] - 6e-9, False)])
+    with pytest.raises(count.BenchError, match="MC changes"):
+        count.measured_periods(late, SETTLE)
+
+
+def test_reversed_modulus_pin_is_caught():
+    # the pin says 1 while the divider divides by 32: the labels expose it
+    wave = synthetic(LABELS)
+    wave["mc"] = VDD - wave["mc"]
+    got = figures(count.divide_figures(wave, SETTLE, "rising"))
+    assert set(got["n33"]) == {32}
+    assert set(got["n32"]) == {33}
+
+
+def test_late_modulus_feedback_reads_over_four():
+    wave = synthetic(LABELS)
+    cycle = 1.0 / FIN
+    late = np.interp(wave["time"] - 3 * cycle, wave["time"], wave["mc5p"])
+    wave["mc5p"], wave["mc5n"] = late, VDD - late
+    values = figures(count.divide_figures(wave, SETTLE, "rising"))["mc_settle"]
+    assert min(values[0::2]) > 4.0
+
+
+# RIPPLE SHIFT PICKS THE WORST IN EITHER ORDER
+@pytest.mark.parametrize("shifts", [{3: 10e-12, 6: -30e-12}, {3: -30e-12, 6: 10e-12}])
+def test_edge_shift_peak_to_peak(shifts):
+    free = synthetic([1] * 10)
+    rippled = synthetic([1] * 10, out_shift=shifts)
+    assert count.edge_shift_ps(free, rippled, SETTLE, 100e-9) == pytest.approx(40.0, abs=1.0)
+
+
+def test_ripple_counts_every_period_at_33():
+    lines = count.modulus_33_figures(synthetic([1] * 6), SETTLE)
+    assert figures(lines)["n33"] == [33] * 6
+
+
+def test_ripple_window_longer_than_the_run_fails():
+    free = synthetic([1] * 4)
+    with pytest.raises(count.BenchError):
+        count.edge_shift_ps(free, free, SETTLE, 500e-9)
+
+
+# GARBLED OR MISSING INPUT
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(count.BenchError):
+        count.read_waveforms(tmp_path / "divide.dat")
+
+
+def write(path, wave, columns=count.COLUMNS):
+    data = np.column_stack([wave[name] for name in columns])
+    header = " ".join(columns)
+    np.savetxt(path, data, header=header, comments=" ")
+
+
+def test_round_trip_and_main(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "divide.dat", synthetic(LABELS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert count.main(["divide", "--settle-ns", "10", "--launch", "rising"]) == 0
+    assert "n33 = 33" in capsys.readouterr().out
+
+
+def test_wrong_columns_fail(tmp_path):
+    wave = synthetic(LABELS)
+    write(tmp_path / "divide.dat", wave, columns=count.COLUMNS[:-1])
+    with pytest.raises(count.BenchError):
+        count.read_waveforms(tmp_path / "divide.dat")
+
+
+def test_truncated_line_fails(tmp_path, monkeypatch):
+    write(tmp_path / "divide.dat", synthetic(LABELS))
+    with open(tmp_path / "divide.dat", "a") as handle:
+        handle.write("1.0e-6 0.1 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert count.main(["divide", "--settle-ns", "10", "--launch", "rising"]) == 1
+
+
+def test_not_a_number_fails(tmp_path):
+    wave = synthetic(LABELS)
+    wave["out"][500] = np.nan
+    write(tmp_path / "divide.dat", wave)
+    with pytest.raises(count.BenchError):
+        count.read_waveforms(tmp_path / "divide.dat")
+
+
+def test_negative_supply_current_fails():
+    wave = synthetic(LABELS)
+    wave["idd"] = -wave["idd"]
+    with pytest.raises(count.BenchError, match="sign"):
+        count.divide_figures(wave, SETTLE, "rising")
+
+
+def test_out_that_never_toggled_fails():
+    wave = synthetic(LABELS)
+    wave["out"] = np.where(wave["time"] < 12e-9, 0.0, wave["out"])
+    with pytest.raises(count.BenchError, match="toggle"):
+        count.measured_periods(wave, 12e-9)
+
+
+def test_too_few_periods_of_a_modulus_fail():
+    with pytest.raises(count.BenchError, match="periods with MC = 1"):
+        count.divide_figures(synthetic([0, 0, 0, 1, 1, 0]), SETTLE, "rising")
+
+
+# SWEEP TABLE
+import sweep_table  # noqa: E402
+
+
+def make_run(root, name, post):
+    folder = root / "spec" / "divide" / name
+    folder.mkdir(parents=True)
+    if post is not None:
+        (folder / "post.log").write_text(post)
+    return folder
+
+
+def test_sweep_table_rows_and_failures(tmp_path):
+    make_run(tmp_path, "ss_cold_ain_0.4_fin_2025000000.0", "n32 = 32\nn33 = 34\nidd_ma = 3.1\n")
+    make_run(tmp_path, "ff_cold_ain_0.4_fin_2000000000.0", None)
+    make_run(tmp_path, "ss_cold_ain_0.4_fin_2000000000.0", "count: OUT did not toggle before the counting window\n")
+    rows = sweep_table.table(tmp_path)
+    by_key = {(r["corner"], r["fin_ghz"], r["modulus"]): r for r in rows}
+    assert by_key[("ss_cold", "2.025", 32)]["correct"] == "yes"
+    assert by_key[("ss_cold", "2.025", 33)]["correct"] == "no"
+    assert "failed" in by_key[("ff_cold", "2.000", "")]["note"]
+    assert "toggle" in by_key[("ss_cold", "2.000", "")]["note"]
+
+
+def test_sweep_table_empty_or_garbled_fails(tmp_path):
+    with pytest.raises(ValueError):
+        sweep_table.table(tmp_path)
+    make_run(tmp_path, "not_a_run", "n32 = 32\n")
+    with pytest.raises(ValueError):
+        sweep_table.table(tmp_path)

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -20 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
+T {VDD} -75 -6 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+T {VSS} -75 14 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=CK dir=in}
+T {CK} -75 34 0 0 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=CKB dir=in}
+T {CKB} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=D dir=in}
+T {D} -75 74 0 0 0.15 0.15 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=DB dir=in}
+T {DB} -75 94 0 0 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=Q dir=out}
+T {Q} -75 114 0 0 0.15 0.15 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=QB dir=out}
+T {QB} -75 134 0 0 0.15 0.15 {}
+T {@symname} 0 -40 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 185 0 0 0.2 0.2 {hcenter=true}
