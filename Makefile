@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics main test unit signoff budget sweep-fine clean
+.PHONY: all netlists schematics main test unit signoff budget budget-measure sweep-fine clean
 
 # MAIN JOB
 # the divide bench at tt, 2.5 GHz, 400 mVppd: counts and supply current
@@ -36,6 +36,18 @@ signoff: netlists
 budget:
 	python3 budget/budget.py
 
+# block benches at every corner and one timed whole-circuit run, into budget/measured.toml
+BLOCK_BENCHES := bias_op inbuf_gain div45_divide div45_sens lshift_delay div8_func div8_delay
+budget-measure: netlists
+	signoff sim signoff/husdiv.toml $(BLOCK_BENCHES) --corner tt,ss_hot,ss_cold,ff_cold --out build/budget
+	start=$$(date +%s); \
+	signoff sim signoff/husdiv.toml divide --corner tt --at fin=2.5e9 --at ain=0.4 --samples 0 -j 1 \
+	    --out build/budget-divide; \
+	seconds=$$(( $$(date +%s) - start )); \
+	python3 budget/collect.py build/budget $$seconds > build/measured.toml
+	mv build/measured.toml budget/measured.toml
+	python3 budget/budget.py
+
 netlists: $(NETLISTS)
 
 # the leaf schematics are typed out from their device lists
@@ -48,6 +60,13 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build $<
 	@test -s $@
+
+# DR-6: fin from 2.0 to 2.8 GHz in 25 MHz steps at ff_cold and ss_cold, every count to a CSV
+SWEEP_FINS := $(shell python3 -c "print(','.join('%.4e' % (2.0e9 + 25e6 * k) for k in range(33)))")
+sweep-fine: netlists
+	-signoff sim signoff/husdiv.toml divide --corner ff_cold,ss_cold --at fin=$(SWEEP_FINS) --at ain=0.4 \
+	    --samples 0 --out build/sweep
+	python3 benches/sweep_table.py build/sweep docs/sweep-fine.csv
 
 clean:
 	rm -rf build

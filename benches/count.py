@@ -234,20 +234,34 @@ def out_delays_ps(wave, periods, in_period, polarity):
 
 # FIGURES
 def divide_figures(wave, settle, polarity, need=3):
+    """Counts, current, first periods after a change, modulus settling and the OUT delay.
+
+    Too few periods fail the run only while every count is right: a wrong count is printed, so
+    its row fails, and the figures that need a working divider are then left out.
+    """
     periods, _in_edges, in_period = measured_periods(wave, settle)
+    wrong = any(p[2] != 32 + p[3] for p in periods)
     lines = []
     for modulus, label in ((32, 0), (33, 1)):
         chosen = [p for p in periods if p[3] == label]
-        if len(chosen) < need:
+        if not chosen or (len(chosen) < need and not wrong):
             raise BenchError(f"{len(chosen)} periods with MC = {label}, {need} needed")
         lines += [f"n{modulus} = {p[2]}" for p in chosen]
         charge = sum(average_current_ma(wave, p[0], p[1]) * (p[1] - p[0]) for p in chosen)
         lines.append(f"idd_ma = {charge / sum(p[1] - p[0] for p in chosen):.4f}")
-    for assert_periods, release_periods in modulus_settling(wave, periods, in_period, polarity):
-        lines.append(f"mc_settle = {assert_periods:.3f}")
-        lines.append(f"mc_settle = {release_periods:.3f}")
-    delays = out_delays_ps(wave, periods, in_period, polarity)
-    lines.append(f"out_delay_ps = {float(np.median(delays)):.2f}")
+    for previous, period in zip(periods, periods[1:]):
+        if period[3] != previous[3]:
+            lines.append(f"n{32 + period[3]}_first = {period[2]}")
+    try:
+        for assert_periods, release_periods in modulus_settling(wave, periods, in_period, polarity):
+            lines.append(f"mc_settle = {assert_periods:.3f}")
+            lines.append(f"mc_settle = {release_periods:.3f}")
+        delays = out_delays_ps(wave, periods, in_period, polarity)
+        lines.append(f"out_delay_ps = {float(np.median(delays)):.2f}")
+    except BenchError as error:
+        if not wrong:
+            raise
+        print(f"count: wrong counts, so no settling or delay figure: {error}", file=sys.stderr)
     return lines
 
 

@@ -2,7 +2,8 @@
 
 .param fin=2.6e9 ain=0.4
 .param t_ramp=10n
-* counting starts 100 ns in: the bias and the input coupling caps settle about 65 ns after the ramp at tt
+* counting starts 100 ns in: the bias mirrors charge the input coupling caps to VCMI first, and the
+* counts are right from 40 to 80 ns after the ramp starts, depending on the corner
 .param t_stop={100n + 4.5*33/fin}
 
 .include "$ROOT/spice/div45.spice"

@@ -155,12 +155,17 @@ def rows(figures):
     for corner in ("ss_hot", "ss_cold"):
         stages = {stage: measured_or_none(figures, f"mod_{stage}_ns_{corner}") for stage in MODULUS_PATH_NS}
         for stage, alloc in MODULUS_PATH_NS.items():
+            if stage == "setup":
+                continue
             yield line(f"modulus path {stage} ({corner})", round(limit_ns, 3), alloc,
                        f"mod_{stage}_ns_{corner}", "ns")
+        # no block bench measures the merged gate's setup: its allocation stands in
+        stages["setup"] = MODULUS_PATH_NS["setup"]
         if all(value is not None for value in stages.values()):
             total = path_delay(stages)
             yield (f"modulus path, sum ({corner})", f"{limit_ns:.3f} ns", f"{MODULUS_ALLOC_NS} ns",
-                   f"{total:.4g} ns", f"{limit_ns - total:+.3g} ns to limit", "sum of the stage rows")
+                   f"{total:.4g} ns", f"{limit_ns - total:+.3g} ns to limit",
+                   "sum of the stage rows, setup from its allocation")
         else:
             yield (f"modulus path, sum ({corner})", f"{limit_ns:.3f} ns", f"{MODULUS_ALLOC_NS} ns",
                    "not measured yet", "", "")

@@ -86,3 +86,44 @@ def test_measured_values_reach_the_table(tmp_path):
     chain = [row for row in rows if row[0].startswith("minimum input")]
     assert chain and chain[0][3] == "50 mVppd"
     assert chain[0][4] == "+9.54 dB"
+
+
+# COLLECTOR
+import collect  # noqa: E402
+
+
+def test_collector_reads_only_echoed_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("tc                  =  2.2e-08\nidd_ma = 0.114\nvbn_v = 0.813\nNo. of Data Rows : 10\n")
+    assert collect.figures(log) == {"idd_ma": 0.114, "vbn_v": 0.813}
+
+
+def test_collector_missing_run_fails(tmp_path):
+    with pytest.raises(ValueError, match="no run log"):
+        collect.measured(tmp_path)
+
+
+def test_collector_scales_and_names_the_run(tmp_path):
+    def log(bench, corner, text):
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text(text)
+
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        log("div8_delay", corner, "lshift_fall_ps = 175\ntoggle_a_ps = 140\ntoggle_b_ps = 220\n"
+            "toggle_c_ps = 225\nor_assert_ps = 420\nretime_ps_per_v = -684\n")
+        log("div45_divide", corner, "clk_to_q_ps_div4_2600mhz_ck300 = 110\n")
+    log("bias_op", "tt", "idd_ma = 0.114\n")
+    log("inbuf_gain", "tt", "idd_ma = 1.25\ngain_vv = 2.8\n")
+    log("div45_sens", "tt", "idd_ma_ck800 = 1.4\nck_min_mvppd_2g6 = 125\n")
+    log("div8_func", "tt", "idd_lshift_ma = 0.37\nidd_div8_ma = 0.21\n")
+    values = collect.measured(tmp_path)
+    assert values["mod_q2_ns_ss_cold"][0] == pytest.approx(0.110)
+    assert values["mod_or_ns_ss_hot"][0] == pytest.approx(0.420)
+    # a negative sensitivity is still a shift: 684 ps/V x 50 mV
+    assert values["ripple_sum_ps_ss_cold"][0] == pytest.approx(34.2)
+    assert "div8_delay at ss_cold" in values["mod_toggle_b_ns_ss_cold"][1]
+    rendered = collect.render(values)
+    path = tmp_path / "measured.toml"
+    path.write_text(rendered)
+    assert budget.load_measured(path)["idd_ma_inbuf_tt"][0] == pytest.approx(1.25)

@@ -126,6 +126,23 @@ def test_first_period_after_a_change_is_counted():
     assert counts[first_low_again] == 32
 
 
+def test_first_periods_after_a_change_are_printed():
+    got = figures(count.divide_figures(synthetic(LABELS), SETTLE, "rising"))
+    assert got["n33_first"] == [33]
+    assert got["n32_first"] == [32]
+
+
+def test_late_modulus_shows_in_the_first_period():
+    # the divider follows MC one period late: the first period after each change keeps the old count
+    divider = [0, 0, 0, 0, 1, 1, 1, 1, 0]
+    rises = count.crossings(*[synthetic(divider)[k] for k in ("time", "out")], VDD / 2, 0.2)
+    cycle = 1.0 / FIN
+    pin = [(rises[4] - 16 * cycle, True), (rises[8] - 16 * cycle, False)]
+    got = figures(count.divide_figures(synthetic(divider, mc_changes=pin), SETTLE, "rising"))
+    assert got["n33_first"] == [32]
+    assert got["n32_first"] == [33]
+
+
 def test_modulus_settling_in_input_periods():
     got = figures(count.divide_figures(synthetic(LABELS), SETTLE, "rising"))
     cycle = 1.0 / FIN
@@ -281,6 +298,15 @@ def test_out_that_never_toggled_fails():
     wave["out"] = np.where(wave["time"] < 12e-9, 0.0, wave["out"])
     with pytest.raises(count.BenchError, match="toggle"):
         count.measured_periods(wave, 12e-9)
+
+
+def test_a_divider_that_counts_wrong_prints_its_counts():
+    # few periods, every one wrong: the counts are printed so that their rows fail
+    wave = synthetic([0, 0, 1, 1, 1, 0, 0])
+    wave["vin"] = 0.2 * np.sin(2 * np.pi * 1.25 * FIN * wave["time"])
+    got = figures(count.divide_figures(wave, SETTLE, "rising"))
+    assert got["n32"] and set(got["n32"]) == {40}
+    assert min(got["n33"]) >= 41
 
 
 def test_too_few_periods_of_a_modulus_fail():

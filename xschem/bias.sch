@@ -10,15 +10,15 @@ C {devices/lab_pin.sym} 180 0 0 1 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
 T {IREF diode: 50 uA, 10 uA/um for every L=0.5 tail} 250 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 0 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 0 0 0 {name=R1 W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l5 lab=IREF}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l6 lab=VBN}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l7 lab=VSS}
-T {VBN filter, 11 kohm, no DC current} 670 -60 0 0 0.2 0.2 {}
+T {VBN filter, 2.9 kohm, no DC current: 4 ns with the tail gates} 670 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=C1 W=20 L=20 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l8 lab=VBN}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l9 lab=VSS}
-T {0.8 pF: 9 ns with R1, holds VBN against tail kickback} 1090 -60 0 0 0.2 0.2 {}
+T {0.8 pF: 80 ohm at 2.5 GHz, holds VBN against tail kickback} 1090 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=M2 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -30 0 0 {name=l10 lab=PG}
 C {devices/lab_pin.sym} 1440 0 0 1 {name=l11 lab=VBN}

@@ -14,8 +14,8 @@ def bias():
     ports = SUPPLIES + [("IREF", "in"), ("VBN", "out"), ("VBCK", "out"), ("VCMI", "out")]
     devices = [
         n("M1", 5, 0.5, "IREF", "IREF", "VSS", "IREF diode: 50 uA, 10 uA/um for every L=0.5 tail"),
-        r("R1", 0.35, 10, "IREF", "VBN", "VBN filter, 11 kohm, no DC current"),
-        mim("C1", 20, 20, "VBN", "VSS", "0.8 pF: 9 ns with R1, holds VBN against tail kickback"),
+        r("R1", 0.35, 2, "IREF", "VBN", "VBN filter, 2.9 kohm, no DC current: 4 ns with the tail gates"),
+        mim("C1", 20, 20, "VBN", "VSS", "0.8 pF: 80 ohm at 2.5 GHz, holds VBN against tail kickback"),
         n("M2", 2.5, 0.5, "PG", "VBN", "VSS", "25 uA sink at 10 uA/um"),
         p("M3", 4, 0.5, "PG", "PG", "VDD", "PMOS diode, 25 uA"),
         p("M4", 4, 0.5, "VBCK", "PG", "VDD", "1:1 mirror, 25 uA into M6"),
