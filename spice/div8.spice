@@ -1,15 +1,11 @@
-* div8: DCVSL divide-by-8 with the modulus OR, retime and OUT driver
-* CKP/CKN: level-shifted Q2 (CMOS). A toggles on the fall of CKP, B on A's fall, C on B's fall.
-* MC5 = /A./B./C.MCQ, both rails from both flop rails in two levels (mc_or).
-* OUT = C retimed on the next fall of CKP (one flop plus driver after lshift).
 .subckt div8 VDD VSS CKP CKN MCQ OUT MC5P MC5N
-* ripple counter
+* ripple counter: A toggles on the fall of CKP (Q2 level-shifted), B on A's fall, C on B's fall
 XA VDD VSS CKP CKN A AB dcvsl_tff
 XB VDD VSS A AB B BB dcvsl_tff
 XC VDD VSS B BB C CB dcvsl_tff
 * modulus OR and its complement
 XOR VDD VSS A AB B BB C CB MCQ MC5P MC5N mc_or
-* retime of C on the Q2 fall, then the driver
+* C retimed on the next Q2 fall, so OUT's edge passes one flop and the driver, not the ripple
 XR VDD VSS CKP CKN C CB R RB dcvsl_dff
 XD VDD VSS R OUT outdrv
 * wire load estimates on the counter and retime outputs

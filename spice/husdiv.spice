@@ -1,6 +1,4 @@
-* Husdiv: divide-by-32/33 dual-modulus prescaler, top level
-* The levels below are included by the deck: div45.spice, div8.spice.
-
+* the benches include div45.spice and div8.spice ahead of this file
 .subckt husdiv VDD VSS INP INN IREF MC RSTN OUT
 
 * BIAS AND INPUT

@@ -1,4 +1,4 @@
-inbuf_gain: input buffer gain from the pins to CK, with six div45 clock gates per phase as load
+inbuf_gain: input buffer gain from the pins to CK, loaded by div45 itself
 * Source: each side EMF +-ain/2 peak behind 50 ohm, so a matched 100 ohm sees ain ppd.
 * Four buffers at once: a 150 mV 2.5 GHz, b 150 mV 2.6 GHz (and .ac), c 400 mV 2.5 GHz, d 400 mV 2.6 GHz.
 .param ain1=0.15 ain2=0.4 f1=2.5e9 f2=2.6e9
@@ -6,17 +6,9 @@ inbuf_gain: input buffer gain from the pins to CK, with six div45 clock gates pe
 vddb vddb 0 {vdd}
 iref vddb iref 50u
 xb vddb 0 iref vbn vbck vcmi bias
-* clock load: six W=4 L=0.15 clock gates per phase, drains at 0.8 V, plus 10 fF of wire
-.subckt ckload ck d
-xm1 d ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xm2 d ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xm3 d ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xm4 d ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xm5 d ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xm6 d ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-cw ck 0 10f
-.ends
-vd8 d8 0 0.8
+* clock load: div45 itself, dividing by four on its own supply
+.include "$ROOT/spice/div45.spice"
+vdl vdl 0 {vdd}
 * a
 vdda vdda 0 {vdd}
 vapa spa 0 sin(0 {ain1/2} {f1})
@@ -24,8 +16,7 @@ vana sna 0 sin(0 {-ain1/2} {f1})
 rapa spa inpa 50
 rana sna inna 50
 xa vdda 0 inpa inna vbn vbck vcmi ckpa ckna inbuf
-xla1 ckpa d8 ckload
-xla2 ckna d8 ckload
+xla vdl 0 ckpa ckna 0 vdl q2pa q2na div45
 * b, also the .ac source
 vddbb vddbb 0 {vdd}
 vapb spb 0 dc 0 ac 0.5 sin(0 {ain1/2} {f2})
@@ -33,8 +24,7 @@ vanb snb 0 dc 0 ac 0.5 180 sin(0 {-ain1/2} {f2})
 rapb spb inpb 50
 ranb snb innb 50
 xbb vddbb 0 inpb innb vbn vbck vcmi ckpb cknb inbuf
-xlb1 ckpb d8 ckload
-xlb2 cknb d8 ckload
+xlb vdl 0 ckpb cknb 0 vdl q2pb q2nb div45
 * c, its supply current is the figure
 vddc vddc 0 {vdd}
 vapc spc 0 sin(0 {ain2/2} {f1})
@@ -42,8 +32,7 @@ vanc snc 0 sin(0 {-ain2/2} {f1})
 rapc spc inpc 50
 ranc snc innc 50
 xc vddc 0 inpc innc vbn vbck vcmi ckpc cknc inbuf
-xlc1 ckpc d8 ckload
-xlc2 cknc d8 ckload
+xlc vdl 0 ckpc cknc 0 vdl q2pc q2nc div45
 * d
 vddd vddd 0 {vdd}
 vapd spd 0 sin(0 {ain2/2} {f2})
@@ -51,8 +40,7 @@ vand snd 0 sin(0 {-ain2/2} {f2})
 rapd spd inpd 50
 rand snd innd 50
 xd vddd 0 inpd innd vbn vbck vcmi ckpd cknd inbuf
-xld1 ckpd d8 ckload
-xld2 cknd d8 ckload
+xld vdl 0 ckpd cknd 0 vdl q2pd q2nd div45
 .save v(inpa) v(inna) v(ckpa) v(ckna) v(inpb) v(innb) v(ckpb) v(cknb) v(inpc) v(innc) v(ckpc) v(cknc) v(inpd) v(innd) v(ckpd) v(cknd) i(vddc) i(vapb) v(vbck)
 .control
 set num_threads=1

@@ -49,7 +49,9 @@ ff_cold (1.98 V, -40 C). CI runs the same command on every landing and prints it
 
 The project adds two rows of its own, mc_first_div33 and mc_first_div32: the first output period
 after each change of the MC pin must already count for the new modulus. Both read 33 and 32 at
-every corner. What is not built yet, and every row not yet met, is listed in `signoff/pending`.
+every corner. `make sweep-fine`, run once here on the schematics, swept fin from 2.0 to 2.8 GHz in
+25 MHz steps at ff_cold and ss_cold: all 462 counted periods were right (`docs/sweep-fine.csv`).
+What is not built yet, and every row not yet met, is listed in `signoff/pending`.
 
 ## Running it
 
