@@ -15,6 +15,6 @@ are from `signoff sim` of the bench named. The review record itself is `doc/desi
 | DR-6 merged gate's CMOS pair starving FF3's master | the MC5 pair sits above the Q2 pair with a keeper; `div45_divide` moves 60 ps-skewed MC5 edges across the cycle; `make sweep-fine` (2.0 to 2.8 GHz in 25 MHz steps, ff_cold and ss_cold) | `div45_divide`: no wrong period at any corner. `make sweep-fine` (run once here, written to `docs/sweep-fine.csv` by `benches/sweep_table.py`): all 462 counted periods right, 32 and 33, at both corners and all 33 frequencies. A variant with the pair at the bottom also counted right with 60 ps gaps at tt, so the bench does not yet show that the fix is needed |
 | DR-7 periods labelled by the MC source | replaced by R2-1: periods are labelled by the MC pin at the OUT edge that opens them, and an MC edge within 1 ns of an OUT rising edge fails the run (`tests/test_count.py`) | passes |
 | DR-8 metastable operating point | every divider bench starts from `benches/start.spice` or a supply ramp, counts after a fixed settling time and fails if OUT has not toggled before it (`tests/test_count.py`); `startup` at every corner | met: 33 at every corner, with the counts right from 40 to 80 ns after the ramp starts |
-| DR-9 CI time | `.ci/run` prints the wall time of each signoff run; the budget records a whole-circuit run's core-minutes | a whole signoff run took 7.2 min wall (51 core-minutes) on 8 cores here |
+| DR-9 CI time | `.ci/run` prints the wall time of each signoff run; the budget records a whole-circuit run's core-minutes | `.ci/run` on a clean clone here took 7.9 min wall on 8 cores (the signoff run 465 s of it, 55 core-minutes in all); one whole-circuit divide run is 0.53 core-minutes (budget) |
 | DR-10 phase-noise allocation | the budget holds sigma_t of 0.7 ps per edge (-148 dBc/Hz at 2.6 GHz) | allocation only: the .noise estimate is not built yet |
 | R2-1 MC pin faults hidden by labelling with MCQ | periods labelled by the MC pin at their opening OUT edge, every period counted; the own rows mc_first_div33 and mc_first_div32; `tests/test_count.py` reverses the pin and delays the modulus by one period | met: 33 and 32 in the first period after each change at every corner; a reversed pin and a late register are both caught by the tests |
