@@ -153,10 +153,18 @@ def average_current_ma(wave, start, end):
 
 
 # MODULUS FEEDBACK
-def launch_edge(wave, in_period, instant, polarity):
-    """The last input crossing of the launching polarity before an instant."""
+def launch_edges(wave, polarity):
+    """Input crossings of the polarity that launches Q2's fall."""
     amplitude = np.max(np.abs(wave["vin"]))
-    edges = crossings(wave["time"], wave["vin"], 0.0, 0.2 * amplitude, rising=(polarity == "rising"))
+    return crossings(wave["time"], wave["vin"], 0.0, 0.2 * amplitude, rising=(polarity == "rising"))
+
+
+def q2_falls(wave, vdd):
+    return crossings(wave["time"], wave["q2"], 0.0, 0.05 * vdd, rising=False)
+
+
+def launch_edge(edges, in_period, instant):
+    """The last launching input crossing before an instant, within one input period."""
     before = edges[edges < instant]
     if not before.size or instant - before[-1] > in_period:
         raise BenchError(f"no launching input edge within a period before {instant * 1e9:.3f} ns")
@@ -174,32 +182,31 @@ def settled_after(wave, start, vdd, high):
     return time[candidates[0]] if candidates.size else None
 
 
-def modulus_settling(wave, periods, in_period, polarity):
+def modulus_settling(wave, periods, in_period, launches, falls):
     """Assert and release times of MC5, in input periods, for every period with MC high."""
     time = wave["time"]
     vdd = 2.0 * supply_half(wave, periods[0][0])
-    q2_falls = crossings(time, wave["q2"], 0.0, 0.05 * vdd, rising=False)
     difference = wave["mc5p"] - wave["mc5n"]
     results = []
     for start, end, _count, label in periods:
         if label != 1:
             continue
-        launch_q2 = q2_falls[q2_falls < start]
+        launch_q2 = falls[falls < start]
         if not launch_q2.size:
             raise BenchError("no Q2 fall before an OUT edge")
         position = len(launch_q2) - 1
-        if position + WRAP_AFTER + 1 >= len(q2_falls):
+        if position + WRAP_AFTER + 1 >= len(falls):
             raise BenchError("the run ends before the modulus decision")
-        wrap = q2_falls[position + WRAP_AFTER]
-        decision = q2_falls[position + WRAP_AFTER + 1]
+        wrap = falls[position + WRAP_AFTER]
+        decision = falls[position + WRAP_AFTER + 1]
         if wrap >= end:
             raise BenchError("the counter wraps after the period ends")
-        launch = launch_edge(wave, in_period, wrap, polarity)
+        launch = launch_edge(launches, in_period, wrap)
         assert_time = genuine_assert(time, difference, wrap, end, in_period, vdd)
         settled = None if assert_time is None else settled_after(wave, assert_time, vdd, high=True)
         # never settled in the period: the period's end is printed, a bound that fails the row
         assert_periods = (end - launch) / in_period if settled is None else (settled - launch) / in_period
-        release_launch = launch_edge(wave, in_period, decision, polarity)
+        release_launch = launch_edge(launches, in_period, decision)
         released = settled_after(wave, release_launch, vdd, high=False)
         release_periods = (end - release_launch) / in_period if released is None \
             else (released - release_launch) / in_period
@@ -218,17 +225,14 @@ def genuine_assert(time, difference, start, end, in_period, vdd):
     return None
 
 
-def out_delays_ps(wave, periods, in_period, polarity):
+def out_delays_ps(periods, in_period, launches, falls):
     """From the launching input edge to each OUT rising edge, through Q2's fall."""
-    time = wave["time"]
-    vdd = 2.0 * supply_half(wave, periods[0][0])
-    q2_falls = crossings(time, wave["q2"], 0.0, 0.05 * vdd, rising=False)
     delays = []
     for start, _end, _count, _label in periods:
-        before = q2_falls[q2_falls < start]
+        before = falls[falls < start]
         if not before.size:
             raise BenchError("no Q2 fall before an OUT edge")
-        delays.append((start - launch_edge(wave, in_period, before[-1], polarity)) * 1e12)
+        delays.append((start - launch_edge(launches, in_period, before[-1])) * 1e12)
     return delays
 
 
@@ -252,11 +256,13 @@ def divide_figures(wave, settle, polarity, need=3):
     for previous, period in zip(periods, periods[1:]):
         if period[3] != previous[3]:
             lines.append(f"n{32 + period[3]}_first = {period[2]}")
+    launches = launch_edges(wave, polarity)
+    falls = q2_falls(wave, 2.0 * supply_half(wave, settle))
     try:
-        for assert_periods, release_periods in modulus_settling(wave, periods, in_period, polarity):
+        for assert_periods, release_periods in modulus_settling(wave, periods, in_period, launches, falls):
             lines.append(f"mc_settle = {assert_periods:.3f}")
             lines.append(f"mc_settle = {release_periods:.3f}")
-        delays = out_delays_ps(wave, periods, in_period, polarity)
+        delays = out_delays_ps(periods, in_period, launches, falls)
         lines.append(f"out_delay_ps = {float(np.median(delays)):.2f}")
     except BenchError as error:
         if not wrong:
