@@ -66,7 +66,7 @@ SWEEP_FINS := $(shell python3 -c "print(','.join('%.4e' % (2.0e9 + 25e6 * k) for
 sweep-fine: netlists
 	-signoff sim signoff/husdiv.toml divide --corner ff_cold,ss_cold --at fin=$(SWEEP_FINS) --at ain=0.4 \
 	    --samples 0 --out build/sweep
-	python3 benches/sweep_table.py build/sweep docs/sweep-fine.csv
+	python3 benches/sweep_table.py build/sweep doc/sweep-fine.csv
 
 clean:
 	rm -rf build
