@@ -10,7 +10,10 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "vin", "vsupply", "out", "mc", "q2", "mc5p", "mc5n", "idd")
-MC_GUARD_S = 1.0e-9        # MC must not cross within this of an OUT rising edge
+# the modulus register's setup and hold around OUT rising (kit dfrtp_1, D against CLK, fast edges, at
+# the slow corners: setup under 0.40 ns, hold negative); MC may not cross in this window
+MC_SETUP_S = 0.45e-9
+MC_HOLD_S = 0.10e-9
 ASSERT_HOLD_PERIODS = 2.0  # an MC5 rise shorter than this is a ripple glitch
 WRAP_AFTER = 3             # Q2 falls from OUT's launching fall to the counter's wrap
 SETTLED_SHARE = 0.1        # MC5 settled: within 10% of each rail
@@ -102,14 +105,17 @@ def cycle_counts(in_edges, period, out_edges):
 
 # LABELS
 def modulus_labels(wave, out_edges, threshold):
-    """The MC pin's level at each OUT rising edge; an MC edge too close to OUT is an error."""
+    """The MC pin's level at each OUT rising edge; an MC edge in the register's window is an error."""
     mc_edges = np.concatenate([
         crossings(wave["time"], wave["mc"], threshold, 0.1 * threshold, rising=True),
         crossings(wave["time"], wave["mc"], threshold, 0.1 * threshold, rising=False)])
     labels = []
     for edge in out_edges:
-        if mc_edges.size and np.min(np.abs(mc_edges - edge)) < MC_GUARD_S:
-            raise BenchError(f"MC changes within {MC_GUARD_S * 1e9:.1f} ns of OUT at {edge * 1e9:.2f} ns")
+        inside = (mc_edges > edge - MC_SETUP_S) & (mc_edges < edge + MC_HOLD_S)
+        if np.any(inside):
+            offset = (mc_edges[inside][0] - edge) * 1e9
+            raise BenchError(f"MC changes {offset:+.2f} ns from OUT at {edge * 1e9:.2f} ns, "
+                             "inside the register's setup and hold")
         labels.append(1 if value_at(wave["time"], wave["mc"], edge) > threshold else 0)
     return labels
 
@@ -280,16 +286,16 @@ def modulus_33_figures(wave, settle, need=3):
     return [f"n33 = {p[2]}" for p in periods]
 
 
-def edge_shift_ps(free, rippled, settle, window):
+def edge_shift_ps(free, rippled, start, window):
     """Peak-to-peak shift of OUT's rising edges against the ripple-free run, over one window."""
-    half = supply_half(free, settle)
+    half = supply_half(free, start)
     free_edges = crossings(free["time"], free["out"], half, 0.2 * half, rising=True)
     ripple_edges = crossings(rippled["time"], rippled["out"], half, 0.2 * half, rising=True)
     if free_edges.size < 4 or ripple_edges.size < 4:
         raise BenchError("too few OUT edges to compare")
-    if free_edges[-1] < settle + window:
+    if free_edges[-1] < start + window:
         raise BenchError("the run ends inside the ripple window")
-    chosen = free_edges[(free_edges >= settle) & (free_edges <= settle + window)]
+    chosen = free_edges[(free_edges >= start) & (free_edges <= start + window)]
     if chosen.size < 3:
         raise BenchError("fewer than three OUT edges in the ripple window")
     out_period = float(np.median(np.diff(free_edges)))
@@ -298,6 +304,62 @@ def edge_shift_ps(free, rippled, settle, window):
     if np.max(np.abs(shift)) > 0.25 * out_period:
         raise BenchError("an OUT edge moved by over a quarter period: the edges do not pair")
     return (float(np.max(shift)) - float(np.min(shift))) * 1e12
+
+
+def first_step(wave, settle):
+    """The rail's first rising step after settle, where it crosses the middle of its swing."""
+    window = wave["time"] >= 0.5 * settle
+    low, high = np.min(wave["vsupply"][window]), np.max(wave["vsupply"][window])
+    if high - low < 0.01:
+        raise BenchError(f"the rail moves {(high - low) * 1e3:.1f} mV: no ripple")
+    steps = crossings(wave["time"], wave["vsupply"], 0.5 * (low + high), 0.25 * (high - low))
+    steps = steps[steps >= 0.5 * settle]
+    if not steps.size:
+        raise BenchError("no rising step of the rail")
+    return float(steps[0])
+
+
+def ripple_figures(free, rippled_runs, settle, window):
+    """Per phase of the rail step: n33 for every period, the step's delay after OUT, the shift."""
+    half = supply_half(free, settle)
+    free_rises = crossings(free["time"], free["out"], half, 0.2 * half, rising=True)
+    lines = modulus_33_figures(free, settle)
+    for rippled in rippled_runs:
+        step = first_step(rippled, settle)
+        if step < settle:
+            raise BenchError(f"the rail steps at {step * 1e9:.2f} ns, before the settling time")
+        before = free_rises[free_rises <= step]
+        if not before.size:
+            raise BenchError("no OUT edge before the rail step")
+        lines += modulus_33_figures(rippled, settle)
+        lines.append(f"step_after_out_ns = {(step - before[-1]) * 1e9:.3f}")
+        lines.append(f"shift_ps = {edge_shift_ps(free, rippled, step, window):.2f}")
+    return lines
+
+
+def startup_time(wave, modulus=33):
+    """From the ramp's start (time 0) to the first OUT rising edge after which every period is right."""
+    time = wave["time"]
+    rail = float(np.median(wave["vsupply"][time >= 0.5 * time[-1]]))
+    if rail < 0.5:
+        raise BenchError(f"the rail ends at {rail:.2f} V: not up")
+    up = np.nonzero(wave["vsupply"] >= 0.9 * rail)[0]
+    half = 0.5 * rail
+    rises = crossings(time, wave["out"], half, 0.2 * half, rising=True)
+    rises = rises[rises >= time[up[0]]]
+    if rises.size < 4:
+        raise BenchError(f"{rises.size} OUT rising edges after the ramp, 4 needed")
+    in_edges, period = input_edges(wave)
+    counts = cycle_counts(in_edges, period, rises)
+    wrong = np.nonzero(counts != modulus)[0]
+    first_right = 0 if not wrong.size else int(wrong[-1]) + 1
+    return float(rises[first_right]), counts
+
+
+def startup_figures(wave, bound):
+    """The start-up time, then the count of every period from the bound on (not later)."""
+    start, _counts = startup_time(wave)
+    return [f"t_start_ns = {start * 1e9:.2f}"] + modulus_33_figures(wave, bound)
 
 
 # COMMAND
@@ -312,6 +374,7 @@ def main(argv=None):
     parser.add_argument("--launch", choices=("rising", "falling"),
                         help="input crossing that launches Q2's fall (divide)")
     parser.add_argument("--window-ns", type=float, default=100.0, help="ripple period")
+    parser.add_argument("--phases", type=int, default=12, help="ripple runs, one per phase of the step")
     args = parser.parse_args(argv)
     if args.bench == "divide" and args.launch is None:
         parser.error("divide needs --launch")
@@ -321,12 +384,11 @@ def main(argv=None):
         if args.bench == "divide":
             lines = divide_figures(read_waveforms(folder / "divide.dat"), settle, args.launch)
         elif args.bench == "startup":
-            lines = modulus_33_figures(read_waveforms(folder / "startup.dat"), settle)
+            lines = startup_figures(read_waveforms(folder / "startup.dat"), settle)
         else:
             free = read_waveforms(folder / "ripple_free.dat")
-            rippled = read_waveforms(folder / "ripple.dat")
-            lines = modulus_33_figures(rippled, settle)
-            lines.append(f"shift_ps = {edge_shift_ps(free, rippled, settle, args.window_ns * 1e-9):.2f}")
+            rippled = [read_waveforms(folder / f"ripple_{phase}.dat") for phase in range(args.phases)]
+            lines = ripple_figures(free, rippled, settle, args.window_ns * 1e-9)
     except BenchError as error:
         print(f"count: {error}", file=sys.stderr)
         return 1

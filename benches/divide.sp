@@ -1,11 +1,17 @@
 * Husdiv divide bench: input cycles per output period for both moduli, supply current, modulus settling
 
 .param fin=2.5e9 ain=0.4
-* OUT rises about 9 + 32 k input cycles from the defined start; MC moves half an output period
-* away from those edges, so that four periods of 32 and three of 33 follow the 12 ns settling time
-.param t_mc_rise={122/fin}
-.param t_mc_fall={219/fin}
-.param t_stop={272/fin}
+* OUT rises about 9 + 32 k input cycles from the defined start. The swallow counter's next modulus
+* (D of its register) moves half an output period away from OUT; the register, clocked by OUT, moves
+* MC a clock-to-Q after OUT rises at 137 and 236 cycles, and the IP takes MC on the OUT edge after
+* that. So five periods of 32, three of 33 and one of 32 follow the 12 ns settling time.
+* mc_phase > 0 moves MC instead at that share of an output period after those OUT edges
+.param mc_phase=0
+.param t_next_rise={122/fin}
+.param t_next_fall={219/fin}
+.param t_phase_rise={(137 + 32*mc_phase)/fin}
+.param t_phase_fall={(236 + 33*mc_phase)/fin}
+.param t_stop={305/fin}
 
 .include "$ROOT/spice/div45.spice"
 .include "$ROOT/spice/div8.spice"
@@ -27,9 +33,17 @@ rsn sn inn 50
 iref vdd iref 50u
 
 * MODULUS CONTROL AND RESET
-* PWLs with 100 ps edges through kit inverters; MC changes half an output period from OUT
-vmcb mcb 0 pwl(0 {vdd} {t_mc_rise} {vdd} {t_mc_rise+100p} 0 {t_mc_fall} 0 {t_mc_fall+100p} {vdd})
-xmcdrv mcb 0 0 vbench vbench mc sky130_fd_sc_hd__inv_1
+* the swallow counter's next modulus, D of its register: a PWL with 100 ps edges through a kit inverter
+vnextb nextb 0 pwl(0 {vdd} {t_next_rise} {vdd} {t_next_rise+100p} 0 {t_next_fall} 0 {t_next_fall+100p} {vdd})
+xnextdrv nextb 0 0 vbench vbench next sky130_fd_sc_hd__inv_1
+* its register, clocked by OUT (one of the three clock pins that OUT drives)
+xmcreg out next 0 0 vbench vbench mcreg sky130_fd_sc_hd__dfxtp_1
+* MC at another phase of the output period, for mc_phase > 0
+vphaseb phaseb 0 pwl(0 {vdd} {t_phase_rise} {vdd} {t_phase_rise+100p} 0 {t_phase_fall} 0 {t_phase_fall+100p} {vdd})
+xphasedrv phaseb 0 0 vbench vbench phase sky130_fd_sc_hd__inv_1
+* a kit multiplexer drives the MC pin: the register at mc_phase = 0, the PWL otherwise
+vsel sel 0 {mc_phase > 0 ? vdd : 0}
+xmcmux mcreg phase sel 0 0 vbench vbench mc sky130_fd_sc_hd__mux2_1
 vrstb rstb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xrstdrv rstb 0 0 vbench vbench rstn sky130_fd_sc_hd__inv_1
 
@@ -37,8 +51,7 @@ xrstdrv rstb 0 0 vbench vbench rstn sky130_fd_sc_hd__inv_1
 xdut vdd 0 inp inn iref mc rstn out husdiv
 
 * OUT LOAD
-* three counter flip-flop clock pins and the wire to them
-xload1 out 0 0 0 vbench vbench lq1 sky130_fd_sc_hd__dfxtp_1
+* three counter flip-flop clock pins (the MC register above is the first) and the wire to them
 xload2 out 0 0 0 vbench vbench lq2 sky130_fd_sc_hd__dfxtp_1
 xload3 out 0 0 0 vbench vbench lq3 sky130_fd_sc_hd__dfxtp_1
 cwire out 0 20f

@@ -1,19 +1,18 @@
-* Husdiv start-up bench: divide by 33 in the first output periods after the supply ramps from 0 V
+* Husdiv start-up bench: the start-up time, and divide by 33 in every output period from its bound on
 
 .param fin=2.6e9 ain=0.4
 .param t_ramp=10n
-* counting starts 100 ns in: the bias mirrors charge the input coupling caps to VCMI first, and the
-* counts are right from 40 to 80 ns after the ramp starts, depending on the corner
-.param t_stop={100n + 4.5*33/fin}
+* the start-up bound of the project's own row; counting starts here, and the run holds four periods more
+.param t_bound=125n
+.param t_stop={t_bound + 4.5*33/fin}
 
 .include "$ROOT/spice/div45.spice"
 .include "$ROOT/spice/div8.spice"
 .include "$ROOT/spice/husdiv.spice"
 
 * SUPPLIES
-* one rail for the IP and the bench cells, ramped from 0 V; no initial condition anywhere
+* one rail for the IP, the MC driver and the OUT load, ramped from 0 V; no initial condition anywhere
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
-vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
 
 * INPUT
 vsp sp 0 sin(0 {ain/2} {fin} 0 0 0)
@@ -22,21 +21,22 @@ rsp sp inp 50
 rsn sn inn 50
 
 * REFERENCE
-iref vdd iref 50u
+* the synthesizer's bias starts with the rail: IREF ramps with it
+iref vdd iref pwl(0 0 {t_ramp} 50u)
 
 * MODULUS HIGH, RESET HELD THROUGH THE RAMP
 vmcb mcb 0 0
-xmcdrv mcb 0 0 vbench vbench mc sky130_fd_sc_hd__inv_1
+xmcdrv mcb 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
 vrstb rstb 0 pwl(0 0 {t_ramp} {vdd} {t_ramp + 2n} {vdd} {t_ramp + 2.1n} 0)
-xrstdrv rstb 0 0 vbench vbench rstn sky130_fd_sc_hd__inv_1
+xrstdrv rstb 0 0 vdd vdd rstn sky130_fd_sc_hd__inv_1
 
 * PRESCALER
 xdut vdd 0 inp inn iref mc rstn out husdiv
 
 * OUT LOAD
-xload1 out 0 0 0 vbench vbench lq1 sky130_fd_sc_hd__dfxtp_1
-xload2 out 0 0 0 vbench vbench lq2 sky130_fd_sc_hd__dfxtp_1
-xload3 out 0 0 0 vbench vbench lq3 sky130_fd_sc_hd__dfxtp_1
+xload1 out 0 0 0 vdd vdd lq1 sky130_fd_sc_hd__dfxtp_1
+xload2 out 0 0 0 vdd vdd lq2 sky130_fd_sc_hd__dfxtp_1
+xload3 out 0 0 0 vdd vdd lq3 sky130_fd_sc_hd__dfxtp_1
 cwire out 0 20f
 
 .save v(inp) v(inn) v(vdd) v(out) v(mc) v(xdut.q2p) v(xdut.q2n) v(xdut.mc5p) v(xdut.mc5n) i(vdd)

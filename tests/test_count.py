@@ -198,13 +198,42 @@ def test_swapped_out_edge_is_caught():
         count.divide_figures(wave, SETTLE, "rising")
 
 
-def test_mc_change_just_before_out_is_caught():
+def swallow_mc(offset):
+    """MC moved by a register clocked by OUT: offset after the OUT edge that ends the period before."""
     wave = synthetic(LABELS)
-    periods, _edges, _period = count.measured_periods(wave, SETTLE)
-    edge = periods[3][0]
-    late = synthetic(LABELS, mc_changes=[(edge - 0.3e-9, True), (periods[7][0] - 6e-9, False)])
-    with pytest.raises(count.BenchError, match="MC changes"):
-        count.measured_periods(late, SETTLE)
+    rises = out_rises(wave)
+    changes, previous = [], 0
+    for number, label in enumerate([0] + LABELS):
+        if label != previous:
+            changes.append((rises[number - 1] + offset, bool(label)))
+            previous = label
+    return synthetic(LABELS, mc_changes=changes)
+
+
+@pytest.mark.parametrize("offset", [0.2e-9, 0.5e-9])
+def test_swallow_counter_timing_is_counted(offset):
+    # MC a clock-to-Q after OUT rises: the edge takes the old level, the next one the new
+    got = figures(count.divide_figures(swallow_mc(offset), SETTLE, "rising"))
+    assert set(got["n33"]) == {33}
+    assert set(got["n32"]) == {32}
+    assert got["n33_first"] == [33] and got["n32_first"] == [32]
+
+
+@pytest.mark.parametrize("offset", [0.05e-9, -0.05e-9, -0.40e-9])
+def test_mc_inside_setup_or_hold_is_caught(offset):
+    with pytest.raises(count.BenchError, match="setup and hold"):
+        count.measured_periods(swallow_mc(offset), SETTLE)
+
+
+def test_mc_just_outside_setup_takes_the_new_level():
+    # 0.55 ns before OUT rises: outside the 0.45 ns setup, so this edge already takes MC's new level
+    wave = synthetic(LABELS)
+    rises = out_rises(wave)
+    early = synthetic(LABELS, mc_changes=[(rises[4] - 0.55e-9, True), (rises[8] - 0.55e-9, False)])
+    periods, _edges, _period = count.measured_periods(early, SETTLE)
+    labels = {round(p[0] * 1e9, 1): p[3] for p in periods}
+    assert labels[round(rises[4] * 1e9, 1)] == 1
+    assert labels[round(rises[3] * 1e9, 1)] == 0
 
 
 def test_reversed_modulus_pin_is_caught():
@@ -242,6 +271,116 @@ def test_ripple_window_longer_than_the_run_fails():
     free = synthetic([1] * 4)
     with pytest.raises(count.BenchError):
         count.edge_shift_ps(free, free, SETTLE, 500e-9)
+
+
+# RIPPLE AT EVERY PHASE OF THE RAIL STEP
+def stepped(wave, instant, height=0.05):
+    """The same run with the rail stepping up at instant, over 100 ps, and back down 50 ns later."""
+    stepped_wave = dict(wave)
+    time = wave["time"]
+    shape = np.interp(time, [instant, instant + 100e-12, instant + 50e-9, instant + 50.1e-9], [0, 1, 1, 0])
+    stepped_wave["vsupply"] = wave["vsupply"] + height * shape
+    return stepped_wave
+
+
+def out_rises(wave):
+    return count.crossings(wave["time"], wave["out"], VDD / 2, 0.2 * VDD / 2, rising=True)
+
+
+def test_ripple_figures_per_phase():
+    free = synthetic([1] * 10)
+    rises = out_rises(free)
+    first = stepped(synthetic([1] * 10, out_shift={3: 10e-12, 6: -30e-12}), rises[1] + 2e-9)
+    second = stepped(synthetic([1] * 10, out_shift={4: 25e-12}), rises[2] + 7e-9)
+    values = figures(count.ripple_figures(free, [first, second], SETTLE, 100e-9))
+    assert values["shift_ps"] == pytest.approx([40.0, 25.0], abs=1.0)
+    assert values["step_after_out_ns"] == pytest.approx([2.05, 7.05], abs=0.01)  # mid-step
+    assert values["n33"] == [33] * len(values["n33"])
+
+
+def test_ripple_figures_keep_the_order_of_the_phases():
+    free = synthetic([1] * 10)
+    rises = out_rises(free)
+    small = stepped(synthetic([1] * 10, out_shift={4: 5e-12}), rises[1] + 3e-9)
+    large = stepped(synthetic([1] * 10, out_shift={4: 60e-12}), rises[1] + 3e-9)
+    assert figures(count.ripple_figures(free, [small, large], SETTLE, 100e-9))["shift_ps"] == \
+        pytest.approx([5.0, 60.0], abs=1.0)
+    assert figures(count.ripple_figures(free, [large, small], SETTLE, 100e-9))["shift_ps"] == \
+        pytest.approx([60.0, 5.0], abs=1.0)
+
+
+def test_shift_before_the_step_is_not_counted():
+    free = synthetic([1] * 10)
+    rises = out_rises(free)
+    rippled = stepped(synthetic([1] * 10, out_shift={2: 50e-12}), rises[3] + 1e-9)
+    assert figures(count.ripple_figures(free, [rippled], SETTLE, 100e-9))["shift_ps"] == \
+        pytest.approx([0.0], abs=1.0)
+
+
+def test_ripple_without_a_step_fails():
+    free = synthetic([1] * 10)
+    with pytest.raises(count.BenchError, match="no ripple"):
+        count.ripple_figures(free, [free], SETTLE, 100e-9)
+
+
+def test_ripple_step_before_settling_fails():
+    free = synthetic([1] * 10)
+    with pytest.raises(count.BenchError, match="before the settling"):
+        count.ripple_figures(free, [stepped(free, 0.8 * SETTLE)], SETTLE, 100e-9)
+
+
+def test_missing_phase_file_fails(tmp_path, monkeypatch):
+    free = synthetic([1] * 10)
+    rises = out_rises(free)
+    write(tmp_path / "ripple_free.dat", free)
+    for phase in range(3):
+        write(tmp_path / f"ripple_{phase}.dat", stepped(free, rises[1] + phase * 1e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert count.main(["ripple", "--settle-ns", "10", "--phases", "3"]) == 0
+    assert count.main(["ripple", "--settle-ns", "10", "--phases", "4"]) == 1
+
+
+# START-UP TIME
+def ramped(wave, ramp=2e-9):
+    ramped_wave = dict(wave)
+    ramped_wave["vsupply"] = VDD * np.clip(wave["time"] / ramp, 0.0, 1.0)
+    return ramped_wave
+
+
+def test_startup_time_is_the_edge_after_the_last_wrong_period():
+    wave = ramped(synthetic([1] * 8, drop_pulse=2, lead_periods=0))
+    rises = out_rises(wave)
+    start, counts = count.startup_time(wave)
+    assert list(counts[:2]) == [33, 66]
+    assert start == pytest.approx(rises[2], abs=1e-12)  # the edge that closes the 66-cycle period
+
+
+def test_startup_time_without_a_wrong_period_is_the_first_edge():
+    wave = ramped(synthetic([1] * 8, lead_periods=0))
+    start, _counts = count.startup_time(wave)
+    assert start == pytest.approx(out_rises(wave)[0], abs=1e-12)
+
+
+def test_late_wrong_period_moves_the_start_and_fails_the_count():
+    wave = ramped(synthetic([1] * 8, drop_pulse=5, lead_periods=0))
+    rises = out_rises(wave)
+    lines = figures(count.startup_figures(wave, rises[2] - 1e-9))
+    assert lines["t_start_ns"] == pytest.approx([rises[5] * 1e9], abs=0.01)
+    assert 66 in lines["n33"]
+
+
+def test_startup_without_the_rail_up_fails():
+    wave = ramped(synthetic([1] * 8, lead_periods=0))
+    wave["vsupply"] = 0.5 * wave["vsupply"] * (wave["time"] < 1e-9)
+    with pytest.raises(count.BenchError, match="not up"):
+        count.startup_time(wave)
+
+
+def test_startup_with_too_few_edges_fails():
+    wave = ramped(synthetic([1] * 8, lead_periods=0))
+    wave["out"] = np.where(wave["time"] < wave["time"][-1] - 25e-9, 0.0, wave["out"])
+    with pytest.raises(count.BenchError, match="OUT rising edges"):
+        count.startup_time(wave)
 
 
 # GARBLED OR MISSING INPUT
