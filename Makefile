@@ -7,7 +7,8 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists schematics main test unit signoff budget budget-measure sweep-fine clean
+.PHONY: all deps netlists schematics main test unit signoff budget budget-measure sweep-fine crossings \
+        sensitivity-min clean
 
 # MAIN JOB
 # the divide bench at tt, 2.5 GHz, 400 mVppd: counts and supply current
@@ -71,6 +72,54 @@ sweep-fine: deps netlists
 	-signoff sim signoff/husdiv.toml divide --corner ff_cold,ss_cold --at fin=$(SWEEP_FINS) --at ain=0.4 \
 	    --samples 0 --out build/sweep
 	python3 benches/sweep_table.py build/sweep doc/sweep-fine.csv
+
+# CROSSINGS (outside CI): the corners that the specification's ranges allow beside the sign-off's,
+# ss_cold included; each block's shortest bench, the divide bench over the band and at 2.8 GHz, and
+# the ripple bench, once each; a failed run goes into the table as FAILED
+CROSSINGS_CONFIG := crossings/husdiv-crossings.toml
+CROSSINGS_CORNERS := ss_cold,ss_cold_rclow,ff_hot_low,ff_cold_rchigh,sf_tt,fs_tt
+CROSSINGS_BLOCKS := bias_op,inbuf_gain,div45_divide,div45_sens,div45_selfosc,lshift_delay,div8_func,div8_delay
+CROSSINGS_DIVIDE := fin=2.0e9,2.3e9,2.6e9,2.8e9 ain=0.4
+CROSSINGS_RIPPLE := fin=2.6e9 ain=0.4
+CROSSINGS_JOBS := 3
+CROSSINGS_COMMAND := make crossings$(if $(filter command line,$(origin CROSSINGS_CONFIG)), CROSSINGS_CONFIG=$(CROSSINGS_CONFIG))
+SENSITIVITY_COMMAND := make sensitivity-min$(if $(filter command line,$(origin CROSSINGS_CONFIG)), CROSSINGS_CONFIG=$(CROSSINGS_CONFIG))
+comma := ,
+
+# one signoff sim call: $(1) its folder, $(2) benches, $(3) its --at sweeps; the report is $(1).log
+define crossings_sim
+	-start=$$(date +%s); \
+	signoff sim $(CROSSINGS_CONFIG) $(subst $(comma), ,$(2)) --corner $(CROSSINGS_CORNERS) \
+	    $(addprefix --at ,$(3)) --samples 0 -j $(CROSSINGS_JOBS) --out $(1) > $(1).log 2>&1; status=$$?; \
+	cat $(1).log; echo "signoff sim $(2): $$(( $$(date +%s) - start )) s wall"; exit $$status
+endef
+
+crossings: deps netlists
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(call crossings_sim,build/crossings/blocks,$(CROSSINGS_BLOCKS),)
+	$(call crossings_sim,build/crossings/divide,divide,$(CROSSINGS_DIVIDE))
+	$(call crossings_sim,build/crossings/ripple,ripple,$(CROSSINGS_RIPPLE))
+	python3 benches/crossings_table.py --config $(CROSSINGS_CONFIG) --limits signoff/husdiv.limits.toml \
+	    --corners $(CROSSINGS_CORNERS) --command "$(CROSSINGS_COMMAND)" \
+	    --runs build/crossings/blocks $(CROSSINGS_BLOCKS) \
+	    --runs build/crossings/divide divide $(CROSSINGS_DIVIDE) \
+	    --runs build/crossings/ripple ripple $(CROSSINGS_RIPPLE) --output doc/crossings.md
+
+# DR-14 (outside CI): the least input that divides, by bisection over ain with the divide bench,
+# 10 to 400 mVppd on a 5 mVppd grid, at the four corners and the crossings
+SENSITIVITY_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_cold_rclow,ff_hot_low,ff_cold_rchigh,sf_tt,fs_tt
+SENSITIVITY_FINS := 2.0e9,2.5e9,2.6e9
+sensitivity-min: deps netlists
+	rm -rf build/sensitivity-min
+	mkdir -p build/sensitivity-min
+	start=$$(date +%s); \
+	python3 benches/least_input.py search --config $(CROSSINGS_CONFIG) --corners $(SENSITIVITY_CORNERS) \
+	    --fin $(SENSITIVITY_FINS) --low 0.010 --high 0.400 --step 0.005 -j $(CROSSINGS_JOBS) \
+	    --work build/sensitivity-min --record build/sensitivity-min/record.json; status=$$?; \
+	echo "least_input search: $$(( $$(date +%s) - start )) s wall"; exit $$status
+	python3 benches/least_input.py table build/sensitivity-min/record.json doc/sensitivity-min.md \
+	    --command "$(SENSITIVITY_COMMAND)"
 
 clean:
 	rm -rf build
