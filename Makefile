@@ -7,8 +7,8 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists schematics main test unit signoff budget budget-measure sweep-fine crossings \
-        sensitivity-min clean
+.PHONY: all deps netlists main test unit signoff budget budget-measure sweep-fine crossings sensitivity-min \
+        clean
 
 # MAIN JOB
 # the divide bench at tt, 2.5 GHz, 400 mVppd: counts and supply current
@@ -54,10 +54,6 @@ budget-measure: deps netlists
 	python3 budget/budget.py
 
 netlists: $(NETLISTS)
-
-# the leaf schematics are typed out from their device lists
-schematics:
-	cd xschem && python3 leaves.py
 
 # LEAF NETLISTS
 # xschem needs a user folder, which an empty HOME lacks

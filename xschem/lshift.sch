@@ -4,142 +4,224 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=T}
-C {devices/lab_pin.sym} 180 0 0 1 {name=l2 lab=VBN}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {tail 150 uA at 10 uA/um} 250 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -30 0 0 {name=l5 lab=AN}
-C {devices/lab_pin.sym} 600 0 0 1 {name=l6 lab=INP}
-C {devices/lab_pin.sym} 640 30 0 0 {name=l7 lab=T}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l8 lab=VSS}
-T {input pair: fully steers the tail at 0.45 V in} 670 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M3 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l9 lab=AP}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l10 lab=INN}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l11 lab=T}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l12 lab=VSS}
-T {input pair} 1090 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 30 0 0 {name=l13 lab=AN}
-C {devices/lab_pin.sym} 1440 0 0 1 {name=l14 lab=AN}
-C {devices/lab_pin.sym} 1480 -30 0 0 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l16 lab=VDD}
-T {diode load: small swing, master of the mirrors} 1510 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 30 0 0 {name=l17 lab=AP}
-C {devices/lab_pin.sym} 1860 0 0 1 {name=l18 lab=AP}
-C {devices/lab_pin.sym} 1900 -30 0 0 {name=l19 lab=VDD}
-C {devices/lab_pin.sym} 1900 0 0 0 {name=l20 lab=VDD}
-T {diode load} 1930 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 240 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l21 lab=AN}
-C {devices/lab_pin.sym} 180 240 0 1 {name=l22 lab=AP}
-C {devices/lab_pin.sym} 220 210 0 0 {name=l23 lab=VDD}
-C {devices/lab_pin.sym} 220 240 0 0 {name=l24 lab=VDD}
-T {cross-coupled, 1/7 of the diode: idle side to VDD, no hysteresis} 250 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 240 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 270 0 0 {name=l25 lab=AP}
-C {devices/lab_pin.sym} 600 240 0 1 {name=l26 lab=AN}
-C {devices/lab_pin.sym} 640 210 0 0 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 640 240 0 0 {name=l28 lab=VDD}
-T {cross-coupled} 670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 240 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 270 0 0 {name=l29 lab=YP}
-C {devices/lab_pin.sym} 1020 240 0 1 {name=l30 lab=AN}
-C {devices/lab_pin.sym} 1060 210 0 0 {name=l31 lab=VDD}
-C {devices/lab_pin.sym} 1060 240 0 0 {name=l32 lab=VDD}
-T {mirror x1.33 of the AN diode: 200 uA pulls YP up} 1090 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 240 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 270 0 0 {name=l33 lab=YN}
-C {devices/lab_pin.sym} 1440 240 0 1 {name=l34 lab=AP}
-C {devices/lab_pin.sym} 1480 210 0 0 {name=l35 lab=VDD}
-C {devices/lab_pin.sym} 1480 240 0 0 {name=l36 lab=VDD}
-T {mirror of the AP diode: pulls YN up} 1510 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 240 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 270 0 0 {name=l37 lab=ZP}
-C {devices/lab_pin.sym} 1860 240 0 1 {name=l38 lab=AN}
-C {devices/lab_pin.sym} 1900 210 0 0 {name=l39 lab=VDD}
-C {devices/lab_pin.sym} 1900 240 0 0 {name=l40 lab=VDD}
-T {mirror of AN into the ZP diode} 1930 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 510 0 0 {name=l41 lab=ZN}
-C {devices/lab_pin.sym} 180 480 0 1 {name=l42 lab=AP}
-C {devices/lab_pin.sym} 220 450 0 0 {name=l43 lab=VDD}
-C {devices/lab_pin.sym} 220 480 0 0 {name=l44 lab=VDD}
-T {mirror of AP into the ZN diode} 250 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 480 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 450 0 0 {name=l45 lab=ZP}
-C {devices/lab_pin.sym} 600 480 0 1 {name=l46 lab=ZP}
-C {devices/lab_pin.sym} 640 510 0 0 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 640 480 0 0 {name=l48 lab=VSS}
-T {NMOS diode: 1:1 master} 670 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 480 0 0 {name=M17 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 450 0 0 {name=l49 lab=ZN}
-C {devices/lab_pin.sym} 1020 480 0 1 {name=l50 lab=ZN}
-C {devices/lab_pin.sym} 1060 510 0 0 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 1060 480 0 0 {name=l52 lab=VSS}
-T {NMOS diode: 1:1 master} 1090 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 480 0 0 {name=M18 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 450 0 0 {name=l53 lab=YN}
-C {devices/lab_pin.sym} 1440 480 0 1 {name=l54 lab=ZP}
-C {devices/lab_pin.sym} 1480 510 0 0 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 1480 480 0 0 {name=l56 lab=VSS}
-T {1:1 mirror: pulls YN down} 1510 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 480 0 0 {name=M19 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 450 0 0 {name=l57 lab=YP}
-C {devices/lab_pin.sym} 1860 480 0 1 {name=l58 lab=ZN}
-C {devices/lab_pin.sym} 1900 510 0 0 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 1900 480 0 0 {name=l60 lab=VSS}
-T {1:1 mirror: pulls YP down} 1930 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 750 0 0 {name=l61 lab=OUTP}
-C {devices/lab_pin.sym} 180 720 0 1 {name=l62 lab=YN}
-C {devices/lab_pin.sym} 220 690 0 0 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 220 720 0 0 {name=l64 lab=VDD}
-T {output inverter: 12 fF of div8 clock gates} 250 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 720 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 690 0 0 {name=l65 lab=OUTP}
-C {devices/lab_pin.sym} 600 720 0 1 {name=l66 lab=YN}
-C {devices/lab_pin.sym} 640 750 0 0 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} 640 720 0 0 {name=l68 lab=VSS}
-T {output inverter} 670 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 720 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 750 0 0 {name=l69 lab=OUTN}
-C {devices/lab_pin.sym} 1020 720 0 1 {name=l70 lab=YP}
-C {devices/lab_pin.sym} 1060 690 0 0 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 1060 720 0 0 {name=l72 lab=VDD}
-T {output inverter} 1090 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 720 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 690 0 0 {name=l73 lab=OUTN}
-C {devices/lab_pin.sym} 1440 720 0 1 {name=l74 lab=YP}
-C {devices/lab_pin.sym} 1480 750 0 0 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 1480 720 0 0 {name=l76 lab=VSS}
-T {output inverter} 1510 660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 720 0 0 {name=Cw1 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1880 690 0 0 {name=l77 lab=AP}
-C {devices/lab_pin.sym} 1880 750 0 0 {name=l78 lab=VSS}
-T {wire load estimate} 1930 660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 960 0 0 {name=Cw2 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 930 0 0 {name=l79 lab=AN}
-C {devices/lab_pin.sym} 200 990 0 0 {name=l80 lab=VSS}
-T {wire load estimate} 250 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 960 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 620 930 0 0 {name=l81 lab=YP}
-C {devices/lab_pin.sym} 620 990 0 0 {name=l82 lab=VSS}
-T {wire load estimate} 670 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 960 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 930 0 0 {name=l83 lab=YN}
-C {devices/lab_pin.sym} 1040 990 0 0 {name=l84 lab=VSS}
-T {wire load estimate} 1090 900 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=INP}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=INN}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=VBN}
-C {devices/opin.sym} -400 200 0 0 {name=p6 lab=OUTP}
-C {devices/opin.sym} -400 240 0 0 {name=p7 lab=OUTN}
-T {lshift: MCML to CMOS; NMOS pair on a 150 uA VBN tail into PMOS diodes with weak cross-coupled loads, mirrored into push-pull nodes, then inverters; OUTP follows INP} -400 -160 0 0 0.3 0.3 {}
-T {typed out by xschem/leaves.py: edit the device list there} -400 -120 0 0 0.2 0.2 {}
+T {lshift: MCML to CMOS; NMOS pair on a 150 uA VBN tail into PMOS diodes with weak cross-coupled loads,
+mirrored into push-pull nodes, then inverters; OUTP follows INP} -640 -480 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -640 -320 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -640 440 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -640 200 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -640 260 0 0 {name=p4 lab=INN}
+C {devices/ipin.sym} -640 320 0 0 {name=p5 lab=VBN}
+C {devices/opin.sym} 1500 0 0 0 {name=p6 lab=OUTP}
+C {devices/opin.sym} 1800 0 0 0 {name=p7 lab=OUTN}
+N -640 -320 1800 -320 {lab=VDD}
+N -640 440 1800 440 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -20 320 0 0 {name=M1 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 150 uA at 10 uA/um} 20 370 0 0 0.2 0.2 {}
+N -640 320 -40 320 {lab=VBN}
+N 0 350 0 440 {lab=VSS}
+N 0 320 7.5 320 {lab=VSS}
+N 7.5 320 7.5 350 {lab=VSS}
+N 7.5 350 0 350 {lab=VSS}
+N 0 260 0 290 {}
+C {sky130_fd_pr/nfet_01v8.sym} -120 200 0 0 {name=M2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair: fully steers
+the tail at 0.45 V in} -420 215 0 0 0.2 0.2 {}
+N -640 200 -140 200 {lab=INP}
+N -100 230 -100 260 {}
+N -100 260 0 260 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 200 0 1 {name=M3 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 200 0 1 {name=l1 lab=INN}
+T {input pair} 150 215 0 0 0.2 0.2 {}
+N 100 230 100 260 {}
+N 0 260 100 260 {}
+N -100 200 0 200 {lab=VSS}
+N 0 200 100 200 {lab=VSS}
+N 0 200 0 160 {lab=VSS}
+C {devices/lab_pin.sym} 0 160 0 1 {name=l2 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -340 -200 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode load: small swing,
+master of the mirrors} -600 -215 0 0 0.2 0.2 {}
+N -320 -230 -320 -320 {lab=VDD}
+N -320 -200 -312.5 -200 {lab=VDD}
+N -312.5 -200 -312.5 -230 {lab=VDD}
+N -312.5 -230 -320 -230 {lab=VDD}
+N -360 -200 -380 -200 {lab=AN}
+N -380 -200 -380 -140 {lab=AN}
+N -380 -140 -320 -140 {lab=AN}
+N -320 -170 -320 -140 {lab=AN}
+N -320 -140 -100 -140 {lab=AN}
+N -380 -140 -440 -140 {lab=AN}
+C {devices/lab_pin.sym} -440 -140 0 0 {name=l3 lab=AN}
+N -100 -170 -100 -140 {lab=AN}
+N -100 -140 -100 0 {lab=AN}
+N -100 0 -100 170 {lab=AN}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -200 0 1 {name=M5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode load} 400 -250 0 0 0.2 0.2 {}
+N 320 -230 320 -320 {lab=VDD}
+N 320 -200 312.5 -200 {lab=VDD}
+N 312.5 -200 312.5 -230 {lab=VDD}
+N 312.5 -230 320 -230 {lab=VDD}
+N 360 -200 380 -200 {lab=AP}
+N 380 -200 380 -140 {lab=AP}
+N 380 -140 320 -140 {lab=AP}
+N 320 -170 320 -140 {lab=AP}
+N 320 -140 100 -140 {lab=AP}
+N 380 -140 440 -140 {lab=AP}
+C {devices/lab_pin.sym} 440 -140 0 1 {name=l4 lab=AP}
+N 100 -170 100 -140 {lab=AP}
+N 100 -140 100 0 {lab=AP}
+N 100 0 100 170 {lab=AP}
+N 380 -200 560 -200 {lab=AP}
+C {sky130_fd_pr/pfet_01v8.sym} -80 -200 0 1 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled, 1/7 of the diode:
+idle side to VDD, no hysteresis} -330 -115 0 0 0.2 0.2 {}
+N -100 -230 -100 -320 {lab=VDD}
+N -100 -200 -107.5 -200 {lab=VDD}
+N -107.5 -200 -107.5 -230 {lab=VDD}
+N -107.5 -230 -100 -230 {lab=VDD}
+N -60 -200 -40 -200 {lab=AP}
+N -40 -200 40 -140 {lab=AP}
+N 40 -140 100 -140 {lab=AP}
+C {sky130_fd_pr/pfet_01v8.sym} 80 -200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled} 110 -115 0 0 0.2 0.2 {}
+N 100 -230 100 -320 {lab=VDD}
+N 100 -200 107.5 -200 {lab=VDD}
+N 107.5 -200 107.5 -230 {lab=VDD}
+N 107.5 -230 100 -230 {lab=VDD}
+N 60 -200 40 -200 {lab=AN}
+N 40 -200 -40 -140 {lab=AN}
+N -40 -140 -100 -140 {lab=AN}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 -200 0 0 {name=l5 lab=AN}
+T {mirror x1.33 of the AN diode:
+200 uA pulls YP up} 810 -300 0 0 0.2 0.2 {}
+N 800 -230 800 -320 {lab=VDD}
+N 800 -200 807.5 -200 {lab=VDD}
+N 807.5 -200 807.5 -230 {lab=VDD}
+N 807.5 -230 800 -230 {lab=VDD}
+N 800 -170 800 -60 {lab=YP}
+N 800 -60 800 0 {lab=YP}
+N 800 0 800 170 {lab=YP}
+N 800 -60 860 -60 {lab=YP}
+C {devices/lab_pin.sym} 860 -60 0 1 {name=l6 lab=YP}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -200 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 -200 0 0 {name=l7 lab=AP}
+T {mirror of the AP diode:
+pulls YN up} 1010 -300 0 0 0.2 0.2 {}
+N 1000 -230 1000 -320 {lab=VDD}
+N 1000 -200 1007.5 -200 {lab=VDD}
+N 1007.5 -200 1007.5 -230 {lab=VDD}
+N 1007.5 -230 1000 -230 {lab=VDD}
+N 1000 -170 1000 -60 {lab=YN}
+N 1000 -60 1000 0 {lab=YN}
+N 1000 0 1000 170 {lab=YN}
+N 1000 -60 1060 -60 {lab=YN}
+C {devices/lab_pin.sym} 1060 -60 0 1 {name=l8 lab=YN}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -200 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -200 0 0 {name=l9 lab=AN}
+T {mirror of AN into
+the ZP diode} 1210 -300 0 0 0.2 0.2 {}
+N 1200 -230 1200 -320 {lab=VDD}
+N 1200 -200 1207.5 -200 {lab=VDD}
+N 1207.5 -200 1207.5 -230 {lab=VDD}
+N 1207.5 -230 1200 -230 {lab=VDD}
+N 1200 -170 1200 120 {}
+N 1200 120 1200 170 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -200 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror of AP into
+the ZN diode} 610 -300 0 0 0.2 0.2 {}
+N 600 -230 600 -320 {lab=VDD}
+N 600 -200 607.5 -200 {lab=VDD}
+N 607.5 -200 607.5 -230 {lab=VDD}
+N 607.5 -230 600 -230 {lab=VDD}
+N 600 -170 600 120 {}
+N 600 120 600 170 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 200 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NMOS diode: 1:1 master} 1215 260 0 0 0.2 0.2 {}
+N 1200 230 1200 440 {lab=VSS}
+N 1200 200 1207.5 200 {lab=VSS}
+N 1207.5 200 1207.5 230 {lab=VSS}
+N 1207.5 230 1200 230 {lab=VSS}
+N 1160 200 1140 200 {}
+N 1140 200 1140 120 {}
+N 1140 120 1200 120 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 1 {name=M17 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NMOS diode: 1:1 master} 470 260 0 0 0.2 0.2 {}
+N 600 230 600 440 {lab=VSS}
+N 600 200 592.5 200 {lab=VSS}
+N 592.5 200 592.5 230 {lab=VSS}
+N 592.5 230 600 230 {lab=VSS}
+N 640 200 660 200 {}
+N 660 200 660 120 {}
+N 660 120 600 120 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 1 {name=M18 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1:1 mirror: pulls YN down} 930 260 0 0 0.2 0.2 {}
+N 1000 230 1000 440 {lab=VSS}
+N 1000 200 992.5 200 {lab=VSS}
+N 992.5 200 992.5 230 {lab=VSS}
+N 992.5 230 1000 230 {lab=VSS}
+N 1040 200 1140 200 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=M19 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1:1 mirror: pulls YP down} 730 260 0 0 0.2 0.2 {}
+N 800 230 800 440 {lab=VSS}
+N 800 200 807.5 200 {lab=VSS}
+N 807.5 200 807.5 230 {lab=VSS}
+N 807.5 230 800 230 {lab=VSS}
+N 660 200 760 200 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output inverter: 12 fF
+of div8 clock gates} 1430 -300 0 0 0.2 0.2 {}
+N 1420 -230 1420 -320 {lab=VDD}
+N 1420 -200 1427.5 -200 {lab=VDD}
+N 1427.5 -200 1427.5 -230 {lab=VDD}
+N 1427.5 -230 1420 -230 {lab=VDD}
+N 1380 -200 1360 -200 {lab=YN}
+N 1360 -200 1360 0 {lab=YN}
+N 1420 -170 1420 0 {lab=OUTP}
+N 1420 0 1500 0 {lab=OUTP}
+C {devices/lab_pin.sym} 1360 0 0 0 {name=l10 lab=YN}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output inverter} 1430 260 0 0 0.2 0.2 {}
+N 1420 230 1420 440 {lab=VSS}
+N 1420 200 1427.5 200 {lab=VSS}
+N 1427.5 200 1427.5 230 {lab=VSS}
+N 1427.5 230 1420 230 {lab=VSS}
+N 1380 200 1360 200 {lab=YN}
+N 1360 200 1360 0 {lab=YN}
+N 1420 0 1420 170 {lab=OUTP}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output inverter} 1730 -300 0 0 0.2 0.2 {}
+N 1720 -230 1720 -320 {lab=VDD}
+N 1720 -200 1727.5 -200 {lab=VDD}
+N 1727.5 -200 1727.5 -230 {lab=VDD}
+N 1727.5 -230 1720 -230 {lab=VDD}
+N 1680 -200 1660 -200 {lab=YP}
+N 1660 -200 1660 0 {lab=YP}
+N 1720 -170 1720 0 {lab=OUTN}
+N 1720 0 1800 0 {lab=OUTN}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l11 lab=YP}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output inverter} 1730 260 0 0 0.2 0.2 {}
+N 1720 230 1720 440 {lab=VSS}
+N 1720 200 1727.5 200 {lab=VSS}
+N 1727.5 200 1727.5 230 {lab=VSS}
+N 1727.5 230 1720 230 {lab=VSS}
+N 1680 200 1660 200 {lab=YP}
+N 1660 200 1660 0 {lab=YP}
+N 1720 0 1720 170 {lab=OUTN}
+C {devices/capa.sym} 60 30 0 1 {name=Cw1 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 60 60 0 1 {name=l12 lab=VSS}
+T {wire load estimate} 110 20 0 0 0.2 0.2 {}
+N 100 0 60 0 {lab=AP}
+C {devices/capa.sym} -60 30 0 0 {name=Cw2 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -60 60 0 0 {name=l13 lab=VSS}
+T {wire load estimate} -200 20 0 0 0.2 0.2 {}
+N -100 0 -60 0 {lab=AN}
+C {devices/capa.sym} 860 30 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 860 60 0 1 {name=l14 lab=VSS}
+T {wire load estimate} 875 75 0 0 0.2 0.2 {}
+N 800 0 860 0 {lab=YP}
+C {devices/capa.sym} 1060 30 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1060 60 0 1 {name=l15 lab=VSS}
+T {wire load estimate} 1075 75 0 0 0.2 0.2 {}
+N 1000 0 1060 0 {lab=YN}

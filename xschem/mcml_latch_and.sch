@@ -4,99 +4,146 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MCS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=S1}
-C {devices/lab_pin.sym} 180 0 0 1 {name=l2 lab=CKP}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {sensing clock device: 50 uA quiescent; small, so self-oscillation x4 sits at 3.2-3.8 GHz} 250 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=MA1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -30 0 0 {name=l5 lab=X}
-C {devices/lab_pin.sym} 600 0 0 1 {name=l6 lab=AP}
-C {devices/lab_pin.sym} 640 30 0 0 {name=l7 lab=S1}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l8 lab=VSS}
-T {lower pair on Q2} 670 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MA2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l9 lab=QP}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l10 lab=AN}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l11 lab=S1}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l12 lab=VSS}
-T {lower pair, as MA1} 1090 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MM1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -30 0 0 {name=l13 lab=QN}
-C {devices/lab_pin.sym} 1440 0 0 1 {name=l14 lab=MC5P}
-C {devices/lab_pin.sym} 1480 30 0 0 {name=l15 lab=X}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l16 lab=VSS}
-T {MC5 switch above the Q2 pair: a gap between MC5P and MC5N edges cuts only the Q2-high branch} 1510 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 0 {name=MM2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -30 0 0 {name=l17 lab=QP}
-C {devices/lab_pin.sym} 1860 0 0 1 {name=l18 lab=MC5N}
-C {devices/lab_pin.sym} 1900 30 0 0 {name=l19 lab=X}
-C {devices/lab_pin.sym} 1900 0 0 0 {name=l20 lab=VSS}
-T {MC5 switch, as MM1} 1930 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MK L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 210 0 0 {name=l21 lab=QP}
-C {devices/lab_pin.sym} 180 240 0 1 {name=l22 lab=VDD}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l23 lab=X}
-C {devices/lab_pin.sym} 220 240 0 0 {name=l24 lab=VSS}
-T {keeper: X keeps a path to Q=0 while MC5P and MC5N are both low} 250 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 240 0 0 {name=Cw5 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 620 210 0 0 {name=l25 lab=X}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l26 lab=VSS}
-T {wire load estimate} 670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MCH L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 210 0 0 {name=l27 lab=S2}
-C {devices/lab_pin.sym} 1020 240 0 1 {name=l28 lab=CKN}
-C {devices/lab_pin.sym} 1060 270 0 0 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 1060 240 0 0 {name=l30 lab=VSS}
-T {hold clock device: 100 uA quiescent, twice the sensing side so a 300 mVppd CK still latches} 1090 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 240 0 0 {name=MH1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 210 0 0 {name=l31 lab=QN}
-C {devices/lab_pin.sym} 1440 240 0 1 {name=l32 lab=QP}
-C {devices/lab_pin.sym} 1480 270 0 0 {name=l33 lab=S2}
-C {devices/lab_pin.sym} 1480 240 0 0 {name=l34 lab=VSS}
-T {latch pair: strong regeneration at the hold current (sensitivity at 2.0-2.6 GHz)} 1510 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 240 0 0 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 210 0 0 {name=l35 lab=QP}
-C {devices/lab_pin.sym} 1860 240 0 1 {name=l36 lab=QN}
-C {devices/lab_pin.sym} 1900 270 0 0 {name=l37 lab=S2}
-C {devices/lab_pin.sym} 1900 240 0 0 {name=l38 lab=VSS}
-T {latch pair, as MH1} 1930 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 480 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 450 0 0 {name=l39 lab=S2}
-C {devices/lab_pin.sym} 200 510 0 0 {name=l40 lab=VSS}
-T {wire load estimate} 250 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 480 0 0 {name=RP W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 620 510 0 0 {name=l42 lab=QP}
-C {devices/lab_pin.sym} 600 480 0 1 {name=l43 lab=VSS}
-T {load, about 2 kohm: 0.41 V swing at 700 mVppd CK, 0.32 V at 300} 670 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 480 0 0 {name=RN W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1040 450 0 0 {name=l44 lab=VDD}
-C {devices/lab_pin.sym} 1040 510 0 0 {name=l45 lab=QN}
-C {devices/lab_pin.sym} 1020 480 0 1 {name=l46 lab=VSS}
-T {load, as RP} 1090 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1460 480 0 0 {name=Cw1 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1460 450 0 0 {name=l47 lab=QP}
-C {devices/lab_pin.sym} 1460 510 0 0 {name=l48 lab=VSS}
-T {wire load estimate} 1510 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 480 0 0 {name=Cw2 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1880 450 0 0 {name=l49 lab=QN}
-C {devices/lab_pin.sym} 1880 510 0 0 {name=l50 lab=VSS}
-T {wire load estimate} 1930 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 720 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 690 0 0 {name=l51 lab=S1}
-C {devices/lab_pin.sym} 200 750 0 0 {name=l52 lab=VSS}
-T {wire load estimate} 250 660 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=CKP}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=CKN}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=AP}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=AN}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=MC5P}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=MC5N}
-C {devices/opin.sym} -400 320 0 0 {name=p9 lab=QP}
-C {devices/opin.sym} -400 360 0 0 {name=p10 lab=QN}
-T {mcml_latch_and: master latch with D = AND(A, MC5) merged; MC5 (CMOS) stacked above A} -400 -160 0 0 0.3 0.3 {}
-T {typed out by xschem/leaves.py: edit the device list there} -400 -120 0 0 0.2 0.2 {}
+T {mcml_latch_and: master latch with D = AND(A, MC5) merged; MC5 (CMOS) stacked above A} -500 -420 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -500 -300 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -500 600 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -500 440 0 0 {name=p3 lab=CKP}
+C {devices/ipin.sym} -500 520 0 0 {name=p4 lab=CKN}
+C {devices/ipin.sym} -500 320 0 0 {name=p5 lab=AP}
+C {devices/ipin.sym} -500 380 0 0 {name=p6 lab=AN}
+C {devices/ipin.sym} -500 160 0 0 {name=p7 lab=MC5P}
+C {devices/ipin.sym} -500 260 0 0 {name=p8 lab=MC5N}
+C {devices/opin.sym} 1400 0 0 0 {name=p9 lab=QP}
+C {devices/opin.sym} 1400 -100 0 0 {name=p10 lab=QN}
+N -500 -300 1400 -300 {lab=VDD}
+N -500 600 1400 600 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 440 0 0 {name=MCS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sensing clock device: 50 uA
+quiescent; small, so self-oscillation
+x4 sits at 3.2-3.8 GHz} 295 490 0 0 0.2 0.2 {}
+N -500 440 240 440 {lab=CKP}
+N 280 470 280 600 {lab=VSS}
+N 280 440 287.5 440 {lab=VSS}
+N 287.5 440 287.5 470 {lab=VSS}
+N 287.5 470 280 470 {lab=VSS}
+N 280 380 280 410 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MA1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lower pair on Q2} -300 335 0 0 0.2 0.2 {}
+N -500 320 -20 320 {lab=AP}
+N 20 350 20 380 {}
+N 20 380 280 380 {}
+N 20 220 20 290 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 320 0 1 {name=MA2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 320 0 1 {name=l1 lab=AN}
+T {lower pair, as MA1} 570 335 0 0 0.2 0.2 {}
+N 540 350 540 380 {}
+N 280 380 540 380 {}
+N 540 380 640 380 {}
+N 540 290 540 0 {lab=QP}
+N 20 320 60 320 {lab=VSS}
+N 60 320 280 320 {lab=VSS}
+N 280 320 540 320 {lab=VSS}
+N 280 320 280 280 {lab=VSS}
+C {devices/lab_pin.sym} 280 280 0 1 {name=l2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -120 160 0 0 {name=MM1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MC5 switch above the Q2 pair:
+a gap between MC5P and MC5N
+edges cuts only the Q2-high branch} -480 175 0 0 0.2 0.2 {}
+N -500 160 -140 160 {lab=MC5P}
+N -100 190 -100 220 {}
+N -100 220 20 220 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 160 0 1 {name=MM2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 160 0 1 {name=l3 lab=MC5N}
+T {MC5 switch, as MM1} 150 80 0 0 0.2 0.2 {}
+N 140 190 140 220 {}
+N 20 220 60 220 {}
+N 60 220 140 220 {}
+N 140 220 340 220 {}
+N -100 160 20 160 {lab=VSS}
+N 20 160 140 160 {lab=VSS}
+N 20 160 20 120 {lab=VSS}
+C {devices/lab_pin.sym} 20 120 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 160 0 0 {name=MK L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 160 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 440 160 0 1 {name=l6 lab=VSS}
+T {keeper: X keeps a path to Q=0
+while MC5P and MC5N are both low} 350 60 0 0 0.2 0.2 {}
+N 340 160 440 160 {lab=VSS}
+N 340 190 340 220 {}
+N 340 130 340 0 {lab=QP}
+C {devices/capa.sym} 60 250 0 0 {name=Cw5 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} -90 240 0 0 0.2 0.2 {}
+N 60 280 60 320 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=MCH L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 440 0 0 {name=l7 lab=CKN}
+T {hold clock device: 100 uA quiescent,
+twice the sensing side so a
+300 mVppd CK still latches} 935 490 0 0 0.2 0.2 {}
+N 920 470 920 600 {lab=VSS}
+N 920 440 927.5 440 {lab=VSS}
+N 927.5 440 927.5 470 {lab=VSS}
+N 927.5 470 920 470 {lab=VSS}
+N 920 380 920 410 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 320 0 0 {name=MH1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1130 320 0 1 {name=l8 lab=VSS}
+T {latch pair: strong regeneration
+at the hold current
+(sensitivity at 2.0-2.6 GHz)} 1060 180 0 0 0.2 0.2 {}
+N 1040 320 1130 320 {lab=VSS}
+N 1040 350 1040 380 {}
+N 920 380 1040 380 {}
+N 1040 380 1180 380 {}
+N 1000 320 980 320 {}
+N 980 320 860 260 {}
+N 860 260 800 260 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 1 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 710 320 0 0 {name=l9 lab=VSS}
+T {latch pair, as MH1} 640 200 0 0 0.2 0.2 {}
+N 800 320 710 320 {lab=VSS}
+N 800 350 800 380 {}
+N 800 380 920 380 {}
+N 840 320 860 320 {}
+N 860 320 980 260 {}
+N 980 260 1040 260 {}
+C {devices/capa.sym} 1180 440 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 1195 480 0 0 0.2 0.2 {}
+N 1180 380 1180 410 {}
+N 1180 470 1180 600 {lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 140 -200 0 1 {name=RP W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 -200 0 1 {name=l10 lab=VSS}
+T {load, about 2 kohm: 0.41 V
+swing at 700 mVppd CK,
+0.32 V at 300} 220 -215 0 0 0.2 0.2 {}
+N 140 -230 140 -300 {lab=VDD}
+N 140 -170 140 0 {lab=QP}
+N 140 0 140 130 {lab=QP}
+N 140 0 340 0 {lab=QP}
+N 340 0 540 0 {lab=QP}
+N 540 0 800 0 {lab=QP}
+N 800 0 1200 0 {lab=QP}
+N 1200 0 1400 0 {lab=QP}
+N 800 0 800 260 {lab=QP}
+N 800 260 800 290 {lab=QP}
+C {sky130_fd_pr/res_high_po.sym} -100 -200 0 0 {name=RN W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -120 -200 0 0 {name=l11 lab=VSS}
+T {load, as RP} -260 -205 0 0 0.2 0.2 {}
+N -100 -230 -100 -300 {lab=VDD}
+N -100 -170 -100 -100 {lab=QN}
+N -100 -100 -100 130 {lab=QN}
+N -100 -100 1040 -100 {lab=QN}
+N 1040 -100 1300 -100 {lab=QN}
+N 1300 -100 1400 -100 {lab=QN}
+N 1040 -100 1040 260 {lab=QN}
+N 1040 260 1040 290 {lab=QN}
+C {devices/capa.sym} 1200 60 0 0 {name=Cw1 value=2f m=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 90 0 0 {name=l12 lab=VSS}
+T {wire load estimate} 1260 50 0 0 0.2 0.2 {}
+N 1200 0 1200 30 {lab=QP}
+C {devices/capa.sym} 1300 -50 0 0 {name=Cw2 value=2f m=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 -20 0 0 {name=l13 lab=VSS}
+T {wire load estimate} 1190 -75 0 0 0.2 0.2 {}
+N 1300 -100 1300 -80 {lab=QN}
+C {devices/capa.sym} 640 440 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 655 480 0 0 0.2 0.2 {}
+N 640 380 640 410 {}
+N 640 470 640 600 {lab=VSS}

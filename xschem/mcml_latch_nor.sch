@@ -4,93 +4,136 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MCS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=S1}
-C {devices/lab_pin.sym} 180 0 0 1 {name=l2 lab=CKP}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {sensing clock device: 50 uA quiescent; small, so self-oscillation x4 sits at 3.2-3.8 GHz} 250 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=MB1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -30 0 0 {name=l5 lab=QP}
-C {devices/lab_pin.sym} 600 0 0 1 {name=l6 lab=BP}
-C {devices/lab_pin.sym} 640 30 0 0 {name=l7 lab=S1}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l8 lab=VSS}
-T {lower pair on Q3: a switch near triode, same levels as the upper pair} 670 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MB2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l9 lab=X}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l10 lab=BN}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l11 lab=S1}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l12 lab=VSS}
-T {lower pair, as MB1} 1090 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MA1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -30 0 0 {name=l13 lab=QP}
-C {devices/lab_pin.sym} 1440 0 0 1 {name=l14 lab=AP}
-C {devices/lab_pin.sym} 1480 30 0 0 {name=l15 lab=X}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l16 lab=VSS}
-T {upper pair on Q2} 1510 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 0 {name=MA2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -30 0 0 {name=l17 lab=QN}
-C {devices/lab_pin.sym} 1860 0 0 1 {name=l18 lab=AN}
-C {devices/lab_pin.sym} 1900 30 0 0 {name=l19 lab=X}
-C {devices/lab_pin.sym} 1900 0 0 0 {name=l20 lab=VSS}
-T {upper pair, as MA1} 1930 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 240 0 0 {name=Cw5 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 210 0 0 {name=l21 lab=X}
-C {devices/lab_pin.sym} 200 270 0 0 {name=l22 lab=VSS}
-T {wire load estimate} 250 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 240 0 0 {name=MCH L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 210 0 0 {name=l23 lab=S2}
-C {devices/lab_pin.sym} 600 240 0 1 {name=l24 lab=CKN}
-C {devices/lab_pin.sym} 640 270 0 0 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 640 240 0 0 {name=l26 lab=VSS}
-T {hold clock device: 100 uA quiescent, twice the sensing side so a 300 mVppd CK still latches} 670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MH1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 210 0 0 {name=l27 lab=QN}
-C {devices/lab_pin.sym} 1020 240 0 1 {name=l28 lab=QP}
-C {devices/lab_pin.sym} 1060 270 0 0 {name=l29 lab=S2}
-C {devices/lab_pin.sym} 1060 240 0 0 {name=l30 lab=VSS}
-T {latch pair: strong regeneration at the hold current (sensitivity at 2.0-2.6 GHz)} 1090 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 240 0 0 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 210 0 0 {name=l31 lab=QP}
-C {devices/lab_pin.sym} 1440 240 0 1 {name=l32 lab=QN}
-C {devices/lab_pin.sym} 1480 270 0 0 {name=l33 lab=S2}
-C {devices/lab_pin.sym} 1480 240 0 0 {name=l34 lab=VSS}
-T {latch pair, as MH1} 1510 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 240 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1880 210 0 0 {name=l35 lab=S2}
-C {devices/lab_pin.sym} 1880 270 0 0 {name=l36 lab=VSS}
-T {wire load estimate} 1930 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 480 0 0 {name=RP W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 450 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 200 510 0 0 {name=l38 lab=QP}
-C {devices/lab_pin.sym} 180 480 0 1 {name=l39 lab=VSS}
-T {load, about 2 kohm: 0.41 V swing at 700 mVppd CK, 0.32 V at 300} 250 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 480 0 0 {name=RN W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l40 lab=VDD}
-C {devices/lab_pin.sym} 620 510 0 0 {name=l41 lab=QN}
-C {devices/lab_pin.sym} 600 480 0 1 {name=l42 lab=VSS}
-T {load, as RP} 670 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 480 0 0 {name=Cw1 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 450 0 0 {name=l43 lab=QP}
-C {devices/lab_pin.sym} 1040 510 0 0 {name=l44 lab=VSS}
-T {wire load estimate} 1090 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1460 480 0 0 {name=Cw2 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1460 450 0 0 {name=l45 lab=QN}
-C {devices/lab_pin.sym} 1460 510 0 0 {name=l46 lab=VSS}
-T {wire load estimate} 1510 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 480 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1880 450 0 0 {name=l47 lab=S1}
-C {devices/lab_pin.sym} 1880 510 0 0 {name=l48 lab=VSS}
-T {wire load estimate} 1930 420 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=CKP}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=CKN}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=AP}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=AN}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=BP}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=BN}
-C {devices/opin.sym} -400 320 0 0 {name=p9 lab=QP}
-C {devices/opin.sym} -400 360 0 0 {name=p10 lab=QN}
-T {mcml_latch_nor: master latch with D = NOR(A, B) merged; B on the clock device, A stacked} -400 -160 0 0 0.3 0.3 {}
-T {typed out by xschem/leaves.py: edit the device list there} -400 -120 0 0 0.2 0.2 {}
+T {mcml_latch_nor: master latch with D = NOR(A, B) merged; B on the clock device, A stacked} -500 -420 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -500 -300 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -500 600 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -500 440 0 0 {name=p3 lab=CKP}
+C {devices/ipin.sym} -500 520 0 0 {name=p4 lab=CKN}
+C {devices/ipin.sym} -500 160 0 0 {name=p5 lab=AP}
+C {devices/ipin.sym} -500 220 0 0 {name=p6 lab=AN}
+C {devices/ipin.sym} -500 260 0 0 {name=p7 lab=BP}
+C {devices/ipin.sym} -500 320 0 0 {name=p8 lab=BN}
+C {devices/opin.sym} 1200 0 0 0 {name=p9 lab=QP}
+C {devices/opin.sym} 1200 -100 0 0 {name=p10 lab=QN}
+N -500 -300 1200 -300 {lab=VDD}
+N -500 600 1200 600 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 130 440 0 0 {name=MCS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sensing clock device: 50 uA
+quiescent; small, so self-oscillation
+x4 sits at 3.2-3.8 GHz} 165 490 0 0 0.2 0.2 {}
+N -500 440 110 440 {lab=CKP}
+N 150 470 150 600 {lab=VSS}
+N 150 440 157.5 440 {lab=VSS}
+N 157.5 440 157.5 470 {lab=VSS}
+N 157.5 470 150 470 {lab=VSS}
+N 150 380 150 410 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 1 {name=MB1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 320 0 1 {name=l1 lab=BP}
+T {lower pair on Q3: a switch
+near triode, same levels
+as the upper pair} 330 335 0 0 0.2 0.2 {}
+N 280 350 280 380 {}
+N 150 380 280 380 {}
+N 280 380 400 380 {}
+N 280 290 280 0 {lab=QP}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MB2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lower pair, as MB1} -300 335 0 0 0.2 0.2 {}
+N -500 320 -20 320 {lab=BN}
+N 20 350 20 380 {}
+N 20 380 150 380 {}
+N 20 220 20 290 {}
+N 20 320 60 320 {lab=VSS}
+N 60 320 150 320 {lab=VSS}
+N 150 320 280 320 {lab=VSS}
+N 150 320 150 280 {lab=VSS}
+C {devices/lab_pin.sym} 150 280 0 1 {name=l2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -120 160 0 0 {name=MA1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {upper pair on Q2} -400 175 0 0 0.2 0.2 {}
+N -500 160 -140 160 {lab=AP}
+N -100 190 -100 220 {}
+N -100 220 20 220 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 160 0 1 {name=MA2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 160 0 1 {name=l3 lab=AN}
+T {upper pair, as MA1} 150 80 0 0 0.2 0.2 {}
+N 140 190 140 220 {}
+N 20 220 60 220 {}
+N 60 220 140 220 {}
+N -100 160 20 160 {lab=VSS}
+N 20 160 140 160 {lab=VSS}
+N 20 160 20 120 {lab=VSS}
+C {devices/lab_pin.sym} 20 120 0 0 {name=l4 lab=VSS}
+C {devices/capa.sym} 60 250 0 0 {name=Cw5 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} -90 240 0 0 0.2 0.2 {}
+N 60 280 60 320 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MCH L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 440 0 0 {name=l5 lab=CKN}
+T {hold clock device: 100 uA quiescent,
+twice the sensing side so a
+300 mVppd CK still latches} 735 490 0 0 0.2 0.2 {}
+N 720 470 720 600 {lab=VSS}
+N 720 440 727.5 440 {lab=VSS}
+N 727.5 440 727.5 470 {lab=VSS}
+N 727.5 470 720 470 {lab=VSS}
+N 720 380 720 410 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 0 {name=MH1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 930 320 0 1 {name=l6 lab=VSS}
+T {latch pair: strong regeneration
+at the hold current
+(sensitivity at 2.0-2.6 GHz)} 860 180 0 0 0.2 0.2 {}
+N 840 320 930 320 {lab=VSS}
+N 840 350 840 380 {}
+N 720 380 840 380 {}
+N 840 380 980 380 {}
+N 800 320 780 320 {}
+N 780 320 660 260 {}
+N 660 260 600 260 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 1 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 510 320 0 0 {name=l7 lab=VSS}
+T {latch pair, as MH1} 440 200 0 0 0.2 0.2 {}
+N 600 320 510 320 {lab=VSS}
+N 600 350 600 380 {}
+N 600 380 720 380 {}
+N 640 320 660 320 {}
+N 660 320 780 260 {}
+N 780 260 840 260 {}
+C {devices/capa.sym} 980 440 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 995 480 0 0 0.2 0.2 {}
+N 980 380 980 410 {}
+N 980 470 980 600 {lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -100 -200 0 0 {name=RP W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -120 -200 0 0 {name=l8 lab=VSS}
+T {load, about 2 kohm: 0.41 V
+swing at 700 mVppd CK,
+0.32 V at 300} -400 -215 0 0 0.2 0.2 {}
+N -100 -230 -100 -300 {lab=VDD}
+N -100 -170 -100 0 {lab=QP}
+N -100 0 -100 130 {lab=QP}
+N -100 0 280 0 {lab=QP}
+N 280 0 600 0 {lab=QP}
+N 600 0 1000 0 {lab=QP}
+N 1000 0 1200 0 {lab=QP}
+N 600 0 600 260 {lab=QP}
+N 600 260 600 290 {lab=QP}
+C {sky130_fd_pr/res_high_po.sym} 140 -200 0 1 {name=RN W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 -200 0 1 {name=l9 lab=VSS}
+T {load, as RP} 220 -205 0 0 0.2 0.2 {}
+N 140 -230 140 -300 {lab=VDD}
+N 140 -170 140 -100 {lab=QN}
+N 140 -100 140 130 {lab=QN}
+N 140 -100 840 -100 {lab=QN}
+N 840 -100 1100 -100 {lab=QN}
+N 1100 -100 1200 -100 {lab=QN}
+N 840 -100 840 260 {lab=QN}
+N 840 260 840 290 {lab=QN}
+C {devices/capa.sym} 1000 60 0 0 {name=Cw1 value=2f m=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1000 90 0 0 {name=l10 lab=VSS}
+T {wire load estimate} 1060 50 0 0 0.2 0.2 {}
+N 1000 0 1000 30 {lab=QP}
+C {devices/capa.sym} 1100 -50 0 0 {name=Cw2 value=2f m=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 -20 0 0 {name=l11 lab=VSS}
+T {wire load estimate} 990 -75 0 0 0.2 0.2 {}
+N 1100 -100 1100 -80 {lab=QN}
+C {devices/capa.sym} 400 440 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 415 480 0 0 0.2 0.2 {}
+N 400 380 400 410 {}
+N 400 470 400 600 {lab=VSS}
