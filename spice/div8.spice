@@ -5,9 +5,10 @@ XB VDD VSS A AB B BB dcvsl_tff
 XC VDD VSS B BB C CB dcvsl_tff
 * modulus OR and its complement
 XOR VDD VSS A AB B BB C CB MCQ MC5P MC5N mc_or
-* C retimed on the next Q2 fall, so OUT's edge passes one flop and the driver, not the ripple
+* C retimed on the next Q2 fall, so OUT's edge passes one flop and the driver, not the ripple;
+* the driver inverts RB, so OUT rises on RB's fall (NMOS) without waiting for R's PMOS rise
 XR VDD VSS CKP CKN C CB R RB dcvsl_dff
-XD VDD VSS R OUT outdrv
+XD VDD VSS RB OUT outdrv
 * wire load estimates on the counter and retime outputs
 CwA A VSS 2f
 CwAB AB VSS 2f

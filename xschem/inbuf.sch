@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {inbuf: 100 ohm termination, AC-coupled limiting NMOS pair, AC-coupled onto the clock gates at VBCK} -1300 -560 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -1300 -400 0 1 {name=p1 lab=VDD}
+T {inbuf: 100 ohm termination, AC-coupled limiting NMOS pair, AC-coupled onto the clock gates at VBCK;
+the loads hang from VDDI, fed by a current source and filtered, so a rail step reaches the clock bias slowly} -1300 -820 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -1300 -640 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1300 460 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1300 -160 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -1300 40 0 0 {name=p4 lab=INN}
@@ -14,7 +15,7 @@ C {devices/ipin.sym} -1300 400 0 0 {name=p6 lab=VBCK}
 C {devices/ipin.sym} -1300 110 0 0 {name=p7 lab=VCMI}
 C {devices/opin.sym} 1200 -280 0 0 {name=p8 lab=CKP}
 C {devices/opin.sym} 1200 -40 0 0 {name=p9 lab=CKN}
-N -1300 -400 1200 -400 {lab=VDD}
+N -1300 -640 1200 -640 {lab=VDD}
 N -1300 460 1200 460 {lab=VSS}
 T {R1, R2, R3: 150 ohm each; three in parallel: 50 ohm from INP to the tap} -1180 -250 0 0 0.2 0.2 {}
 T {R4, R5, R6: 150 ohm each; three in parallel: 50 ohm from INN to the tap} -1180 70 0 0 0.2 0.2 {}
@@ -115,7 +116,7 @@ C {devices/lab_pin.sym} 160 -300 0 1 {name=l13 lab=VSS}
 T {770 ohm load: gain 3
 with the pair, limits
 near 1.1 Vppd} 220 -330 0 0 0.2 0.2 {}
-N 140 -330 140 -400 {lab=VDD}
+N 140 -330 140 -400 {lab=VDDI}
 N 140 -270 140 -200 {}
 N 140 -200 140 -180 {}
 N 140 -180 140 170 {}
@@ -124,7 +125,7 @@ C {devices/lab_pin.sym} -160 -300 0 0 {name=l14 lab=VSS}
 T {770 ohm load: gain 3
 with the pair, limits
 near 1.1 Vppd} -420 -330 0 0 0.2 0.2 {}
-N -140 -330 -140 -400 {lab=VDD}
+N -140 -330 -140 -400 {lab=VDDI}
 N -140 -270 -140 -180 {}
 N -140 -180 -140 60 {}
 N -140 60 -140 170 {}
@@ -180,3 +181,62 @@ N 100 410 100 460 {lab=VSS}
 C {devices/capa.sym} -660 -30 0 0 {name=Cw6 value=5f m=1 footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -660 0 0 0 {name=l23 lab=VSS}
 T {wire load estimate} -700 15 0 0 0.2 0.2 {}
+N -140 -400 140 -400 {lab=VDDI}
+N 140 -400 520 -400 {lab=VDDI}
+N 520 -400 700 -400 {lab=VDDI}
+N 700 -400 780 -400 {lab=VDDI}
+N 780 -400 840 -400 {lab=VDDI}
+C {sky130_fd_pr/pfet_01v8.sym} -420 -560 0 0 {name=MB L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS diode, 50 uA} -380 -600 0 0 0.2 0.2 {}
+N -400 -590 -400 -640 {lab=VDD}
+N -400 -560 -392.5 -560 {lab=VDD}
+N -392.5 -560 -392.5 -590 {lab=VDD}
+N -392.5 -590 -400 -590 {lab=VDD}
+N -440 -560 -460 -560 {lab=VBP}
+N -460 -560 -460 -500 {lab=VBP}
+N -460 -500 -400 -500 {lab=VBP}
+N -400 -530 -400 -500 {lab=VBP}
+C {sky130_fd_pr/nfet_01v8.sym} -420 -440 0 0 {name=MN L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {50 uA from VBN at 10 uA/um} -380 -450 0 0 0.2 0.2 {}
+N -400 -500 -400 -470 {lab=VBP}
+C {devices/lab_pin.sym} -440 -440 0 0 {name=l24 lab=VBN}
+C {devices/lab_pin.sym} -400 -410 0 1 {name=l25 lab=VSS}
+N -400 -440 -392.5 -440 {lab=VSS}
+N -392.5 -440 -392.5 -410 {lab=VSS}
+N -392.5 -410 -400 -410 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -560 -560 2 0 {name=C6 W=20 L=20 MF=1 spiceprefix=X model=cap_mim_m3_1}
+T {0.8 pF: VBP follows the rail,
+so MS keeps its current
+through a step} -760 -580 0 0 0.2 0.2 {}
+N -560 -590 -560 -640 {lab=VDD}
+N -560 -530 -560 -500 {lab=VBP}
+N -560 -500 -460 -500 {lab=VBP}
+N -400 -500 480 -500 {lab=VBP}
+N 480 -500 480 -560 {lab=VBP}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -560 0 0 {name=MS L=0.5 W=168 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1.05 mA source, 21 x MB: 80% of the
+pair's 1.3 mA, so a rail step moves
+no current into VDDI} 540 -620 0 0 0.2 0.2 {}
+N 520 -590 520 -640 {lab=VDD}
+N 520 -560 527.5 -560 {lab=VDD}
+N 527.5 -560 527.5 -590 {lab=VDD}
+N 527.5 -590 520 -590 {lab=VDD}
+N 520 -530 520 -400 {lab=VDDI}
+C {sky130_fd_pr/res_high_po.sym} 700 -520 0 0 {name=R13 W=5.73 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 680 -520 0 0 {name=l26 lab=VSS}
+T {300 ohm: the other 0.25 mA,
+75 mV; with MD a 10 ns filter} 560 -470 0 0 0.2 0.2 {}
+N 700 -550 700 -640 {lab=VDD}
+N 700 -490 700 -400 {lab=VDDI}
+C {devices/capa.sym} 780 -430 2 0 {name=Cw7 value=10f m=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 780 -460 0 0 {name=l27 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -480 0 0 {name=MD L=10 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {32 pF gate decap on the
+loads' rail VDDI (7.9 fF/um2)} 1000 -560 0 0 0.2 0.2 {}
+N 860 -480 840 -480 {lab=VDDI}
+N 840 -480 840 -400 {lab=VDDI}
+C {devices/lab_pin.sym} 900 -510 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 900 -450 0 1 {name=l29 lab=VSS}
+N 900 -480 907.5 -480 {lab=VSS}
+N 907.5 -480 907.5 -450 {lab=VSS}
+N 907.5 -450 900 -450 {lab=VSS}
