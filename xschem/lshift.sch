@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lshift: MCML to CMOS; NMOS pair on a 150 uA VBN tail into PMOS diodes with weak cross-coupled loads,
+T {lshift: MCML to CMOS; NMOS pair on a 200 uA VBN tail into PMOS diodes with weak cross-coupled loads,
 mirrored into push-pull nodes, then inverters; OUTP follows INP} -640 -480 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -640 -320 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -640 440 0 1 {name=p2 lab=VSS}
@@ -15,8 +15,9 @@ C {devices/opin.sym} 1500 0 0 0 {name=p6 lab=OUTP}
 C {devices/opin.sym} 1800 0 0 0 {name=p7 lab=OUTN}
 N -640 -320 1800 -320 {lab=VDD}
 N -640 440 1800 440 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -20 320 0 0 {name=M1 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail 150 uA at 10 uA/um} 20 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 320 0 0 {name=M1 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 200 uA at 10 uA/um: Q2 of 0.3 V a side
+still switches it at ss, 1.62 V, -40 C} 20 370 0 0 0.2 0.2 {}
 N -640 320 -40 320 {lab=VBN}
 N 0 350 0 440 {lab=VSS}
 N 0 320 7.5 320 {lab=VSS}
@@ -38,9 +39,9 @@ N -100 200 0 200 {lab=VSS}
 N 0 200 100 200 {lab=VSS}
 N 0 200 0 160 {lab=VSS}
 C {devices/lab_pin.sym} 0 160 0 1 {name=l2 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -340 -200 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {diode load: small swing,
-master of the mirrors} -600 -215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -340 -200 0 0 {name=M4 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode load: small swing, master of the mirrors;
+6 um, so its low Vsg leaves the pair Vds at ss, 1.62 V, -40 C} -600 -215 0 0 0.2 0.2 {}
 N -320 -230 -320 -320 {lab=VDD}
 N -320 -200 -312.5 -200 {lab=VDD}
 N -312.5 -200 -312.5 -230 {lab=VDD}
@@ -55,7 +56,7 @@ C {devices/lab_pin.sym} -440 -140 0 0 {name=l3 lab=AN}
 N -100 -170 -100 -140 {lab=AN}
 N -100 -140 -100 0 {lab=AN}
 N -100 0 -100 170 {lab=AN}
-C {sky130_fd_pr/pfet_01v8.sym} 340 -200 0 1 {name=M5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -200 0 1 {name=M5 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {diode load} 400 -250 0 0 0.2 0.2 {}
 N 320 -230 320 -320 {lab=VDD}
 N 320 -200 312.5 -200 {lab=VDD}
@@ -73,7 +74,7 @@ N 100 -140 100 0 {lab=AP}
 N 100 0 100 170 {lab=AP}
 N 380 -200 560 -200 {lab=AP}
 C {sky130_fd_pr/pfet_01v8.sym} -80 -200 0 1 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {cross-coupled, 1/7 of the diode:
+T {cross-coupled, 1/14 of the diode:
 idle side to VDD, no hysteresis} -330 -115 0 0 0.2 0.2 {}
 N -100 -230 -100 -320 {lab=VDD}
 N -100 -200 -107.5 -200 {lab=VDD}
@@ -91,10 +92,10 @@ N 107.5 -230 100 -230 {lab=VDD}
 N 60 -200 40 -200 {lab=AN}
 N 40 -200 -40 -140 {lab=AN}
 N -40 -140 -100 -140 {lab=AN}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=M8 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -200 0 0 {name=l5 lab=AN}
 T {mirror x1.33 of the AN diode:
-200 uA pulls YP up} 810 -300 0 0 0.2 0.2 {}
+270 uA pulls YP up} 810 -300 0 0 0.2 0.2 {}
 N 800 -230 800 -320 {lab=VDD}
 N 800 -200 807.5 -200 {lab=VDD}
 N 807.5 -200 807.5 -230 {lab=VDD}
@@ -104,7 +105,7 @@ N 800 -60 800 0 {lab=YP}
 N 800 0 800 170 {lab=YP}
 N 800 -60 860 -60 {lab=YP}
 C {devices/lab_pin.sym} 860 -60 0 1 {name=l6 lab=YP}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -200 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -200 0 0 {name=M9 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -200 0 0 {name=l7 lab=AP}
 T {mirror of the AP diode:
 pulls YN up} 1010 -300 0 0 0.2 0.2 {}
@@ -117,7 +118,7 @@ N 1000 -60 1000 0 {lab=YN}
 N 1000 0 1000 170 {lab=YN}
 N 1000 -60 1060 -60 {lab=YN}
 C {devices/lab_pin.sym} 1060 -60 0 1 {name=l8 lab=YN}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -200 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -200 0 0 {name=M10 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -200 0 0 {name=l9 lab=AN}
 T {mirror of AN into
 the ZP diode} 1210 -300 0 0 0.2 0.2 {}
@@ -127,7 +128,7 @@ N 1207.5 -200 1207.5 -230 {lab=VDD}
 N 1207.5 -230 1200 -230 {lab=VDD}
 N 1200 -170 1200 120 {}
 N 1200 120 1200 170 {}
-C {sky130_fd_pr/pfet_01v8.sym} 580 -200 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -200 0 0 {name=M11 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {mirror of AP into
 the ZN diode} 610 -300 0 0 0.2 0.2 {}
 N 600 -230 600 -320 {lab=VDD}
