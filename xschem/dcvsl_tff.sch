@@ -99,9 +99,9 @@ N 460 140 460 170 {lab=M}
 C {devices/capa.sym} 260 290 0 0 {name=CwM value=0.5f m=1 footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 260 320 0 0 {name=l6 lab=VSS}
 T {wire load estimate} 275 335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 -100 0 0 {name=SP1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {cross-coupled load, half
-the series tree} 1530 -115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -100 0 0 {name=SP1 L=0.15 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Q pull-up, 1.75 um, weak: Q falls fast
+at the wrap 111 to 000} 1530 -115 0 0 0.2 0.2 {}
 N 1440 -130 1440 -200 {lab=VDD}
 N 1440 -100 1447.5 -100 {lab=VDD}
 N 1447.5 -100 1447.5 -130 {lab=VDD}
@@ -111,8 +111,9 @@ N 1380 -100 1300 -40 {lab=QB}
 N 1300 -40 1240 -40 {lab=QB}
 N 1440 -70 1440 -40 {lab=Q}
 N 1440 -40 1440 100 {lab=Q}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -100 0 1 {name=SP2 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {cross-coupled load} 1040 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -100 0 1 {name=SP2 L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {QB pull-up, 3.5 um, strong: QB rises
+fast at the wrap and clocks the next toggle} 1040 -100 0 0 0.2 0.2 {}
 N 1240 -130 1240 -200 {lab=VDD}
 N 1240 -100 1232.5 -100 {lab=VDD}
 N 1232.5 -100 1232.5 -130 {lab=VDD}
@@ -131,16 +132,16 @@ N 1120 320 1127.5 320 {lab=VSS}
 N 1127.5 320 1127.5 350 {lab=VSS}
 N 1127.5 350 1120 350 {lab=VSS}
 N 1120 260 1120 290 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=SN2 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=SN2 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l8 lab=M}
-T {D pulls QB low, as wide
-as the foot} 850 235 0 0 0.2 0.2 {}
+T {M pulls QB low; 4.5 um writes QB low
+against SP2 when Q rises} 850 235 0 0 0.2 0.2 {}
 N 1020 230 1020 260 {}
 N 1020 260 1120 260 {}
 N 1020 40 1020 170 {lab=QB}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 1 {name=SN3 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 1 {name=SN3 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l9 lab=MB}
-T {DB pulls Q low} 1250 215 0 0 0.2 0.2 {}
+T {MB pulls Q low, as SN2} 1250 215 0 0 0.2 0.2 {}
 N 1220 230 1220 260 {}
 N 1120 260 1220 260 {}
 N 1220 260 1260 260 {}

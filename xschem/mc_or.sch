@@ -71,33 +71,33 @@ N 780 -180 772.5 -180 {lab=VDD}
 N 772.5 -180 772.5 -210 {lab=VDD}
 N 772.5 -210 780 -210 {lab=VDD}
 N 780 -150 780 -120 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 1 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 1 {name=M7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l8 lab=CB}
 C {devices/lab_pin.sym} 890 260 0 0 {name=l9 lab=VSS}
 T {/C nearest the output: C is last;
-wide, /C rises late} 1030 280 0 0 0.2 0.2 {}
+4 um, /C rises late and X2 drives M9} 1030 280 0 0 0.2 0.2 {}
 N 980 260 890 260 {lab=VSS}
 N 980 290 980 350 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 1 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 1 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 380 0 1 {name=l10 lab=MCQ}
-T {MCQ settled long before} 1030 420 0 0 0.2 0.2 {}
+T {MCQ settled long before; as wide as M7} 1030 420 0 0 0.2 0.2 {}
 N 980 410 980 500 {lab=VSS}
 N 980 380 972.5 380 {lab=VSS}
 N 972.5 380 972.5 410 {lab=VSS}
 N 972.5 410 980 410 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -60 0 1 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -60 0 1 {name=M9 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -60 0 0 {name=l11 lab=VDD}
 T {NOR2 series, X2 (from C)
-nearest the output;
-4 um into 15 fF} 510 0 0 0 0.2 0.2 {}
+nearest the output; 10 um: MC5P up
+on 15 fF before MC5N falls} 510 0 0 0 0.2 0.2 {}
 N 500 -60 400 -60 {lab=VDD}
 N 500 -30 500 150 {lab=MC5P}
 N 500 150 500 320 {lab=MC5P}
 N 500 150 530 150 {lab=MC5P}
 C {devices/lab_pin.sym} 530 150 0 1 {name=l12 lab=MC5P}
 N 540 -60 660 -60 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -180 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {NOR2 series} 510 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -180 0 0 {name=M10 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {NOR2 series, as M9} 510 -290 0 0 0.2 0.2 {}
 N 500 -210 500 -300 {lab=VDD}
 N 500 -180 507.5 -180 {lab=VDD}
 N 507.5 -180 507.5 -210 {lab=VDD}
@@ -105,8 +105,8 @@ N 507.5 -210 500 -210 {lab=VDD}
 N 500 -150 500 -90 {}
 N 340 -180 460 -180 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 380 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NOR2 pull-down, 1 um: release
-matched to MC5N rise} 250 425 0 0 0.2 0.2 {}
+T {NOR2 pull-down, 1 um: MC5P falls
+after MC5N rises at the release} 250 425 0 0 0.2 0.2 {}
 N 420 410 420 500 {lab=VSS}
 N 420 380 427.5 380 {lab=VSS}
 N 427.5 380 427.5 410 {lab=VSS}
@@ -155,16 +155,16 @@ N 1520 380 1527.5 380 {lab=VSS}
 N 1527.5 380 1527.5 410 {lab=VSS}
 N 1527.5 410 1520 410 {lab=VSS}
 N 1520 350 1520 320 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 -60 0 1 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 -60 0 1 {name=M17 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 -60 0 1 {name=l18 lab=C}
 C {devices/lab_pin.sym} 2210 -60 0 0 {name=l19 lab=VDD}
 T {NOR2(C,/MCQ), C nearest the
-output; 2 um, C falls early} 2150 0 0 0 0.2 0.2 {}
+output; 2.5 um, C falls early} 2150 0 0 0 0.2 0.2 {}
 N 2300 -60 2210 -60 {lab=VDD}
 N 2300 -30 2300 100 {}
 N 2300 100 2300 320 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 -180 0 1 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {NOR2 series} 2310 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 -180 0 1 {name=M18 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {NOR2 series, as M17} 2310 -290 0 0 0.2 0.2 {}
 N 2300 -210 2300 -300 {lab=VDD}
 N 2300 -180 2292.5 -180 {lab=VDD}
 N 2292.5 -180 2292.5 -210 {lab=VDD}
@@ -211,15 +211,15 @@ N 1810 -120 1810 100 {lab=MC5N}
 N 1810 100 1810 230 {lab=MC5N}
 N 1810 100 1850 100 {lab=MC5N}
 C {devices/lab_pin.sym} 1850 100 0 1 {name=l21 lab=MC5N}
-C {sky130_fd_pr/nfet_01v8.sym} 1830 260 0 1 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1830 260 0 1 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 260 0 0 {name=l22 lab=VSS}
 T {NAND2 series, Y2 (from C) nearest the
-output; 1 um: assert matched to MC5P rise} 1870 285 0 0 0.2 0.2 {}
+output; 2 um: MC5N falls just after MC5P rises} 1870 285 0 0 0.2 0.2 {}
 N 1810 260 1720 260 {lab=VSS}
 N 1810 290 1810 350 {}
 N 1850 260 1980 260 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1790 380 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NAND2 series} 1830 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1790 380 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NAND2 series, as M23} 1830 430 0 0 0.2 0.2 {}
 N 1810 410 1810 500 {lab=VSS}
 N 1810 380 1817.5 380 {lab=VSS}
 N 1817.5 380 1817.5 410 {lab=VSS}
