@@ -75,7 +75,7 @@ sweep-fine: deps netlists
 CROSSINGS_CONFIG := crossings/husdiv-crossings.toml
 CROSSINGS_CORNERS := ss_cold,ss_cold_rclow,ff_hot_low,ff_cold_rchigh,sf_tt,fs_tt
 CROSSINGS_BLOCKS := bias_op,inbuf_gain,div45_divide,div45_sens,div45_selfosc,lshift_delay,div8_func,div8_delay
-CROSSINGS_DIVIDE := fin=2.0e9,2.3e9,2.6e9,2.8e9 ain=0.4
+CROSSINGS_DIVIDE := fin=2.0e9,2.3e9,2.6e9,2.8e9 ain=0.4 mc_phase=0
 CROSSINGS_RIPPLE := fin=2.6e9 ain=0.4
 CROSSINGS_JOBS := 3
 CROSSINGS_COMMAND := make crossings$(if $(filter command line,$(origin CROSSINGS_CONFIG)), CROSSINGS_CONFIG=$(CROSSINGS_CONFIG))

@@ -25,6 +25,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossings_table import TableError, read_group  # noqa: E402
 
 BENCH = "divide"
+# MC from the swallow counter's register clocked by OUT; the other phases are the own rows' business
+MC_TIMING = "mc_phase=0"
 MODULI = {"n32": 32, "n33": 33}
 
 
@@ -98,7 +100,7 @@ def verdict_of(figures):
 def judge_run(folder, corner, fin, ain):
     """The verdict of one run: its report folder.log and its --out folder."""
     try:
-        group = read_group(folder, [BENCH], [f"fin={fin!r}", f"ain={ain!r}"], [corner])
+        group = read_group(folder, [BENCH], [f"fin={fin!r}", f"ain={ain!r}", MC_TIMING], [corner])
     except TableError as error:
         raise RunFailed(f"unreadable run: {error}") from None
     run = group["results"][(BENCH, 0, corner)]
@@ -112,7 +114,8 @@ def signoff_judge(config, corner, fin, work):
         folder = Path(work) / f"{corner}_fin{fin / 1e9:g}G" / f"ain_{ain * 1e3:.0f}m"
         folder.parent.mkdir(parents=True, exist_ok=True)
         command = ["signoff", "sim", config, BENCH, "--corner", corner, "--at", f"fin={fin!r}",
-                   "--at", f"ain={ain!r}", "--samples", "0", "-j", "1", "--out", str(folder)]
+                   "--at", f"ain={ain!r}", "--at", MC_TIMING, "--samples", "0", "-j", "1",
+                   "--out", str(folder)]
         with open(folder.parent / (folder.name + ".log"), "w") as report:
             subprocess.run(command, stdout=report, stderr=subprocess.STDOUT)
         return judge_run(folder, corner, fin, ain)

@@ -22,10 +22,12 @@ CI_AIM_MINUTES = 30.0
 
 # ALLOCATIONS (plan)
 CURRENT_MA = {"bias": 0.20, "inbuf": 1.50, "div45": 2.50, "lshift": 0.50, "div8": 0.80}
-# the OR has 0.28 and toggle A 0.15 of the plan's 0.25 and 0.18: the OR's MC5N stage gets no faster
-# without MC5N falling before MC5P rises (the starving order of DR-6), while the skewed toggles
-# measure 0.10 to 0.13 ns (div8_delay, ss_hot and ss_cold); the sum stays 1.17
-MODULUS_PATH_NS = {"q2": 0.10, "lshift": 0.18, "toggle_a": 0.15, "toggle_b": 0.18,
+# the split after DR-15 (div8_delay and div45_divide at ss_hot and ss_cold): the OR has 0.28 of the
+# plan's 0.25, because its MC5N stage gets no faster without MC5N falling before MC5P rises (the
+# starving order of DR-6); Q2 0.12 and the level shifter 0.19, as measured at ss_hot with the wider
+# shifter of DR-14; toggle A keeps 0.15 of its 0.18, the skewed toggles measuring 0.12 to 0.14;
+# the sum is 1.20 of the 1.25
+MODULUS_PATH_NS = {"q2": 0.12, "lshift": 0.19, "toggle_a": 0.15, "toggle_b": 0.18,
                    "toggle_c": 0.18, "or": 0.28, "setup": 0.10}
 MODULUS_ALLOC_NS = 1.25
 BUFFER_GAIN_MIN = 2.5

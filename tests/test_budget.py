@@ -24,7 +24,7 @@ def test_phase_noise_allocation_is_three_db_better():
 
 def test_modulus_limit_is_four_periods_at_2g6():
     assert budget.modulus_limit_ns() == pytest.approx(1.538, abs=1e-3)
-    assert budget.path_delay(budget.MODULUS_PATH_NS) == pytest.approx(1.17)
+    assert budget.path_delay(budget.MODULUS_PATH_NS) == pytest.approx(1.20)
 
 
 def test_plan_current_sums_to_5p5():
