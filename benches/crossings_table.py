@@ -237,12 +237,20 @@ def read_limits(path):
     return limits
 
 
+# bench parameters that a row leaves at the deck's default: the divide bench's MC from the register
+# clocked by OUT (benches/divide.sp, mc_phase = 0)
+DEFAULTS = {"mc_phase": 0.0}
+
+
 def applies(limit, bench, figure, point, corner=None):
     if limit["figure"] != f"{bench}.{figure}":
         return False
     if corner is not None and limit["corners"] is not None and corner not in limit["corners"]:
         return False
-    if set(limit["at"]) != set(point):
+    extra = set(point) - set(limit["at"])
+    if set(limit["at"]) - set(point) or any(
+            name not in DEFAULTS or not math.isclose(point[name], DEFAULTS[name], abs_tol=1e-12)
+            for name in extra):
         return False
     return all(any(math.isclose(point[name], value, rel_tol=RELATIVE) for value in values)
                for name, values in limit["at"].items())

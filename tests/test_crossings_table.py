@@ -188,3 +188,12 @@ def test_garbled_limits_fail(tmp_path):
     status = ct.main(["--config", str(CASES / "config.toml"), "--limits", str(limits), "--corners",
                       CORNERS, "--output", str(output), "--runs", *RIPPLE])
     assert status == 1 and not output.exists()
+
+
+def test_a_row_binds_a_point_with_the_default_mc_timing_only():
+    row = {"figure": "divide.mc_settle", "corners": None, "at": {"fin": [2.6e9], "ain": [0.4]}}
+    assert ct.applies(row, "divide", "mc_settle", {"fin": 2.6e9, "ain": 0.4})
+    assert ct.applies(row, "divide", "mc_settle", {"fin": 2.6e9, "ain": 0.4, "mc_phase": 0.0})
+    assert not ct.applies(row, "divide", "mc_settle", {"fin": 2.6e9, "ain": 0.4, "mc_phase": 0.5})
+    assert not ct.applies(row, "divide", "mc_settle", {"fin": 2.6e9, "ain": 0.4, "vdd": 1.8})
+    assert not ct.applies(row, "divide", "mc_settle", {"fin": 2.6e9})

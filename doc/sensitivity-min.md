@@ -4,62 +4,52 @@
 
 The least ain (mVppd, at a matched 100-ohm load) at which the divide bench divides correctly: every counted period 32 with MC low and 33 with MC high. Found by bisection over ain from 10 to 400 mVppd on a 5 mVppd grid, one `signoff sim` run of the divide bench per step (schematics, nominal devices). A cell gives the least amplitude that divided and, in brackets, the next grid amplitude below it, which miscounted; the search assumes that a larger input never divides worse.
 
-Command: `make sensitivity-min`, run with the corner ss_cold_rclow (ss, 1.62 V, -40 C, res and cap low) added to the configuration before signoff/husdiv.toml held it
+Command: `make sensitivity-min`
 
 | corner | 2 GHz | 2.5 GHz | 2.6 GHz |
 |---|---|---|---|
-| tt | 55 (50 miscounts) | FAILED at 25 (divides at 50) [1] | 45 (40 miscounts) |
-| ss_hot | 45 (40 miscounts) | FAILED at 30 (divides at 35, miscounts at 25) [2] | 35 (30 miscounts) |
+| tt | 55 (50 miscounts) | 45 (40 miscounts) | 45 (40 miscounts) |
+| ss_hot | 50 (45 miscounts) | 35 (30 miscounts) | 35 (30 miscounts) |
 | ss_cold | 30 (25 miscounts) | 20 (15 miscounts) | 20 (15 miscounts) |
-| ff_cold | FAILED at 35 (divides at 50, miscounts at 25) [3] | 45 (40 miscounts) | FAILED at 25 (divides at 50) [4] |
-| ss_cold_rclow | FAILED at 100 (divides at 200) [5] | FAILED at 100 (divides at 200) [6] | FAILED at 100 (divides at 200) [7] |
-| ff_hot_low | FAILED at 100 (divides at 200) [8] | 115 (110 miscounts) | 110 (105 miscounts) |
-| ff_cold_rchigh | FAILED at 15 (divides at 25) [9] | 15 (10 miscounts) | FAILED at 10 (divides at 15) [10] |
-| sf_tt | 65 (60 miscounts) | 55 (50 miscounts) | FAILED at 50 (divides at 100) [11] |
-| fs_tt | 45 (40 miscounts) | FAILED at 30 (divides at 35, miscounts at 25) [12] | FAILED at 30 (divides at 35, miscounts at 25) [13] |
+| ff_cold | 50 (45 miscounts) | 45 (40 miscounts) | 45 (40 miscounts) |
+| ss_cold_rclow | FAILED at 50 (divides at 100) [1] | FAILED at 50 (divides at 100) [2] | FAILED at 50 (divides at 100) [3] |
+| ff_hot_low | 125 (120 miscounts) | 115 (110 miscounts) | 115 (110 miscounts) |
+| ff_cold_rchigh | 20 (15 miscounts) | 15 (10 miscounts) | 15 (10 miscounts) |
+| sf_tt | 65 (60 miscounts) | 60 (55 miscounts) | 55 (50 miscounts) |
+| fs_tt | 45 (40 miscounts) | 35 (30 miscounts) | 35 (30 miscounts) |
 
 Runs of each search, in order (mVppd: d divides, m miscounts, F failed):
 
 - tt, 2 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 d
-- tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 F
+- tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
 - tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
-- ss_hot, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
-- ss_hot, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 F
+- ss_hot, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 m
+- ss_hot, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
 - ss_hot, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
 - ss_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
 - ss_cold, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 d
 - ss_cold, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 d
-- ff_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 F
+- ff_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 m
 - ff_cold, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
-- ff_cold, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 F
-- ss_cold_rclow, 2 GHz: 400 d, 200 d, 100 F
-- ss_cold_rclow, 2.5 GHz: 400 d, 200 d, 100 F
-- ss_cold_rclow, 2.6 GHz: 400 d, 200 d, 100 F
-- ff_hot_low, 2 GHz: 400 d, 200 d, 100 F
+- ff_cold, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
+- ss_cold_rclow, 2 GHz: 400 d, 200 d, 100 d, 50 F
+- ss_cold_rclow, 2.5 GHz: 400 d, 200 d, 100 d, 50 F
+- ss_cold_rclow, 2.6 GHz: 400 d, 200 d, 100 d, 50 F
+- ff_hot_low, 2 GHz: 400 d, 200 d, 100 m, 150 d, 125 d, 110 m, 115 m, 120 m
 - ff_hot_low, 2.5 GHz: 400 d, 200 d, 100 m, 150 d, 125 d, 110 m, 115 d
-- ff_hot_low, 2.6 GHz: 400 d, 200 d, 100 m, 150 d, 125 d, 110 d, 105 m
-- ff_cold_rchigh, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 F
+- ff_hot_low, 2.6 GHz: 400 d, 200 d, 100 m, 150 d, 125 d, 110 m, 115 d
+- ff_cold_rchigh, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 d
 - ff_cold_rchigh, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
-- ff_cold_rchigh, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 F
+- ff_cold_rchigh, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
 - sf_tt, 2 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 m, 65 d
-- sf_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 d
-- sf_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 F
+- sf_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 m
+- sf_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 d
 - fs_tt, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
-- fs_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 F
-- fs_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 F
+- fs_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
+- fs_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
 
 ## FAILED cells
 
-1. tt at 2.5 GHz, 25 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 88.21 ns; see build/sensitivity-min/tt_fin2.5G/ain_25m/spec/divide/tt_ain_0.025_fin_2500000000.0/post.log
-2. ss_hot at 2.5 GHz, 30 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 47.99 ns; see build/sensitivity-min/ss_hot_fin2.5G/ain_30m/spec/divide/ss_hot_ain_0.03_fin_2500000000.0/post.log
-3. ff_cold at 2 GHz, 35 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 108.74 ns; see build/sensitivity-min/ff_cold_fin2G/ain_35m/spec/divide/ff_cold_ain_0.035_fin_2000000000.0/post.log
-4. ff_cold at 2.6 GHz, 25 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 46.13 ns; see build/sensitivity-min/ff_cold_fin2.6G/ain_25m/spec/divide/ff_cold_ain_0.025_fin_2600000000.0/post.log
-5. ss_cold_rclow at 2 GHz, 100 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2G/ain_100m/spec/divide/ss_cold_rclow_ain_0.1_fin_2000000000.0/post.log
-6. ss_cold_rclow at 2.5 GHz, 100 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2.5G/ain_100m/spec/divide/ss_cold_rclow_ain_0.1_fin_2500000000.0/post.log
-7. ss_cold_rclow at 2.6 GHz, 100 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2.6G/ain_100m/spec/divide/ss_cold_rclow_ain_0.1_fin_2600000000.0/post.log
-8. ff_hot_low at 2 GHz, 100 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 61.27 ns; see build/sensitivity-min/ff_hot_low_fin2G/ain_100m/spec/divide/ff_hot_low_ain_0.1_fin_2000000000.0/post.log
-9. ff_cold_rchigh at 2 GHz, 15 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 109.96 ns; see build/sensitivity-min/ff_cold_rchigh_fin2G/ain_15m/spec/divide/ff_cold_rchigh_ain_0.015_fin_2000000000.0/post.log
-10. ff_cold_rchigh at 2.6 GHz, 10 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 47.46 ns; see build/sensitivity-min/ff_cold_rchigh_fin2.6G/ain_10m/spec/divide/ff_cold_rchigh_ain_0.01_fin_2600000000.0/post.log
-11. sf_tt at 2.6 GHz, 50 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 84.86 ns; see build/sensitivity-min/sf_tt_fin2.6G/ain_50m/spec/divide/sf_tt_ain_0.05_fin_2600000000.0/post.log
-12. fs_tt at 2.5 GHz, 30 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 88.01 ns; see build/sensitivity-min/fs_tt_fin2.5G/ain_30m/spec/divide/fs_tt_ain_0.03_fin_2500000000.0/post.log
-13. fs_tt at 2.6 GHz, 30 mVppd: the post of bench divide exited with 1: count: MC changes within 1.0 ns of OUT at 46.47 ns; see build/sensitivity-min/fs_tt_fin2.6G/ain_30m/spec/divide/fs_tt_ain_0.03_fin_2600000000.0/post.log
+1. ss_cold_rclow at 2 GHz, 50 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2G/ain_50m/spec/divide/ss_cold_rclow_ain_0.05_fin_2000000000.0_mc_phase_0.0/post.log
+2. ss_cold_rclow at 2.5 GHz, 50 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2.5G/ain_50m/spec/divide/ss_cold_rclow_ain_0.05_fin_2500000000.0_mc_phase_0.0/post.log
+3. ss_cold_rclow at 2.6 GHz, 50 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2.6G/ain_50m/spec/divide/ss_cold_rclow_ain_0.05_fin_2600000000.0_mc_phase_0.0/post.log
