@@ -1,89 +1,180 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit, by reading and hand calculation
-against the specification. The table keeps each failing case that held for the plan, its severity,
-the fix and the test or run that covers it. Results are in ``docs/review.md``.
+Each failing case found in the reviews of the plan (DR-1 to DR-10, R2-1) and of the first circuit
+(DR-11 to DR-17), with its fix, the test or run that covers it and the result. Results name the run
+that made them; "schematic" means the xschem leaves with wire-load estimates, nothing extracted.
+``signoff run`` is ``signoff run signoff/husdiv.toml`` on this tree at its five corners (tt, ss_hot,
+ss_cold, ff_cold and ss_cold_rclow).
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 40 8 24 20
+   :widths: 6 28 24 20 22
 
    * - Case
      - Failing case
-     - Severity
      - Fix
      - Test or run
+     - Result
    * - DR-1
      - ss_cold, 2.6 GHz, rail 1.62 to 1.67 V: with OUT taken straight off C, the output edge passes the
-       level shifter, three toggles and the driver (about 1 ns cold), and 50 mV of ripple moves it 75 to
-       100 ps. The rail step also reaches CK through the buffer loads and coupling caps.
-     - high
+       level shifter, three toggles and the driver (about 1 ns cold), and 50 mV of ripple moves
+       it 75 to 100 ps. The rail step also reaches CK through the buffer loads and coupling
+       caps. (severity high)
      - C is retimed by one DCVSL flip-flop on the level-shifted Q2, so an edge passes about 0.55 ns of
        CMOS; the budget sums each stage's delay against vdd and the clock kick.
      - ``ripple`` at every corner; ``div8_delay``, ``lshift_delay``
+     - Met on the schematic (``signoff run``, run on this tree; ripple at twelve phases since DR-12):
+       worst 61.7 ps at ss_cold_rclow, 30.7 at ss_cold, 23.0 at ss_hot, 15.0 at tt, 11.5 at
+       ff_cold (limit 80), count 33 at every phase and corner.
    * - DR-2
-     - ss_cold, 2.6 GHz, MC high: a four-input NOR rises through four series PMOS, 27 to 35 % slower cold
-       than hot, so MC5 arrives after the decision edge and the divide-by-33 reads 32.
-     - high
+     - ss_cold, 2.6 GHz, MC high: a four-input NOR rises through four series PMOS, 27 to 35 % slower
+       cold than hot, so MC5 arrives after the decision edge and the divide-by-33 reads 32.
+       (severity high)
      - The OR and its complement are built in parallel in two levels from both DCVSL rails, C nearest
        the output, with no series inverter; both slow corners are budgeted.
      - ``mc_settle`` at every corner; ``div8_delay`` at ss_hot and ss_cold
+     - Met on the schematic (``signoff run``): ``mc_settle`` 2.75 input periods worst at ss_hot, 2.69
+       at ss_cold, 2.77 at ss_cold_rclow (limit 4). The block budget of 1.25 ns: see DR-15.
    * - DR-3
-     - ``ripple`` at 2.6 GHz: an allowed 80 ps shift is 0.21 cycle, so a count taken as period times fin
-       reads 33 +- 0.21 and fails a good circuit.
-     - high
+     - ``ripple`` at 2.6 GHz: an allowed 80 ps shift is 0.21 cycle, so a count taken as period times
+       fin reads 33 +- 0.21 and fails a good circuit. (severity high)
      - Counts are integer input crossings between consecutive OUT rising edges.
      - ``tests/test_count.py``
+     - Passes: counts are integer input crossings between cut points half a cycle from OUT's mean phase
+       (``tests/test_count.py``).
    * - DR-4
-     - Divide-by-33: the ripple passes through 000 at the 1 to 2 and 3 to 4 steps, so MC5 pulses for one
-       or two toggle delays. The count holds because Q2 is low then.
-     - low
-     - The settling figure is taken on the MC5 rise after the wrap; the model is to reproduce the pulses.
+     - Divide-by-33: the ripple passes through 000 at the 1 to 2 and 3 to 4 steps, so MC5 pulses for
+       one or two toggle delays. The count holds because Q2 is low then. (severity low)
+     - The settling figure is taken on the MC5 rise after the wrap; the model is to reproduce the
+       pulses.
      - ``divide`` (``mc_settle``), ``div8_func``
+     - The glitches are real: with MCQ high, MC5 pulses three times per output period at tt and ss_hot,
+       twice at ff_cold and once at ss_cold (``div8_func``, Q2 from an ideal 625 MHz source,
+       first circuit). The counts hold at every corner and in every mismatch sample (``signoff
+       run``). The model that should reproduce them is not built yet.
    * - DR-5
-     - tt, 2.5 GHz: with the clock pairs AC-coupled and biased at VBCK, the latch current grows with the
-       clock amplitude, 2 to 4 times across the input range.
-     - medium
+     - tt, 2.5 GHz: with the clock pairs AC-coupled and biased at VBCK, the latch current grows with
+       the clock amplitude, 2 to 4 times across the input range. (severity medium)
      - The buffer limits the clock amplitude; the current row is taken at 400 mVppd; a block bench
        gives the current against clock amplitude.
      - ``div45_sens``; ``supply_current``
+     - div45 draws 1.11 to 1.40 mA from 200 to 800 mVppd of clock at tt (``div45_sens``, first
+       circuit); the whole prescaler draws 3.65 mA at tt, 400 mVppd, 2.5 GHz (``signoff run``,
+       limit 7).
    * - DR-6
-     - Divide-by-33, the edge after the decision: MC5P falls and MC5N rises a gate later, both low for a
-       gate delay, and with the pair at the bottom of the stack FF3's master loses its current.
-     - high
+     - Divide-by-33, the edge after the decision: MC5P falls and MC5N rises a gate later, both low for
+       a gate delay, and with the pair at the bottom of the stack FF3's master loses its
+       current. (severity high)
      - The MC5 pair sits above the Q2 pair, with a keeper, and its two rails are sized for small skew.
      - ``div45_divide`` (skewed MC5 edges); ``make sweep-fine`` at ff_cold and ss_cold
+     - ``div45_divide``: no wrong period at any corner. ``make sweep-fine`` (run once on the first
+       circuit, ``doc/sweep-fine.csv``): all 462 counted periods right at ff_cold and ss_cold,
+       2.0 to 2.8 GHz. A variant with the pair at the bottom also counted right with 60 ps gaps
+       at tt, so the bench does not show that the fix is needed. Not rerun on this circuit.
    * - DR-7
      - An MC edge inside the register's setup window labels a period with the new modulus while the
-       register kept the old one.
-     - medium
+       register kept the old one. (severity medium)
      - Superseded by R2-1: an MC edge within 1 ns of an OUT rising edge now fails the run.
      - ``tests/test_count.py``
+     - Superseded by R2-1 and then by DR-16.
    * - DR-8
      - ``divide`` from a DC operating point: the symmetric latches sit at balance until numerical noise
-       tips them, late and arbitrarily.
-     - high
+       tips them, late and arbitrarily. (severity high)
      - Every divider bench starts from a defined state or a supply ramp, counts after a fixed settling
        time, and fails if OUT has not toggled before it.
      - ``startup`` at every corner; ``tests/test_count.py``
+     - Met: every bench starts defined or from a ramp and ``tests/test_count.py`` fails a run whose OUT
+       has not toggled before its window. Start-up: see DR-13.
    * - DR-9
      - About 80 whole-circuit transients at 2 to 4 core-minutes each exceed the 30-minute aim.
-     - medium
-     - The budget records a measured run; benches start defined, save only what they measure and
-       fault entries aim at typical-only rows.
+       (severity medium)
+     - The budget records a measured run; benches start defined, save only what they measure and fault
+       entries aim at typical-only rows.
      - ``.ci/run`` prints each signoff run's wall time; ``make budget-measure``
+     - ``.ci/run`` on a clean clone here (this tree before the documents' last edit): 7.3 min wall on 8 cores, the ``signoff run`` 431 s of it with five corners and the ripple bench at twelve phases; one whole-circuit divide run is 1.73 core-minutes (``make budget-measure``).
    * - DR-10
-     - sigma_t of 1 ps at 2.6 GHz gives -144.9 dBc/Hz, over the -145 dBc/Hz stretch limit.
-     - low
+     - sigma_t of 1 ps at 2.6 GHz gives -144.9 dBc/Hz, over the -145 dBc/Hz stretch limit. (severity
+       low)
      - sigma_t is allocated 0.7 ps per edge (-148 dBc/Hz).
      - ``budget/budget.py``; the noise estimate is not built yet
+     - Allocation only: the .noise estimate is not built yet (``signoff/pending``).
    * - R2-1
-     - MC rises and OUT rises; MCQ follows a clock-to-Q later, inside the new period, and that period must
-       already divide by 33. A bench that labels periods by MCQ and skips the period in which MCQ changes
-       passes a first period of 32 or 34, and a top level that inverts MC before the register reads its
-       32 as a correct n32.
-     - high
+     - MC rises and OUT rises; MCQ follows a clock-to-Q later, inside the new period, and that period
+       must already divide by 33. A bench that labels periods by MCQ and skips the period in
+       which MCQ changes passes a first period of 32 or 34, and a top level that inverts MC
+       before the register reads its 32 as a correct n32. (severity high)
      - Each period is labelled by the MC pin at the OUT rising edge that opens it, every period is
        counted, and MC moves in both directions half an output period from OUT.
      - own rows ``mc_first_div33`` and ``mc_first_div32``; ``tests/test_count.py``
+     - Met on the schematic (``signoff run``): 33 and 32 in the first period after each change of MC,
+       at every corner and at four phases of MC (since DR-16); a reversed pin and a late
+       register are caught by ``tests/test_count.py``.
+   * - DR-11
+     - Each leaf ``.sch`` was a grid of devices on net labels typed out from one Python file; no reader
+       could see a topology in it.
+     - The ten leaves drawn by hand in xschem (supplies up, tails and clocks down, differential halves
+       mirrored, wires, reasons beside the devices); the generator and ``make schematics``
+       removed.
+     - A one-off comparison of each new netlist with the old one, device for device, and four block
+       benches before and after at tt.
+     - All 182 devices equal in model, W, L, nf, junction expressions and connections up to internal
+       net names; div8_func, div45_divide, bias_op and inbuf_gain identical before and after
+       (schematic). The later design changes (DR-12, DR-14, DR-15) were drawn into the drawings;
+       see ``doc/design-notes.md``.
+   * - DR-12
+     - The ripple bench stepped the rail at one phase (53.6 ps at ss_cold); moved, the step gave 79.6
+       ps at ss_cold and 112 at ss 1.62 V -40 C res and cap low; the OUT load and the MC driver
+       sat on a clean rail.
+     - The bench steps the rail at twelve phases of an output period, with the OUT load and the MC and
+       RSTN drivers on the rippled rail; the fifth corner ss_cold_rclow in
+       ``signoff/husdiv.toml``. Circuit: the buffer's loads on a sourced, filtered rail (VDDI),
+       a one-inverter output driver on the retime flop's QB, a level shifter with wider diodes
+       and a 200 uA tail.
+     - ``ripple`` at five corners (``signoff run``); the phase-split and per-block diagnostic runs
+       recorded in ``doc/design-notes.md``; ``make crossings``; ``tests/test_count.py`` (shift
+       per phase, either order, missing phase, no step).
+     - Met on the schematic: 61.7 ps worst at ss_cold_rclow (aim 64, limit 80), 30.7 at ss_cold, 23.0
+       at ss_hot, 15.0 at tt, 11.5 at ff_cold (``signoff run``). Crossings: ``make crossings`` (run once here, ``doc/crossings.md``): 61.7 ps at ss_cold_rclow, 32.0 at sf_tt, 30.7 at ss_cold, 18.0 at ff_hot_low, 15.0 at fs_tt and 10.9 at ff_cold_rchigh; no miss and no failed run in that table.
+   * - DR-13
+     - The start-up bench counted from 100 ns with an ideal IREF, while the counts were right only from
+       40 to 80 ns (and, with IREF ramped, from 104 ns at ss_cold).
+     - IREF ramps with the rail; the bench prints the start-up time and counts from the bound of the
+       own row ``startup_time`` (125 ns).
+     - ``startup`` at five corners (``signoff run``); ``tests/test_count.py`` (last wrong period, none
+       wrong, a late wrong period, rail not up, too few edges).
+     - Met on the schematic: start-up 102 ns at ss_cold, 91 at ss_hot, 89 at ss_cold_rclow, 60 at tt,
+       61 at ff_cold (bound 125); every period from the bound divides by 33 (``signoff run``).
+   * - DR-14
+     - ff 1.62 V 85 C at 2.5 GHz needed between 100 and 150 mVppd; at ss_cold_rclow the level shifter
+       lost Q2 at 150 mVppd, 2.6 GHz (counts 28 and 36).
+     - Least input tabulated; own rows ``sens150_edges_div32`` and ``sens150_edges_div33`` at 2.0 and
+       2.6 GHz, 150 mVppd, every corner; the level shifter widened (DR-12).
+     - ``make sensitivity-min`` (``doc/sensitivity-min.md``); the own rows (``signoff run``).
+     - Own rows met at all five corners (``signoff run``). Least input: ``make sensitivity-min`` (run once here, ``doc/sensitivity-min.md``, nominal devices): 115 to 125 mVppd at ff_hot_low (the weakest corner), 55 to 65 at sf_tt, 45 to 55 at tt, ff_cold and fs_tt, 15 to 30 at the cold ss and ff corners; at ss_cold_rclow 100 mVppd divides and at 50 OUT never toggles, so those three searches end FAILED with the least input between 50 and 100.
+   * - DR-15
+     - The modulus path summed 1.46 ns at ss_hot and 1.40 at ss_cold against 1.25 (the OR 0.42 against
+       0.25); ``mc_settle`` 3.26, up to 3.36 in 30 mismatch samples.
+     - The toggles' slaves skewed for the wrap 111 to 000 (Q pull-up 1.75 um, QB pull-up 3.5 um, pull-downs 4.5 um) and a stronger OR (10 um MC5P stage, 2 um MC5N stage); 10 fF of wire on MC5P and MC5N in the top level; the budget's split recorded in ``budget/budget.py`` (OR 0.28, toggle A 0.15, Q2 0.12, level shifter 0.19: 1.20 of 1.25), because the OR's MC5N stage gets no faster without MC5N falling before MC5P rises; own row ``mc_settle_margin`` (3.2 in every mismatch sample).
+     - ``div8_delay`` and ``div45_divide`` at ss_hot and ss_cold (``make budget-measure``,
+       ``budget/budget.py``); ``mc_settle`` at every corner and in mismatch samples.
+     - Block sum 1.14 ns at ss_hot and 1.12 at ss_cold, every stage within its share (``make budget-measure``, schematic). ``mc_settle`` at 2.6 GHz at most 2.81 input periods over the nominal run and 30 mismatch samples at each of ss_hot and ss_cold (``signoff sim`` of the divide bench, schematic); own row ``mc_settle_margin`` met in ``signoff run``: 2.81 at ss_hot, 2.76 at ss_cold over its 10 samples. On the extracted core: with the layout, pending.
+   * - DR-16
+     - The counting code failed any MC edge within 1 ns of OUT rising, so a swallow counter's timing
+       (MC a clock-to-Q after OUT) was never benched.
+     - MC from a kit flip-flop clocked by OUT through a kit multiplexer (or at three other phases,
+       ``mc_phase``); the guard is the register's setup and hold (0.45 ns before, 0.10 ns after
+       OUT).
+     - ``divide`` at every corner; own rows ``mc_first_div33`` and ``mc_first_div32`` at four MC
+       phases; ``tests/test_count.py`` (MC 0.2 and 0.5 ns after OUT counted; 0.05 after, 0.05
+       and 0.40 before caught; 0.55 before takes the new level).
+     - Met on the schematic: MC moves 0.27 and 0.36 ns after OUT at tt (divide bench) and every first
+       period counts for its new modulus at all five corners and four phases (``signoff run``).
+   * - DR-17
+     - ``make`` needed numpy that only ``.ci/run`` installed; the README named a kind of machine; two
+       document folders and two review tables.
+     - ``make`` installs ``requirements.txt`` (target ``deps``); the README lists ngspice, xschem,
+       Magic, netgen, KLayout, the sky130A kit and Python; one folder ``doc/`` and this one
+       table. The drawn core's netlist in the run is for the layout step.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+     - ``.ci/run`` on a clean clone with an empty HOME (this tree before the documents' last edit): green in 7.3 min wall on 8 cores; ``make`` installed numpy and pytest, 107 tests passed, ``signoff run`` ended SIGNOFF OPEN with only the rows of parts not built yet open. The extracted div45 in the run's netlist: with the layout, pending.

@@ -11,64 +11,76 @@ static OR that returns the modulus decision to the merged gate once per output c
 
 The clock pairs of the tailless latches are AC-coupled from the input buffer and DC-biased from a
 replica diode (VBCK), so each latch's quiescent current is a mirror ratio of IREF rather than of
-the buffer's common mode or the rail.
+the buffer's common mode or the rail. The buffer's loads hang from their own rail, VDDI, fed by a
+PMOS current source and a 10 ns filter, so a fast step of the shared rail reaches the clock bias
+only slowly; the output driver is one inverter on the retime flop, so OUT's rise passes no PMOS
+stage but its own.
 
 ## Block diagram
 
 ```
  INP,INN ─► [inbuf] ══CK══► [div45: MCML ÷4/5, tailless, gates merged] ══Q2══► [lshift] ══LCK══► [div8: DCVSL ÷8]
-            100R, AC in       ▲  MC5P/MC5N (CMOS pair)                                 A,B,C ripple │   │ C
-            AC out to CK      └──────── static OR(A,B,C,/MCQ), two levels, both rails ◄─────────────┘   ▼
-                                                                           retime DFF on LCK ─► driver ─► OUT
+            100R, AC in,      ▲  MC5P/MC5N (CMOS pair)                                 A,B,C ripple │   │ C
+            loads on VDDI     └──────── static OR(A,B,C,/MCQ), two levels, both rails ◄─────────────┘   ▼
+                                                                           retime DFF on LCK ─► inverter ─► OUT
  IREF ─► [bias] ─► VBN (tails), VBCK (clock-pair gate bias), VCMI (input pair gate bias)
  MC ─► [modulus register, D flip-flop on OUT rising, cleared by RSTN] ─► MCQ
 ```
 
 ## Results
 
-Every figure below is from `signoff run signoff/husdiv.toml` on this repository's schematics
+Every figure below is from one `signoff run signoff/husdiv.toml` on this repository's schematics
 (xschem leaves with junction areas and estimated wire loads; nothing is extracted yet), at the
-specification's corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
-ff_cold (1.98 V, -40 C). CI runs the same command on every landing and prints its own table.
+specification's corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
+ff_cold (1.98 V, -40 C), and at a fifth corner of the project's, ss_cold_rclow (ss, 1.62 V, -40 C,
+resistors and capacitors low), the crossing where the supply ripple moves OUT most. CI runs the
+same command on every landing and prints its own table.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | func_tt_div32, func_tt_div33 | 32 and 33 at 2.5 GHz, 400 mVppd | 32, 33 | tt | met, schematic |
 | band_div32, band_div33 | 32 and 33, 2.0/2.3/2.6 GHz, 400 mVppd | 32, 33 | every corner | met on the schematic; the extracted core is pending |
-| mc_settle | at most 4 input periods, 2.6 GHz | 3.26 | ss_hot | met, schematic |
-| sens150_div32, sens150_div33 | 32 and 33 at 150 mVppd | 32, 33 | tt | met, schematic |
-| supply_current | at most 7 mA | 3.45 mA | tt | met, schematic |
-| ripple_shift | at most 80 ps | 53.6 ps | ss_cold | met, schematic |
-| ripple_count | 33 under the ripple | 33 | every corner | met, schematic |
+| mc_settle | at most 4 input periods, 2.6 GHz | 2.75 (2.81 in 10 mismatch samples) | ss_hot | met, schematic |
+| sens150_div32, sens150_div33 | 32 and 33 at 150 mVppd, 2.5 GHz | 32, 33 | tt | met, schematic |
+| supply_current | at most 7 mA | 3.65 mA | tt | met, schematic |
+| ripple_shift | at most 80 ps, the rail's step at twelve phases | 61.7 ps | ss_cold_rclow (30.7 at ss_cold) | met, schematic |
+| ripple_count | 33 under the ripple | 33 | every corner and phase | met, schematic |
 | mismatch_div32, mismatch_div33 | 32 and 33 in every sample, 2.6 GHz | 32, 33 (10 samples) | ss_hot, ss_cold | met, schematic |
-| startup | 33 after the supply ramp | 33 | every corner | met, schematic |
+| startup | 33 from the start-up bound on | 33 | every corner | met, schematic |
 | model_agreement | at most 1 | not built | | pending |
 | logic_bench, logic_reset, flow_* | 0 failures, unknowns, violations; slack at least 0 | not built | | pending |
 | stretch_2g8_div32, stretch_2g8_div33 | 32 and 33 at 2.8 GHz | 32, 33 | every corner | met, schematic (stretch) |
 | stretch_phase_noise | at most -145 dBc/Hz | not built | | pending (stretch) |
 
-The project adds two rows of its own, mc_first_div33 and mc_first_div32: the first output period
-after each change of the MC pin must already count for the new modulus. Both read 33 and 32 at
-every corner. `make sweep-fine`, run once here on the schematics, swept fin from 2.0 to 2.8 GHz in
-25 MHz steps at ff_cold and ss_cold: all 462 counted periods were right (`docs/sweep-fine.csv`).
-What is not built yet, and every row not yet met, is listed in `signoff/pending`.
+The project adds rows of its own, all met on the schematic at every corner in the same run:
+mc_first_div33 and mc_first_div32 (the first output period after each change of MC counts for the
+new modulus, with MC moved by a register clocked by OUT and at three other phases of the period),
+sens150_edges_div32 and sens150_edges_div33 (150 mVppd at 2.0 and 2.6 GHz), and startup_time (from
+the ramp's start to the first OUT edge after which every period is right: 102 ns worst at ss_cold,
+bound 125 ns), and mc_settle_margin (at most 3.2 input periods in every mismatch sample at ss_hot and
+ss_cold: 2.81). The specification's crossings are run by `make crossings` into `doc/crossings.md`,
+and the least input that divides by `make sensitivity-min` into `doc/sensitivity-min.md`. What is
+not built yet, and every row not yet met, is listed in `signoff/pending`.
 
 ## Running it
 
-The tools are the ones on a `chip` machine: ngspice, xschem and the sky130A kit under `PDK_ROOT`,
-Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command.
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
-failing item is on the pending list.
+The project needs ngspice, xschem, Magic, netgen and KLayout on the PATH, the sky130A kit under
+`PDK_ROOT`, Python 3 (the packages in `requirements.txt`, which `make` installs), GNU make, and
+`signoff`, the project's sign-off command. Magic, netgen and KLayout serve the layout of the core,
+which is not drawn yet. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ```
-make          # netlists, then the divide bench at tt, 2.5 GHz, 400 mVppd: counts and current
-make test     # the project's tests, then signoff run on every configuration, with wall times
+make          # packages, netlists, then the divide bench at tt, 2.5 GHz, 400 mVppd: counts and current
+make test     # packages, the project's tests, then signoff run on every configuration, with wall times
 ```
 
-`.ci/run` installs the Python packages and calls `make test`. Other targets: `make budget` prints
+`.ci/run` checks the tools and calls `make test`. Other targets, outside CI: `make budget` prints
 the error budget, `make budget-measure` refreshes its measured column from the block benches,
-`make sweep-fine` runs the fine frequency sweep into `docs/sweep-fine.csv`, and `make schematics`
-types the leaf schematics out again from `xschem/leaves.py`.
+`make sweep-fine` runs the fine frequency sweep into `doc/sweep-fine.csv`, `make crossings` runs the
+block benches, the divide and the ripple bench at the specification's crossings into
+`doc/crossings.md`, and `make sensitivity-min` searches the least input that divides into
+`doc/sensitivity-min.md`.
 
 ## Pins
 
@@ -88,11 +100,11 @@ that edge for the register's setup and hold.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols, typed out by `leaves.py` from its device lists |
+| `xschem/` | leaf schematics, drawn by hand, and their symbols |
 | `spice/` | hand-written levels: `div45.spice`, `div8.spice`, `husdiv.spice` (top) |
-| `benches/` | ngspice decks `divide`, `ripple`, `startup`, the counting code `count.py`, block benches in `blocks/` |
+| `benches/` | ngspice decks `divide`, `ripple`, `startup`, the counting code `count.py`, block benches in `blocks/`, the table generators |
 | `budget/` | the error budget and its measured figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the project's own tests and planted faults |
-| `docs/` | design notes, the review table and the fine sweep |
-| `doc/` | the design review record |
+| `crossings/` | the configuration of the specification's crossings (outside CI) |
+| `tests/` | the project's own tests, their cases and planted faults |
+| `doc/` | design notes, the review table (`design_review.rst`), the crossings, least-input and fine-sweep tables |

@@ -61,9 +61,90 @@ corner given.
   DR-6). The two paths were sized against each other: skew under 20 ps, crossing at 0.75 to 1.03 V
   (div8_delay, all corners).
 
+- **Modulus path over its 1.25 ns: 1.46 at ss_hot, 1.40 at ss_cold, the OR 0.42 against 0.25
+  (DR-15).** Toggles B and C wait for two DCVSL edges each: the true rail of the stage before falls
+  against a fully-on cross-coupled PMOS, then its complement rises and opens their slave's foot (0.22
+  to 0.25 ns). The OR's output stages (4 um series PMOS, 1 um series NMOS) took 0.11 ns from half to
+  90% of the swing on 15 fF. The toggle's slave is now skewed for the wrap 111 to 000, where every Q
+  falls and every QB rises (Q pull-up 1.75 um, QB pull-up 3.5 um, pull-downs 4.5 um; the foot stays
+  3 um, so the level shifter's load is unchanged; a 5 um foot moved the ripple shift at a bad phase
+  from 77.8 to 79.5 ps at ss_cold); mc_or's MC5P stage is 10 um with a 4 um X2 pull-down, its MC5N
+  stage 2 um with a 2.5 um Y2 pull-up, and MC5P still rises 5 to 12 ps before MC5N falls. div8_delay:
+  block sum 1.13 ns at ss_hot, 1.12 at ss_cold; divide at 2.6 GHz, 400 mVppd: mc_settle 2.60 and
+  2.58, at most 2.69 over 30 mismatch samples at each (schematic, with the first-step level shifter,
+  buffer and driver). The OR (0.27 ns) stays over its planned 0.25 and the toggles (0.45 to 0.47)
+  under their 0.54: a faster MC5N stage reached 0.253 ns at best and let MC5N fall before MC5P rose at
+  ss_cold, so the budget now gives the OR 0.28 and toggle A 0.15, and, after the wider level
+  shifter, Q2 0.12 and the level shifter 0.19 (sum 1.20 of 1.25; `make budget-measure`: 1.14 ns at
+  ss_hot, 1.12 at ss_cold). Costs: Q now
+  rises later, so MC5 releases 0.07 to 0.16 ns later (with MC5N up first at every corner); the faster
+  OR passes one more ripple glitch per output period at ss_cold and ff_cold (div8_func); div8 draws
+  0.24 mA at tt.
+- **No wire on MC5 in the whole circuit.** The block benches loaded MC5P and MC5N with 15 fF, the
+  top level with nothing, so the divide bench's mc_settle left out the wire from div8's OR back to
+  div45. The top level now carries 10 fF on each.
+
 ## Whole circuit
 
 - **Counts read from the wrong input edge.** The first divide runs measured `mc_settle` and the
   OUT delay from the input's rising zero crossing, but div45 switches on CKP falling, which is in
   phase with the input's falling crossing. The divide bench's post now takes the falling crossing
   as the launching edge; the figures fell by half an input period.
+
+## Repairs after the review of the first circuit
+
+- **The ripple bench measured one phase of the ripple (DR-12).** With the rail's step at 12 ns the
+  shift was 53.6 ps at ss_cold; moved across the output period it reached 118 ps at ss, 1.62 V,
+  -40 C with res and cap low (a diagnostic deck that steps the rail at 14 moments 0.1 ns apart,
+  schematic). The bench now steps the rail at twelve phases of one output period and the fifth
+  corner ss_cold_rclow keeps that crossing in CI.
+- **Where the shift came from.** A deck that stepped only one block's rail at a time (ss_cold_rclow,
+  step 0.5 ns before an OUT edge, schematic) split the 58 ps of one step into -38 ps from the input
+  buffer and bias rail, +8 from div45's rail and -28 from the CMOS path's own rail (level shifter -14,
+  retime flip-flop and driver -14). Q2 moved under 3 ps in every case. The buffer's drains follow the
+  rail through their load resistors, C4 and C5 pass the step to the clock pairs' bias (+30 to +38 mV,
+  decaying over about 10 ns through R11, R12 and VBCK), div45's current and Q2's low level follow, and
+  the level shifter, which integrates Q2 over about 250 ps at ss_cold, moves its edge by 35 to 45 ps.
+- **Tried and dropped (each on the same diagnostic deck, OUT shift over one ripple period):**
+  a level shifter with a 3 times wider pair or a 2 times larger tail (the larger tail miscounted one
+  period, 38 cycles, at the falling step); a folded buffer with PMOS current-source loads into an
+  NMOS diode (the drains still followed the rail at 76% through the sources' output conductance:
+  97.5 ps against 111.5); a common-mode load of diode and cross-coupled NMOS on the clock nodes (it
+  rectified the clock, the clock bias fell 0.11 V and div45 stopped at ss_cold_rclow); a 2.5 kohm clock
+  bias resistor with a 3.2 pF VBCK (106 against 118 ps); a plain 56 ohm and 32 pF filter on the
+  buffer loads' rail (85 ps on the twelve-phase bench, the step now peaking 2 to 4 ns later); and an
+  AC-coupled self-biased inverter as the level shifter (slower at ss_cold, 326 ps, and no output at
+  0.3 V of Q2 a side).
+- **Fix: a sourced, filtered rail for the buffer's loads, and a one-inverter driver.** VDDI feeds the
+  770 ohm loads: a PMOS source with its gate held to the rail by 0.8 pF gives 80% of the 1.3 mA, so a
+  step moves no current into VDDI; 300 ohm gives the rest and with 32 pF of gate decap makes a 10 ns
+  filter. The output driver is one inverter on the retime flop's QB, so OUT's rise follows an NMOS
+  fall with no PMOS stage between. Ripple bench, twelve phases: 62.6 ps at ss_cold_rclow, 42.9 at
+  ss_cold (schematic), against 85 and 56 with the plain filter.
+- **The level shifter lost small Q2 at ss_cold_rclow (DR-14).** At 150 mVppd and 2.6 GHz, with res
+  low, Q2 was about 0.3 V a side and OUT counted 28 and 36. In the block alone (Q2 from an ideal
+  source, ss_cold) the rise delay grew to 660 ps at 0.3 V a side: the 3 um PMOS diodes left the input
+  pair in triode. Wider diodes (6 um) with the mirrors kept at 1.33 times (8 um), and the tail at
+  200 uA, switch at 0.3 V a side in 216 and 433 ps at the same speed as before at full swing (191 and
+  272 ps). The whole circuit then divides at 150 mVppd, 2.0 and 2.6 GHz, at all five corners, and the
+  ripple shift fell to 61.7 ps at ss_cold_rclow and 30.7 at ss_cold (schematic). Low-threshold PMOS
+  (L 0.35 um) also worked at small swing but was 45 ps slower.
+- **Start-up counted too late (DR-13).** With IREF ramping with the rail, the last wrong period ended
+  at 58 ns (tt), 62 (ff_cold), 89 (ss_cold_rclow), 92 (ss_hot) and 104 (ss_cold) after the ramp's
+  start (startup bench, schematic), so the old count from 100 ns skipped a wrong period at ss_cold.
+  The bench prints the start-up time; the own row bounds it at 125 ns and counting starts there
+  (102 ns at ss_cold after the modulus-path change, `signoff run`).
+- **Leaf schematics were typed out, not drawn (DR-11).** Each leaf's `.sch` was a grid of devices on
+  net labels written by a script from device lists, so no reader could see a topology in it. The ten
+  leaves are now drawn by hand in xschem (supplies at top and bottom, differential halves mirrored,
+  wires, the reason for each size beside its device). A one-off comparison of each new netlist with
+  the old one found all 182 devices equal in model, W, L, nf, junction expressions and connections, up
+  to the names of internal nets, and div8_func, div45_divide, bias_op and inbuf_gain at tt gave
+  identical figures before and after (schematic). The design changes above were then drawn into
+  inbuf, outdrv and lshift; inbuf's new netlist was compared in the same way with the netlist of the
+  changed device list (33 devices equal, cards in another order).
+- **The MC guard excluded a swallow counter's timing (DR-16).** The counting code failed any MC edge
+  within 1 ns of OUT rising, while a counter clocked by OUT moves MC 0.3 to 0.5 ns after it. MC now
+  comes from a kit flip-flop clocked by OUT (0.27 and 0.36 ns after OUT at tt, divide bench), and the
+  guard is the modulus register's setup and hold (0.45 ns before, 0.10 ns after OUT rising, from the
+  kit's dfrtp_1 tables at the slow corners).
