@@ -211,15 +211,20 @@ def read_group(folder, benches, sweeps, corners):
 
 
 # LIMITS
+def read_toml(path, what):
+    """A TOML file's contents; a missing or unreadable file stops the table."""
+    if not path.is_file():
+        raise TableError(f"{path}: no {what}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: {error}") from None
+
+
 def read_limits(path):
     """The specification's rows that bound one figure of a bench at nominal runs."""
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no limits file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
+    data = read_toml(path, "limits file")
     limits = []
     for row in data.get("spec", []):
         if "name" not in row or "figure" not in row:
@@ -410,12 +415,7 @@ def read_corners(path, root, seen=None):
     if path.resolve() in seen:
         return {}
     seen.add(path.resolve())
-    if not path.is_file():
-        raise TableError(f"{path}: no configuration")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
+    data = read_toml(path, "configuration")
     corners = {}
     include = data.get("include", [])
     for name in [include] if isinstance(include, str) else include:
