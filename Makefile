@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists main test unit signoff budget budget-measure sweep-fine crossings sensitivity-min \
+.PHONY: all deps netlists layout main test unit signoff budget budget-measure sweep-fine crossings sensitivity-min \
         clean
 
 # MAIN JOB
@@ -18,18 +18,18 @@ all: main
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-main: deps netlists
+main: deps netlists layout
 	signoff sim signoff/husdiv.toml divide --corner tt --at fin=2.5e9 --at ain=0.4 --samples 0
 
 # TESTS (CI)
-test: deps netlists unit signoff
+test: deps netlists layout unit signoff
 
 unit:
 	python3 -m pytest -q tests
 	python3 budget/budget.py
 
 # every configuration whole, with its wall time; FAIL or ERROR stops here
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    signoff run $$config; status=$$?; \
@@ -53,7 +53,21 @@ budget-measure: deps netlists
 	mv build/measured.toml budget/measured.toml
 	python3 budget/budget.py
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/div45.spice
+
+# THE DRAWN CORE
+# div45's layout from its Magic script, and its schematic for LVS: the level with its three latches,
+# less the wire-load estimates (Cw...) that stand in for the wires in the schematic runs
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/div45.gds
+
+build/layout/div45.gds: layout/div45.tcl
+	$(MAGIC) layout/div45.tcl </dev/null >build/layout-div45.log 2>&1 || { tail -20 build/layout-div45.log; exit 1; }
+	@tail -1 build/layout-div45.log
+	@test -s $@
+
+build/div45.spice: spice/div45.spice build/mcml_latch.spice build/mcml_latch_nor.spice build/mcml_latch_and.spice
+	cat $^ | grep -v '^Cw' > $@
 
 # LEAF NETLISTS
 # xschem needs a user folder, which an empty HOME lacks

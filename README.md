@@ -102,6 +102,7 @@ that edge for the register's setup and hold.
 |---|---|
 | `xschem/` | leaf schematics, drawn by hand, and their symbols |
 | `spice/` | hand-written levels: `div45.spice`, `div8.spice`, `husdiv.spice` (top) |
+| `layout/` | `div45.tcl`, the Magic script that draws the divide-by-4/5 core (`make layout` builds `build/layout/div45.gds`; `signoff/div45.toml` judges its DRC, LVS and extraction) |
 | `benches/` | ngspice decks `divide`, `ripple`, `startup`, the counting code `count.py`, block benches in `blocks/`, the table generators |
 | `budget/` | the error budget and its measured figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

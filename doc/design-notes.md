@@ -148,3 +148,20 @@ corner given.
   comes from a kit flip-flop clocked by OUT (0.27 and 0.36 ns after OUT at tt, divide bench), and the
   guard is the modulus register's setup and hold (0.45 ns before, 0.10 ns after OUT rising, from the
   kit's dfrtp_1 tables at the slow corners).
+- **The first drawing of div45 stopped dividing at 2.6 GHz.** Each latch's QP and QN tracks ran
+  0.2 um apart in three channels, with their metal3 straps side by side over 22 um; Magic put 10 fF
+  between the halves of each latch output (20 fF against the swing, where the schematic carried 2 fF
+  of wire estimate), and the core free-ran at a 2 ns Q2 period whatever the clock (div45_sens at tt on
+  the extracted core: no least swing found at 2.6 GHz; with the P-N coupling removed from the same
+  netlist, 50 mVppd). Fix: the halves of every pair are kept apart (a tail net, another strap or
+  0.7 um between them; CK and Q2, which run the whole width, 1.7 um), each column's tracks span only
+  their vias, and the link channel sits under the loads. P-N coupling is now 3.2 to 3.9 fF a latch
+  and 5.3 fF on Q2; div45_sens on the extracted core gives 175 mVppd at tt, 50 at ss_cold_rclow and
+  ff_cold at 2.6 GHz (`signoff sim signoff/div45.toml div45_sens`, extracted). The divide bench on the
+  extracted core (tt, ss_hot, ss_cold, ss_cold_rclow, ff_cold; 2.0 and 2.6 GHz; 150 and 400 mVppd;
+  `signoff sim`, extracted) still loses OUT at 150 mVppd at ss_cold_rclow and puts mc_settle at 3.09
+  input periods at ss_hot, so the prescaler's rows stay on the schematic until the core is mended.
+- **DRC on the way (Magic, full rules).** A via1 on a 0.23 um source or drain stripe needs 0.03 of
+  metal1 beyond it along the stripe (each via1 now carries its own 0.26 x 0.32 metal1); tie strips
+  need local interconnect beyond their contacts; the keeper diffusion stands 0.525 um off the
+  precision-resistor marker, which overhangs the resistor (the keeper moved to 0.69 um from RN).
