@@ -177,4 +177,4 @@ ss_cold, ff_cold and ss_cold_rclow).
        Magic, netgen, KLayout, the sky130A kit and Python; one folder ``doc/`` and this one
        table. The drawn core's netlist in the run is for the layout step.
      - ``.ci/run`` on a clean clone with an empty HOME.
-     - ``.ci/run`` on a clean clone with an empty HOME (this tree before the documents' last edit): green in 7.3 min wall on 8 cores; ``make`` installed numpy and pytest, 107 tests passed, ``signoff run`` ended SIGNOFF OPEN with only the rows of parts not built yet open. The extracted div45 in the run's netlist: with the layout, pending.
+     - ``.ci/run`` on a clean clone with an empty HOME (this tree before the documents' last edit): green in 7.3 min wall on 8 cores; ``make`` installed numpy and pytest, 107 tests passed, ``signoff run`` ended SIGNOFF OPEN with only the rows of parts not built yet open. The extracted div45 in the run's netlist: div45 is drawn (``layout/div45.tcl``) and clean in DRC and LVS (``signoff run signoff/div45.toml``); a trial with div45 listed in ``signoff/husdiv.toml`` with its layout (``signoff sim ... divide``, extracted) ran decks whose ``cells.spice`` held ``* div45, extracted by Magic`` and whose ``run.sp`` held no ``.subckt div45``, so the listed layout replaces the level that the decks include. That trial lost OUT at 150 mVppd at ss_cold_rclow, so the committed configuration still simulates the schematic: open (``layout-div45`` in ``signoff/pending``).
