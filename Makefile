@@ -62,6 +62,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: build/layout/div45.gds
 
 build/layout/div45.gds: layout/div45.tcl
+	@mkdir -p build
 	$(MAGIC) layout/div45.tcl </dev/null >build/layout-div45.log 2>&1 || { tail -20 build/layout-div45.log; exit 1; }
 	@tail -1 build/layout-div45.log
 	@test -s $@

@@ -189,6 +189,17 @@ proc strapvia {x0 name track} {
     if {![string match T?? $track]} { use $track [expr {$x0 + $SX($name)}] }
 }
 
+# an input pair: straps inP and inN from the gate tracks gP and gN up to the link pair t, one length
+proc inputs {x0 in gP gN t} {
+    set top [expr {[yhi ${t}b] + 0.05}]
+    strap $x0 ${in}P [expr {[ylo $gP] - 0.05}] $top
+    strap $x0 ${in}N [expr {[ylo $gP] - 0.05}] $top
+    strapvia $x0 ${in}P $gP
+    strapvia $x0 ${in}N $gN
+    strapvia $x0 ${in}P ${t}a
+    strapvia $x0 ${in}N ${t}b
+}
+
 # one latch column at x0. kind: plain, nor or and. ckS and ckH: the CK tracks of the sensing and the
 # holding clock devices (CKP and CKN in a master, the other way round in a slave). inT: the link pairs
 # of the inputs {in1 in2}; outT: the link pair of the output
@@ -282,22 +293,8 @@ proc latch {x0 kind ckS ckH inT outT} {
 
     # inputs: in1 to the data row's gates, in2 to the upper data row's gates, from their link pairs
     lassign $inT t1 t2
-    set top1 [expr {[yhi ${t1}b] + 0.05}]
-    strap $x0 in1P [expr {[ylo B_g1] - 0.05}] $top1
-    strap $x0 in1N [expr {[ylo B_g1] - 0.05}] $top1
-    strapvia $x0 in1P B_g1
-    strapvia $x0 in1N B_g2
-    strapvia $x0 in1P ${t1}a
-    strapvia $x0 in1N ${t1}b
-    if {$kind ne "plain"} {
-        set top2 [expr {[yhi ${t2}b] + 0.05}]
-        strap $x0 in2P [expr {[ylo B2_g1] - 0.05}] $top2
-        strap $x0 in2N [expr {[ylo B2_g1] - 0.05}] $top2
-        strapvia $x0 in2P B2_g1
-        strapvia $x0 in2N B2_g2
-        strapvia $x0 in2P ${t2}a
-        strapvia $x0 in2N ${t2}b
-    }
+    inputs $x0 in1 B_g1 B_g2 $t1
+    if {$kind ne "plain"} { inputs $x0 in2 B2_g1 B2_g2 $t2 }
 
     if {$kind eq "and"} { keeper [expr {$x0 + 6.7}] $x0 }
     tracks
