@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout main test unit signoff budget budget-measure sweep-fine crossings sensitivity-min \
+.PHONY: all deps netlists layout picture main test unit signoff budget budget-measure sweep-fine crossings sensitivity-min \
         clean
 
 # MAIN JOB
@@ -56,8 +56,8 @@ budget-measure: deps netlists
 netlists: $(NETLISTS) build/div45.spice
 
 # THE DRAWN CORE
-# div45's layout from its Magic script, and its schematic for LVS: the level with its three latches,
-# less the wire-load estimates (Cw...) that stand in for the wires in the schematic runs
+# div45's layout from its Magic script, and its schematic: the level with its three latches, the
+# netlist that LVS compares the layout with
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/div45.gds
 
@@ -67,8 +67,14 @@ build/layout/div45.gds: layout/div45.tcl
 	@tail -1 build/layout-div45.log
 	@test -s $@
 
+# the layout's picture for the documents, a generated file (KLayout in the Python that carries it)
+PYTHON_EXE ?= python3
+picture: doc/div45-layout.png
+doc/div45-layout.png: build/layout/div45.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/div45.gds div45 $@
+
 build/div45.spice: spice/div45.spice build/mcml_latch.spice build/mcml_latch_nor.spice build/mcml_latch_and.spice
-	cat $^ | grep -v '^Cw' > $@
+	cat $^ > $@
 
 # LEAF NETLISTS
 # xschem needs a user folder, which an empty HOME lacks

@@ -9,11 +9,14 @@
 # width just above the clock devices, each between the other and a VSS shield.
 #
 # Each column, from the bottom: the clock row (the sensing and holding clock devices, common
-# centroid), the data row, the second data row of the merged gates (nor, and), the latch pair, the
-# link channel between the columns, the two res_high_po loads, the VDD rail. Every device is a
-# one-finger nfet_01v8 from the generator, so that pairs can be interleaved A B B A; under each row a
-# channel of metal2 tracks collects its sources and drains, above it the gate tracks. Metal3 straps
-# join the tracks of one column; metal1 is the devices' own, the ties and the rails. Units are um.
+# centroid), the lower data row (the merged gates' lower pair), the upper data row (their upper pair,
+# or a plain latch's one pair), the latch pair, the link channel between the columns, the two
+# res_high_po loads, the VDD rail. Every device is drawn as one-finger nfet_01v8 cells from the
+# generator, each finger of the width that the schematic gives a finger (W/nf), so that the
+# extracted devices fall in the schematic's model bins: the clock devices H S H, the latch pair
+# A B B A, the data pairs A B. Under each row a channel of metal2 tracks collects its sources and
+# drains, above it the gate tracks. Metal3 straps join the tracks of one column; metal1 is the
+# devices' own, the ties and the rails. Units are um.
 #
 # The two halves of a differential net never run side by side: between a P and an N track or strap
 # there is a tail net, another signal or 0.7 um of space. Coupling between the halves counts twice
@@ -91,27 +94,27 @@ set WIDTH [expr {$NCOL * $COLW + 0.5}]
 # pairs that run the whole width, CK and Q2, 1.7 apart
 array set TR {
     A_t1 0.7   A_t2 1.2
-    shield1 3.4  CKP 3.9  CKN 5.9  shield2 6.4
-    B_t1 7.0   B_t2 7.5   B_t3 8.0   B_g1 10.15  B_g2 11.15
-    B2_t1 11.75 B2_t2 12.25 B2_t3 12.75 B2_g1 14.9  B2_g2 15.9
-    C_t1 16.5  C_t2 17.0  C_t3 17.5  C_g1 20.6  C_g2 21.6
-    T1a 22.2  T1b 23.2  T2a 24.2  T2b 26.2
+    shield1 4.4  CKP 4.9  CKN 6.9  shield2 7.4
+    B_t1 8.0   B_t2 8.5   B_t3 9.0   B_g1 12.15  B_g2 13.15
+    B2_t1 13.75 B2_t2 14.25 B2_t3 14.75 B2_g1 17.9  B2_g2 18.9
+    C_t1 19.5  C_t2 20.0  C_t3 20.5  C_g1 23.6  C_g2 24.6
+    T1a 25.2  T1b 26.2  T2a 27.2  T2b 29.2
 }
 proc ylo {name} { global TR; return $TR($name) }
 proc yhi {name} { global TR; expr {$TR($name) + 0.3} }
 proc ymid {name} { global TR; expr {$TR($name) + 0.15} }
 
 # base of the diffusion of each row
-set YB_A 1.8            ;# clock row, fingers of 1 um
-set YB_B 8.55           ;# data row, fingers of 0.75 (plain latch) or 1 um (merged gates)
-set YB_B2 13.3          ;# second data row of the merged gates, 1 um
-set YB_C 18.05          ;# latch pair, fingers of 2 um
-set Y_RES 26.9          ;# the loads, above the link channel
-set Y_MK 29.5           ;# the AND latch's keeper, beside the loads
-set VDD_LO 34.1         ;# the VDD rail over the loads' upper heads
-set VDD_HI 34.9
-set TOP_LO 35.3         ;# top row of the guard ring
-set TOP_HI 35.8
+set YB_A 1.8            ;# clock row, fingers of 2 um
+set YB_B 9.55           ;# lower data row of the merged gates, fingers of 2 um
+set YB_B2 15.3          ;# upper data row: merged gates 2 um, a plain latch's pair 1.5 um
+set YB_C 21.05          ;# latch pair, fingers of 2 um
+set Y_RES 29.9          ;# the loads, above the link channel
+set Y_MK 32.5           ;# the AND latch's keeper, beside the loads
+set VDD_LO 37.1         ;# the VDD rail over the loads' upper heads
+set VDD_HI 37.9
+set TOP_LO 38.3         ;# top row of the guard ring
+set TOP_HI 38.8
 
 # each column's metal2 tracks span just the vias on them (0.2 beyond), drawn when the column is done
 proc use {track x} { global SPAN; lappend SPAN($track) $x }
@@ -173,6 +176,18 @@ proc pair {x0 yb w src drainA drainB gateA gateB} {
     dummy [expr {$x0 + $SLOT0 + 6}] $yb $w [expr {$x0 + $COLW + 0.05}]
 }
 
+# a matched pair of one finger each: dummy, A, B, dummy in slots 2 to 5, B the mirror of A about the
+# column's centre line (sources inward). The data devices are one finger of the schematic's width: two
+# fingers of half the width would fall into the kit's narrower model bin and carry a quarter less
+# current at the same gate voltage (doc/design-notes.md)
+proc pair1 {x0 yb w src drainA drainB gateA gateB} {
+    global SLOT0 COLW
+    dummy [expr {$x0 + $SLOT0 + 2}] $yb $w [expr {$x0 + 0.45}]
+    finger [expr {$x0 + $SLOT0 + 3}] $yb $w $drainA $src $gateA
+    finger [expr {$x0 + $SLOT0 + 4}] $yb $w $src $drainB $gateB
+    dummy [expr {$x0 + $SLOT0 + 5}] $yb $w [expr {$x0 + $COLW + 0.05}]
+}
+
 # ---------------------------------------------------------------------------------------------------
 # metal3 straps, x from the column's edge. Inputs left of outputs, so that the link from one column's
 # outputs to the next column's inputs runs on one track pair without overlap; the P and N straps of a
@@ -209,40 +224,46 @@ proc latch {x0 kind ckS ckH inT outT} {
     # VSS strap with ties on the column's left edge, from the bottom rail up to below the VDD rail
     tie $x0 0 [expr {$x0 + 0.5}] [expr {$VDD_LO - 0.3}]
 
-    # CLOCK ROW: the holding device (4 fingers, H) and the sensing device (2 fingers, S) in the order
-    # H H S S H H, common centroid, sources on the VSS rail, with a dummy at each end. Under it, net2
-    # (holding drains) on A_t1 and net1 (sensing drains) on A_t2
+    # CLOCK ROW: the holding device (2 fingers of 2 um, H) and the sensing device (1 finger of 2 um, S)
+    # in the order H S H, common centroid, sources on the VSS rail, with a dummy at each end; the
+    # fingers are the schematic's 2 um, not split further (a 1 um finger is in a narrower model bin and
+    # carries a quarter less current). Under it, net2 (holding drains) on A_t1 and net1 (sensing
+    # drain) on A_t2
     set x [expr {$x0 + $SLOT0}]
-    dummy $x $YB_A 1 [expr {$x0 + 0.45}]
-    finger [expr {$x + 1}] $YB_A 1 rail A_t1 $ckH
-    finger [expr {$x + 2}] $YB_A 1 rail A_t1 $ckH
-    finger [expr {$x + 3}] $YB_A 1 rail A_t2 $ckS
-    finger [expr {$x + 4}] $YB_A 1 A_t2 rail $ckS
-    finger [expr {$x + 5}] $YB_A 1 A_t1 rail $ckH
-    finger [expr {$x + 6}] $YB_A 1 A_t1 rail $ckH
-    dummy [expr {$x + 7}] $YB_A 1 [expr {$x0 + $COLW + 0.05}]
+    dummy [expr {$x + 2}] $YB_A 2 [expr {$x0 + 0.45}]
+    finger [expr {$x + 3}] $YB_A 2 rail A_t1 $ckH
+    finger [expr {$x + 4}] $YB_A 2 A_t2 rail $ckS
+    finger [expr {$x + 5}] $YB_A 2 A_t1 rail $ckH
+    dummy [expr {$x + 6}] $YB_A 2 [expr {$x0 + $COLW + 0.05}]
 
-    # DATA ROWS, gate tracks g1 (A fingers) and g2 (B fingers) 0.7 apart
+    # DATA ROWS, gate tracks g1 (A) and g2 (B) 1 um apart
     switch $kind {
         plain {
-            # MS1 (A, drain QN, gate DP) and MS2 (B, drain QP, gate DN), 2 fingers of 0.75 each;
-            # channel QN, net1, QP
-            pair $x0 $YB_B 0.75 B_t2 B_t1 B_t3 B_g1 B_g2
-            set net1B B_t2
+            # MS1 (A, drain QN, gate DP) and MS2 (B, drain QP, gate DN), one finger of 1.5 each;
+            # channel QN, net1, QP. In the upper data row, next to the latch pair: the Q straps and
+            # the input straps are then 6 um shorter than from the lower row, which stays empty here
+            # (up to 1.4 fF less on a Q node, doc/design-notes.md)
+            pair1 $x0 $YB_B2 1.5 B2_t2 B2_t1 B2_t3 B2_g1 B2_g2
+            set net1B B2_t2
+            set qrow B2
         }
         nor {
             # MB1 (A, drain QP, gate BP) and MB2 (B, drain n2, gate BN), channel net1, n2, QP; above,
-            # MA1 (A, drain QP, gate AP) and MA2 (B, drain QN, gate AN) from n2, channel QN, n2, QP
-            pair $x0 $YB_B 1 B_t1 B_t3 B_t2 B_g1 B_g2
-            pair $x0 $YB_B2 1 B2_t2 B2_t3 B2_t1 B2_g1 B2_g2
+            # MA1 (A, drain QP, gate AP) and MA2 (B, drain QN, gate AN) from n2, channel QN, n2, QP;
+            # one finger of 2 each
+            pair1 $x0 $YB_B 2 B_t1 B_t3 B_t2 B_g1 B_g2
+            pair1 $x0 $YB_B2 2 B2_t2 B2_t3 B2_t1 B2_g1 B2_g2
             set net1B B_t1
+            set qrow B
         }
         and {
             # MA1 (A, drain n2, gate AP) and MA2 (B, drain QP, gate AN), channel net1, n2, QP; above,
-            # MM1 (A, drain QN, gate MC5P) and MM2 (B, drain QP, gate MC5N) from n2, channel QN, n2, QP
-            pair $x0 $YB_B 1 B_t1 B_t2 B_t3 B_g1 B_g2
-            pair $x0 $YB_B2 1 B2_t2 B2_t1 B2_t3 B2_g1 B2_g2
+            # MM1 (A, drain QN, gate MC5P) and MM2 (B, drain QP, gate MC5N) from n2, channel QN, n2, QP;
+            # one finger of 2 each
+            pair1 $x0 $YB_B 2 B_t1 B_t2 B_t3 B_g1 B_g2
+            pair1 $x0 $YB_B2 2 B2_t2 B2_t1 B2_t3 B2_g1 B2_g2
             set net1B B_t1
+            set qrow B
         }
     }
 
@@ -268,9 +289,10 @@ proc latch {x0 kind ckS ckH inT outT} {
     strapvia $x0 net1 A_t2
     strapvia $x0 net1 $net1B
 
-    # outputs: QP and QN from the data row's channel up to the output pair; both straps of one length
+    # outputs: QP and QN from the lowest data row's channel up to the output pair; both straps of one
+    # length
     set outTop [expr {[yhi ${outT}b] + 0.05}]
-    set qBottom [expr {[ylo B_t1] - 0.05}]
+    set qBottom [expr {[ylo ${qrow}_t1] - 0.05}]
     strap $x0 QP $qBottom $outTop
     strap $x0 QN $qBottom $outTop
     strapvia $x0 QP C_t3
@@ -279,9 +301,9 @@ proc latch {x0 kind ckS ckH inT outT} {
     strapvia $x0 QN C_g2
     strapvia $x0 QP ${outT}a
     strapvia $x0 QN ${outT}b
-    strapvia $x0 QP B_t3
+    strapvia $x0 QP ${qrow}_t3
     if {$kind eq "plain"} {
-        strapvia $x0 QN B_t1
+        strapvia $x0 QN B2_t1
     } else {
         strapvia $x0 QP B2_t3
         strapvia $x0 QN B2_t1
@@ -291,9 +313,10 @@ proc latch {x0 kind ckS ckH inT outT} {
         strapvia $x0 n2 B2_t2
     }
 
-    # inputs: in1 to the data row's gates, in2 to the upper data row's gates, from their link pairs
+    # inputs: in1 to the lowest data row's gates, in2 to the upper data row's gates, from their link
+    # pairs
     lassign $inT t1 t2
-    inputs $x0 in1 B_g1 B_g2 $t1
+    inputs $x0 in1 ${qrow}_g1 ${qrow}_g2 $t1
     if {$kind ne "plain"} { inputs $x0 in2 B2_g1 B2_g2 $t2 }
 
     if {$kind eq "and"} { keeper [expr {$x0 + 6.7}] $x0 }

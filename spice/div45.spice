@@ -10,7 +10,4 @@ Xs2 VDD VSS CKN CKP M2P M2N Q2P Q2N mcml_latch
 * MC5 high at the edge that leaves Q1Q2 = 01 sets Q3 and adds one input cycle
 Xm3 VDD VSS CKP CKN Q2P Q2N MC5P MC5N M3P M3N mcml_latch_and
 Xs3 VDD VSS CKN CKP M3P M3N Q3P Q3N mcml_latch
-* wire load estimate: Q2 runs to two masters and the output
-CwQ2P Q2P VSS 3f
-CwQ2N Q2N VSS 3f
 .ends div45

@@ -51,11 +51,12 @@ N 620 220 627.5 220 {lab=VSS}
 N 627.5 220 627.5 250 {lab=VSS}
 N 627.5 250 620 250 {lab=VSS}
 N 620 160 620 190 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=MH1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=MH1 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 830 100 0 1 {name=l4 lab=VSS}
 T {latch pair: strong regeneration
 at the hold current
-(sensitivity at 2.0-2.6 GHz)} 770 15 0 0 0.2 0.2 {}
+(sensitivity at 2.0-2.6 GHz);
+two 2 um fingers, as drawn} 770 15 0 0 0.2 0.2 {}
 N 740 100 830 100 {lab=VSS}
 N 740 130 740 160 {}
 N 620 160 740 160 {}
@@ -63,7 +64,7 @@ N 740 160 880 160 {}
 N 700 100 680 100 {}
 N 680 100 560 40 {}
 N 560 40 500 40 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 1 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 1 {name=MH2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 410 100 0 0 {name=l5 lab=VSS}
 T {latch pair, as MH1} 380 15 0 0 0.2 0.2 {}
 N 500 100 410 100 {lab=VSS}
@@ -72,10 +73,6 @@ N 500 160 620 160 {}
 N 540 100 560 100 {}
 N 560 100 680 40 {}
 N 680 40 740 40 {}
-C {devices/capa.sym} 880 220 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 895 260 0 0 0.2 0.2 {}
-N 880 160 880 190 {}
-N 880 250 880 400 {lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 240 -200 0 1 {name=RP W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 -200 0 1 {name=l6 lab=VSS}
 T {load, about 2 kohm: 0.41 V
@@ -100,15 +97,3 @@ N 740 0 1000 0 {lab=QN}
 N 1000 0 1100 0 {lab=QN}
 N 740 0 740 40 {lab=QN}
 N 740 40 740 70 {lab=QN}
-C {devices/capa.sym} 880 -50 0 0 {name=Cw1 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 880 -20 0 0 {name=l8 lab=VSS}
-T {wire load estimate} 940 -70 0 0 0.2 0.2 {}
-N 880 -100 880 -80 {lab=QP}
-C {devices/capa.sym} 1000 60 0 0 {name=Cw2 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 90 0 0 {name=l9 lab=VSS}
-T {wire load estimate} 1000 110 0 0 0.2 0.2 {}
-N 1000 0 1000 30 {lab=QN}
-C {devices/capa.sym} 380 220 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l10 lab=VSS}
-T {wire load estimate} 395 265 0 0 0.2 0.2 {}
-N 380 160 380 190 {}

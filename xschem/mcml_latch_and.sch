@@ -15,6 +15,7 @@ C {devices/ipin.sym} -500 160 0 0 {name=p7 lab=MC5P}
 C {devices/ipin.sym} -500 260 0 0 {name=p8 lab=MC5N}
 C {devices/opin.sym} 1400 0 0 0 {name=p9 lab=QP}
 C {devices/opin.sym} 1400 -100 0 0 {name=p10 lab=QN}
+N 20 220 140 220 {}
 N -500 -300 1400 -300 {lab=VDD}
 N -500 600 1400 600 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 440 0 0 {name=MCS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -56,8 +57,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 160 160 0 1 {name=MM2 L=0.15 W=2 nf=1 mult=1 ad="
 C {devices/lab_pin.sym} 180 160 0 1 {name=l3 lab=MC5N}
 T {MC5 switch, as MM1} 150 80 0 0 0.2 0.2 {}
 N 140 190 140 220 {}
-N 20 220 60 220 {}
-N 60 220 140 220 {}
 N 140 220 340 220 {}
 N -100 160 20 160 {lab=VSS}
 N 20 160 140 160 {lab=VSS}
@@ -71,9 +70,6 @@ while MC5P and MC5N are both low} 350 60 0 0 0.2 0.2 {}
 N 340 160 440 160 {lab=VSS}
 N 340 190 340 220 {}
 N 340 130 340 0 {lab=QP}
-C {devices/capa.sym} 60 250 0 0 {name=Cw5 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} -90 240 0 0 0.2 0.2 {}
-N 60 280 60 320 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=MCH L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 440 0 0 {name=l7 lab=CKN}
 T {hold clock device: 100 uA quiescent,
@@ -84,11 +80,12 @@ N 920 440 927.5 440 {lab=VSS}
 N 927.5 440 927.5 470 {lab=VSS}
 N 927.5 470 920 470 {lab=VSS}
 N 920 380 920 410 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 320 0 0 {name=MH1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 320 0 0 {name=MH1 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1130 320 0 1 {name=l8 lab=VSS}
 T {latch pair: strong regeneration
 at the hold current
-(sensitivity at 2.0-2.6 GHz)} 1060 180 0 0 0.2 0.2 {}
+(sensitivity at 2.0-2.6 GHz);
+two 2 um fingers, as drawn} 1060 180 0 0 0.2 0.2 {}
 N 1040 320 1130 320 {lab=VSS}
 N 1040 350 1040 380 {}
 N 920 380 1040 380 {}
@@ -96,7 +93,7 @@ N 1040 380 1180 380 {}
 N 1000 320 980 320 {}
 N 980 320 860 260 {}
 N 860 260 800 260 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 1 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 1 {name=MH2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 710 320 0 0 {name=l9 lab=VSS}
 T {latch pair, as MH1} 640 200 0 0 0.2 0.2 {}
 N 800 320 710 320 {lab=VSS}
@@ -105,10 +102,6 @@ N 800 380 920 380 {}
 N 840 320 860 320 {}
 N 860 320 980 260 {}
 N 980 260 1040 260 {}
-C {devices/capa.sym} 1180 440 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 1195 480 0 0 0.2 0.2 {}
-N 1180 380 1180 410 {}
-N 1180 470 1180 600 {lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 140 -200 0 1 {name=RP W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 -200 0 1 {name=l10 lab=VSS}
 T {load, about 2 kohm: 0.41 V
@@ -135,15 +128,3 @@ N 1040 -100 1300 -100 {lab=QN}
 N 1300 -100 1400 -100 {lab=QN}
 N 1040 -100 1040 260 {lab=QN}
 N 1040 260 1040 290 {lab=QN}
-C {devices/capa.sym} 1200 60 0 0 {name=Cw1 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 90 0 0 {name=l12 lab=VSS}
-T {wire load estimate} 1260 50 0 0 0.2 0.2 {}
-N 1200 0 1200 30 {lab=QP}
-C {devices/capa.sym} 1300 -50 0 0 {name=Cw2 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 -20 0 0 {name=l13 lab=VSS}
-T {wire load estimate} 1190 -75 0 0 0.2 0.2 {}
-N 1300 -100 1300 -80 {lab=QN}
-C {devices/capa.sym} 640 440 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 655 480 0 0 0.2 0.2 {}
-N 640 380 640 410 {}
-N 640 470 640 600 {lab=VSS}

@@ -15,6 +15,7 @@ C {devices/ipin.sym} -500 260 0 0 {name=p7 lab=BP}
 C {devices/ipin.sym} -500 320 0 0 {name=p8 lab=BN}
 C {devices/opin.sym} 1200 0 0 0 {name=p9 lab=QP}
 C {devices/opin.sym} 1200 -100 0 0 {name=p10 lab=QN}
+N 20 220 140 220 {}
 N -500 -300 1200 -300 {lab=VDD}
 N -500 600 1200 600 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 130 440 0 0 {name=MCS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -56,15 +57,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 160 160 0 1 {name=MA2 L=0.15 W=2 nf=1 mult=1 ad="
 C {devices/lab_pin.sym} 180 160 0 1 {name=l3 lab=AN}
 T {upper pair, as MA1} 150 80 0 0 0.2 0.2 {}
 N 140 190 140 220 {}
-N 20 220 60 220 {}
-N 60 220 140 220 {}
 N -100 160 20 160 {lab=VSS}
 N 20 160 140 160 {lab=VSS}
 N 20 160 20 120 {lab=VSS}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l4 lab=VSS}
-C {devices/capa.sym} 60 250 0 0 {name=Cw5 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} -90 240 0 0 0.2 0.2 {}
-N 60 280 60 320 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MCH L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 440 0 0 {name=l5 lab=CKN}
 T {hold clock device: 100 uA quiescent,
@@ -75,11 +71,12 @@ N 720 440 727.5 440 {lab=VSS}
 N 727.5 440 727.5 470 {lab=VSS}
 N 727.5 470 720 470 {lab=VSS}
 N 720 380 720 410 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 0 {name=MH1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 0 {name=MH1 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 930 320 0 1 {name=l6 lab=VSS}
 T {latch pair: strong regeneration
 at the hold current
-(sensitivity at 2.0-2.6 GHz)} 860 180 0 0 0.2 0.2 {}
+(sensitivity at 2.0-2.6 GHz);
+two 2 um fingers, as drawn} 860 180 0 0 0.2 0.2 {}
 N 840 320 930 320 {lab=VSS}
 N 840 350 840 380 {}
 N 720 380 840 380 {}
@@ -87,7 +84,7 @@ N 840 380 980 380 {}
 N 800 320 780 320 {}
 N 780 320 660 260 {}
 N 660 260 600 260 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 1 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 1 {name=MH2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 510 320 0 0 {name=l7 lab=VSS}
 T {latch pair, as MH1} 440 200 0 0 0.2 0.2 {}
 N 600 320 510 320 {lab=VSS}
@@ -96,10 +93,6 @@ N 600 380 720 380 {}
 N 640 320 660 320 {}
 N 660 320 780 260 {}
 N 780 260 840 260 {}
-C {devices/capa.sym} 980 440 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 995 480 0 0 0.2 0.2 {}
-N 980 380 980 410 {}
-N 980 470 980 600 {lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -100 -200 0 0 {name=RP W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l8 lab=VSS}
 T {load, about 2 kohm: 0.41 V
@@ -125,15 +118,3 @@ N 840 -100 1100 -100 {lab=QN}
 N 1100 -100 1200 -100 {lab=QN}
 N 840 -100 840 260 {lab=QN}
 N 840 260 840 290 {lab=QN}
-C {devices/capa.sym} 1000 60 0 0 {name=Cw1 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 90 0 0 {name=l10 lab=VSS}
-T {wire load estimate} 1060 50 0 0 0.2 0.2 {}
-N 1000 0 1000 30 {lab=QP}
-C {devices/capa.sym} 1100 -50 0 0 {name=Cw2 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 -20 0 0 {name=l11 lab=VSS}
-T {wire load estimate} 990 -75 0 0 0.2 0.2 {}
-N 1100 -100 1100 -80 {lab=QN}
-C {devices/capa.sym} 400 440 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 415 480 0 0 0.2 0.2 {}
-N 400 380 400 410 {}
-N 400 470 400 600 {lab=VSS}
