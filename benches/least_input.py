@@ -208,7 +208,8 @@ def render(record, cells, command, note=None):
              "correctly: every counted period 32 with MC low and 33 with MC high. Found by bisection "
              f"over ain from {mv(record['low'])} to {mv(record['high'])} mVppd on a "
              f"{mv(record['step'])} mVppd grid, one `signoff sim` run of the {BENCH} bench per step "
-             "(schematics, nominal devices). A cell gives the least "
+             "(the configuration's netlists: div45 extracted from its layout, the other leaves "
+             "from their schematics; nominal devices). A cell gives the least "
              "amplitude that divided and, in brackets, the next grid amplitude below it, which "
              "miscounted; the search assumes that a larger input never divides worse.", "",
              f"Command: `{command}`" + (f", {note}" if note else ""), "",

@@ -3,7 +3,9 @@ Design review
 
 Each failing case found in the reviews of the plan (DR-1 to DR-10, R2-1) and of the first circuit
 (DR-11 to DR-17), with its fix, the test or run that covers it and the result. Results name the run
-that made them; "schematic" means the xschem leaves with wire-load estimates, nothing extracted.
+that made them; "schematic" means the xschem leaves with wire-load estimates, nothing extracted;
+"extracted core" means the same runs with div45 simulated from its drawn layout (Magic, C only)
+and the other leaves from their schematics.
 ``signoff run`` is ``signoff run signoff/husdiv.toml`` on this tree at its five corners (tt, ss_hot,
 ss_cold, ff_cold and ss_cold_rclow).
 
@@ -135,7 +137,7 @@ ss_cold, ff_cold and ss_cold_rclow).
        recorded in ``doc/design-notes.md``; ``make crossings``; ``tests/test_count.py`` (shift
        per phase, either order, missing phase, no step).
      - Met on the schematic: 61.7 ps worst at ss_cold_rclow (aim 64, limit 80), 30.7 at ss_cold, 23.0
-       at ss_hot, 15.0 at tt, 11.5 at ff_cold (``signoff run``). Crossings: ``make crossings`` (run once here, ``doc/crossings.md``): 61.7 ps at ss_cold_rclow, 32.0 at sf_tt, 30.7 at ss_cold, 18.0 at ff_hot_low, 15.0 at fs_tt and 10.9 at ff_cold_rchigh; no miss and no failed run in that table.
+       at ss_hot, 15.0 at tt, 11.5 at ff_cold (``signoff run``). Extracted core (``.ci/run``, ``signoff run``): 57.4 ps at ss_cold_rclow, 35.1 at ss_cold, 25.9 at ss_hot, 17.8 at tt, 12.9 at ff_cold, 28% of the limit to spare. Crossings, schematic: 61.7 ps at ss_cold_rclow, 32.0 at sf_tt, 30.7 at ss_cold, 18.0 at ff_hot_low, 15.0 at fs_tt and 10.9 at ff_cold_rchigh. Crossings, extracted core (``make crossings`` run again, ``doc/crossings.md`` now holds it): 57.4 ps at ss_cold_rclow, 35.1 at ss_cold, 30.6 at sf_tt, 22.4 at ff_hot_low, 18.4 at fs_tt and 14.3 at ff_cold_rchigh; no miss and no failed run in that table.
    * - DR-13
      - The start-up bench counted from 100 ns with an ideal IREF, while the counts were right only from
        40 to 80 ns (and, with IREF ramped, from 104 ns at ss_cold).
@@ -145,20 +147,23 @@ ss_cold, ff_cold and ss_cold_rclow).
        wrong, a late wrong period, rail not up, too few edges).
      - Met on the schematic: start-up 102 ns at ss_cold, 91 at ss_hot, 89 at ss_cold_rclow, 60 at tt,
        61 at ff_cold (bound 125); every period from the bound divides by 33 (``signoff run``).
+       Extracted core (``.ci/run``, ``signoff run``): 116.6 ns at ss_cold, 101.7 at ss_hot, 92.8 at
+       ss_cold_rclow, 76.3 at tt, 35.0 at ff_cold; met, with 7% of the bound to spare at ss_cold
+       (the bias's charging and VBCK's dip as the clock grows, ``doc/design-notes.md``).
    * - DR-14
      - ff 1.62 V 85 C at 2.5 GHz needed between 100 and 150 mVppd; at ss_cold_rclow the level shifter
        lost Q2 at 150 mVppd, 2.6 GHz (counts 28 and 36).
      - Least input tabulated; own rows ``sens150_edges_div32`` and ``sens150_edges_div33`` at 2.0 and
        2.6 GHz, 150 mVppd, every corner; the level shifter widened (DR-12).
      - ``make sensitivity-min`` (``doc/sensitivity-min.md``); the own rows (``signoff run``).
-     - Own rows met at all five corners (``signoff run``). Least input: ``make sensitivity-min`` (run once here, ``doc/sensitivity-min.md``, nominal devices): 115 to 125 mVppd at ff_hot_low (the weakest corner), 55 to 65 at sf_tt, 45 to 55 at tt, ff_cold and fs_tt, 15 to 30 at the cold ss and ff corners; at ss_cold_rclow 100 mVppd divides and at 50 OUT never toggles, so those three searches end FAILED with the least input between 50 and 100.
+     - Own rows met at all five corners (``signoff run``). Least input: ``make sensitivity-min`` (run once here, ``doc/sensitivity-min.md``, nominal devices): 115 to 125 mVppd at ff_hot_low (the weakest corner), 55 to 65 at sf_tt, 45 to 55 at tt, ff_cold and fs_tt, 15 to 30 at the cold ss and ff corners; at ss_cold_rclow 100 mVppd divides and at 50 OUT never toggles, so those three searches end FAILED with the least input between 50 and 100 (schematic). Extracted core (``make sensitivity-min`` run again, ``doc/sensitivity-min.md`` now holds it): the weakest is ss_cold_rclow, 105 mVppd at 2.6 GHz and between 50 and 100 at 2.0 and 2.5 GHz (FAILED at 50, divides at 100); then ff_hot_low 75 at 2.0 GHz and ss_hot 70 at 2.6 GHz; 35 or less elsewhere, and at several corners the core divides at the search's lowest point (10 mVppd), where it runs near its own oscillation. At 150 mVppd every corner keeps at least 30% of the input to spare.
    * - DR-15
      - The modulus path summed 1.46 ns at ss_hot and 1.40 at ss_cold against 1.25 (the OR 0.42 against
        0.25); ``mc_settle`` 3.26, up to 3.36 in 30 mismatch samples.
      - The toggles' slaves skewed for the wrap 111 to 000 (Q pull-up 1.75 um, QB pull-up 3.5 um, pull-downs 4.5 um) and a stronger OR (10 um MC5P stage, 2 um MC5N stage); 10 fF of wire on MC5P and MC5N in the top level; the budget's split recorded in ``budget/budget.py`` (OR 0.28, toggle A 0.15, Q2 0.12, level shifter 0.19: 1.20 of 1.25), because the OR's MC5N stage gets no faster without MC5N falling before MC5P rises; own row ``mc_settle_margin`` (3.2 in every mismatch sample).
      - ``div8_delay`` and ``div45_divide`` at ss_hot and ss_cold (``make budget-measure``,
        ``budget/budget.py``); ``mc_settle`` at every corner and in mismatch samples.
-     - Block sum 1.14 ns at ss_hot and 1.12 at ss_cold, every stage within its share (``make budget-measure``, schematic). ``mc_settle`` at 2.6 GHz at most 2.81 input periods over the nominal run and 30 mismatch samples at each of ss_hot and ss_cold (``signoff sim`` of the divide bench, schematic); own row ``mc_settle_margin`` met in ``signoff run``: 2.81 at ss_hot, 2.76 at ss_cold over its 10 samples. On the extracted core: with the layout, pending.
+     - Block sum 1.14 ns at ss_hot and 1.12 at ss_cold, every stage within its share (``make budget-measure``, schematic). ``mc_settle`` at 2.6 GHz at most 2.81 input periods over the nominal run and 30 mismatch samples at each of ss_hot and ss_cold (``signoff sim`` of the divide bench, schematic); own row ``mc_settle_margin`` met in ``signoff run``: 2.81 at ss_hot, 2.76 at ss_cold over its 10 samples. Extracted core (``.ci/run``, ``signoff run``): ``mc_settle`` 3.01 at ss_hot, 2.95 at ss_cold and ss_cold_rclow, 2.28 at tt, 1.74 at ff_cold; ``mc_settle_margin`` 3.05 at ss_hot and 3.00 at ss_cold over 10 samples each (at most 3.2): met.
    * - DR-16
      - The counting code failed any MC edge within 1 ns of OUT rising, so a swallow counter's timing
        (MC a clock-to-Q after OUT) was never benched.
@@ -175,6 +180,6 @@ ss_cold, ff_cold and ss_cold_rclow).
        document folders and two review tables.
      - ``make`` installs ``requirements.txt`` (target ``deps``); the README lists ngspice, xschem,
        Magic, netgen, KLayout, the sky130A kit and Python; one folder ``doc/`` and this one
-       table. The drawn core's netlist in the run is for the layout step.
+       table. The configuration lists the drawn div45 with its layout, so the decks simulate its extracted netlist.
      - ``.ci/run`` on a clean clone with an empty HOME.
-     - ``.ci/run`` on a clean clone with an empty HOME (this tree before the documents' last edit): green in 7.3 min wall on 8 cores; ``make`` installed numpy and pytest, 107 tests passed, ``signoff run`` ended SIGNOFF OPEN with only the rows of parts not built yet open. The extracted div45 in the run's netlist: div45 is drawn (``layout/div45.tcl``) and clean in DRC and LVS (``signoff run signoff/div45.toml``); a trial with div45 listed in ``signoff/husdiv.toml`` with its layout (``signoff sim ... divide``, extracted) ran decks whose ``cells.spice`` held ``* div45, extracted by Magic`` and whose ``run.sp`` held no ``.subckt div45``, so the listed layout replaces the level that the decks include. That trial lost OUT at 150 mVppd at ss_cold_rclow, so the committed configuration still simulates the schematic: open (``layout-div45`` in ``signoff/pending``).
+     - ``.ci/run`` on a clean clone with an empty HOME (this tree before the documents' last edit): green in 7.3 min wall on 8 cores; ``make`` installed numpy and pytest, 107 tests passed, ``signoff run`` ended SIGNOFF OPEN with only the rows of parts not built yet open. The extracted div45 in the run's netlist: div45 is drawn (``layout/div45.tcl``) and clean in DRC and LVS (``signoff run signoff/div45.toml``); a trial with div45 listed in ``signoff/husdiv.toml`` with its layout (``signoff sim ... divide``, extracted) ran decks whose ``cells.spice`` held ``* div45, extracted by Magic`` and whose ``run.sp`` held no ``.subckt div45``, so the listed layout replaces the level that the decks include. Now committed: ``signoff/husdiv.toml`` lists div45 with its layout and no latch leaf; in the ``.ci/run`` of the commit that drew the fingers at the schematic's widths, all 82 runs of ``signoff run signoff/husdiv.toml`` held the extracted div45 in ``cells.spice`` and no ``.subckt div45`` in ``run.sp``, and every built row was met (SIGNOFF OPEN on the rows of parts not built yet).

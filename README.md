@@ -29,45 +29,57 @@ stage but its own.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/husdiv.toml` on this repository's schematics
-(xschem leaves with junction areas and estimated wire loads; nothing is extracted yet), at the
-specification's corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
-ff_cold (1.98 V, -40 C), and at a fifth corner of the project's, ss_cold_rclow (ss, 1.62 V, -40 C,
-resistors and capacitors low), the crossing where the supply ripple moves OUT most. CI runs the
-same command on every landing and prints its own table.
+Every figure below is from one `signoff run signoff/husdiv.toml` (in `.ci/run` on a clean clone of
+the commit that drew the core's fingers at the schematic's widths), at the specification's corners
+tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and at
+a fifth corner of the project's, ss_cold_rclow (ss, 1.62 V, -40 C, resistors and capacitors low),
+the crossing where the supply ripple moves OUT most. The MCML divide-by-4/5 core is simulated from
+its layout (Magic's extraction, capacitance only: every run's `cells.spice` holds the extracted
+div45); the other leaves are not drawn and are simulated from their schematics, so `signoff`
+labels the rows "schematic". CI runs the same command on every landing and prints its own table.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| func_tt_div32, func_tt_div33 | 32 and 33 at 2.5 GHz, 400 mVppd | 32, 33 | tt | met, schematic |
-| band_div32, band_div33 | 32 and 33, 2.0/2.3/2.6 GHz, 400 mVppd | 32, 33 | every corner | met on the schematic; the extracted core is pending |
-| mc_settle | at most 4 input periods, 2.6 GHz | 2.75 (2.81 in 10 mismatch samples) | ss_hot | met, schematic |
-| sens150_div32, sens150_div33 | 32 and 33 at 150 mVppd, 2.5 GHz | 32, 33 | tt | met, schematic |
-| supply_current | at most 7 mA | 3.65 mA | tt | met, schematic |
-| ripple_shift | at most 80 ps, the rail's step at twelve phases | 61.7 ps | ss_cold_rclow (30.7 at ss_cold) | met, schematic |
-| ripple_count | 33 under the ripple | 33 | every corner and phase | met, schematic |
-| mismatch_div32, mismatch_div33 | 32 and 33 in every sample, 2.6 GHz | 32, 33 (10 samples) | ss_hot, ss_cold | met, schematic |
-| startup | 33 from the start-up bound on | 33 | every corner | met, schematic |
+| func_tt_div32, func_tt_div33 | 32 and 33 at 2.5 GHz, 400 mVppd | 32, 33 | tt | met, extracted core |
+| band_div32, band_div33 | 32 and 33, 2.0/2.3/2.6 GHz, 400 mVppd | 32, 33 | every corner | met, extracted core |
+| mc_settle | at most 4 input periods, 2.6 GHz | 3.01 (2.95 ss_cold, 2.28 tt, 1.74 ff_cold) | ss_hot | met, extracted core |
+| sens150_div32, sens150_div33 | 32 and 33 at 150 mVppd, 2.5 GHz | 32, 33 | tt | met, extracted core |
+| supply_current | at most 7 mA | 3.62 mA | tt | met, extracted core |
+| ripple_shift | at most 80 ps, the rail's step at twelve phases | 57.4 ps | ss_cold_rclow (35.1 at ss_cold) | met, extracted core |
+| ripple_count | 33 under the ripple | 33 | every corner and phase | met, extracted core |
+| mismatch_div32, mismatch_div33 | 32 and 33 in every sample, 2.6 GHz | 32, 33 (10 samples) | ss_hot, ss_cold | met, extracted core |
+| startup | 33 from the start-up bound on | 33 | every corner | met, extracted core |
 | model_agreement | at most 1 | not built | | pending |
 | logic_bench, logic_reset, flow_* | 0 failures, unknowns, violations; slack at least 0 | not built | | pending |
-| stretch_2g8_div32, stretch_2g8_div33 | 32 and 33 at 2.8 GHz | 32, 33 | every corner | met, schematic (stretch) |
+| stretch_2g8_div32, stretch_2g8_div33 | 32 and 33 at 2.8 GHz | 32, 33 | every corner | met, extracted core (stretch) |
 | stretch_phase_noise | at most -145 dBc/Hz | not built | | pending (stretch) |
 
-The project adds rows of its own, all met on the schematic at every corner in the same run:
-mc_first_div33 and mc_first_div32 (the first output period after each change of MC counts for the
-new modulus, with MC moved by a register clocked by OUT and at three other phases of the period),
-sens150_edges_div32 and sens150_edges_div33 (150 mVppd at 2.0 and 2.6 GHz), and startup_time (from
-the ramp's start to the first OUT edge after which every period is right: 102 ns worst at ss_cold,
-bound 125 ns), and mc_settle_margin (at most 3.2 input periods in every mismatch sample at ss_hot and
-ss_cold: 2.81). The specification's crossings are run by `make crossings` into `doc/crossings.md`,
-and the least input that divides by `make sensitivity-min` into `doc/sensitivity-min.md`. What is
-not built yet, and every row not yet met, is listed in `signoff/pending`.
+The project adds rows of its own, all met at every corner in the same run: mc_first_div33 and
+mc_first_div32 (the first output period after each change of MC counts for the new modulus, with MC
+moved by a register clocked by OUT and at three other phases of the period), sens150_edges_div32 and
+sens150_edges_div33 (150 mVppd at 2.0 and 2.6 GHz), startup_time (from the ramp's start to the first
+OUT edge after which every period is right: 116.6 ns worst at ss_cold, bound 125 ns, so 7% to spare;
+102 ns on the schematic), and mc_settle_margin (at most 3.2 input periods in every mismatch sample
+at ss_hot and ss_cold: 3.05). Extraction moved mc_settle from 2.75 to 3.01 input periods (25% of
+the limit to spare) and start-up from 102 to 116.6 ns; `doc/design-notes.md` says why.
+
+`signoff run signoff/div45.toml` judges the drawn core alone: Magic DRC (full rules) and LVS
+against the leaf schematics clean, extraction (215.9 fF of wiring), the planted layout fault
+(`tests/faults/crossed_clock_s1.patch`, one slave's clock gates crossed) caught by LVS, and the row
+div45_ck_min_2g6 (least clock swing at which the extracted core divides by 4 at 2.6 GHz, at most
+250 mVppd): 250 at ss_hot, on the limit at the bench's 50 mVppd step. The core is 54.8 x 39.1 um
+(`doc/div45-layout.png`, generated from the built GDS by `make picture`).
+
+The specification's crossings are run by `make crossings` into `doc/crossings.md`, and the least
+input that divides by `make sensitivity-min` into `doc/sensitivity-min.md`. What is not built yet,
+and every row not yet met, is listed in `signoff/pending`.
 
 ## Running it
 
 The project needs ngspice, xschem, Magic, netgen and KLayout on the PATH, the sky130A kit under
 `PDK_ROOT`, Python 3 (the packages in `requirements.txt`, which `make` installs), GNU make, and
-`signoff`, the project's sign-off command. Magic, netgen and KLayout serve the layout of the core,
-which is not drawn yet. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`signoff`, the project's sign-off command. Magic and netgen draw, check and extract the core's
+layout; KLayout (the Python module in `$PYTHON_EXE`) draws its picture. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ```
@@ -79,8 +91,8 @@ make test     # packages, the project's tests, then signoff run on every configu
 the error budget, `make budget-measure` refreshes its measured column from the block benches,
 `make sweep-fine` runs the fine frequency sweep into `doc/sweep-fine.csv`, `make crossings` runs the
 block benches, the divide and the ripple bench at the specification's crossings into
-`doc/crossings.md`, and `make sensitivity-min` searches the least input that divides into
-`doc/sensitivity-min.md`.
+`doc/crossings.md`, `make sensitivity-min` searches the least input that divides into
+`doc/sensitivity-min.md`, and `make picture` draws `doc/div45-layout.png` from the built GDS.
 
 ## Pins
 
@@ -102,10 +114,10 @@ that edge for the register's setup and hold.
 |---|---|
 | `xschem/` | leaf schematics, drawn by hand, and their symbols |
 | `spice/` | hand-written levels: `div45.spice`, `div8.spice`, `husdiv.spice` (top) |
-| `layout/` | `div45.tcl`, the Magic script that draws the divide-by-4/5 core (`make layout` builds `build/layout/div45.gds`; `signoff/div45.toml` judges its DRC, LVS and extraction) |
+| `layout/` | `div45.tcl`, the Magic script that draws the divide-by-4/5 core (`make layout` builds `build/layout/div45.gds`; `signoff/div45.toml` judges its DRC, LVS, extraction and one row on the core alone); `picture.py`, which draws the layout's picture |
 | `benches/` | ngspice decks `divide`, `ripple`, `startup`, the counting code `count.py`, block benches in `blocks/`, the table generators |
 | `budget/` | the error budget and its measured figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the specification's crossings (outside CI) |
 | `tests/` | the project's own tests, their cases and planted faults |
-| `doc/` | design notes, the review table (`design_review.rst`), the crossings, least-input and fine-sweep tables |
+| `doc/` | design notes, the review table (`design_review.rst`), the crossings, least-input and fine-sweep tables, and `div45-layout.png`, the drawn core (generated by `make picture`, not drawn by hand) |

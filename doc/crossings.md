@@ -4,9 +4,9 @@
 
 Each block's shortest bench once at its default point, and the divide and ripple benches, at the crossings that the specification's ranges allow. Written by `make crossings` from these runs:
 
-- `build/crossings/blocks.log` with the runs in `build/crossings/blocks`: Not a sign-off. Schematic of bias, inbuf, mcml_latch_nor, mcml_latch, mcml_latch_and and 8 more
-- `build/crossings/divide.log` with the runs in `build/crossings/divide`: Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__mux2_1, bias, inbuf and 9 more
-- `build/crossings/ripple.log` with the runs in `build/crossings/ripple`: Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1, bias, inbuf, lshift and 8 more
+- `build/crossings/blocks.log` with the runs in `build/crossings/blocks`: Not a sign-off. Schematic of bias, inbuf, sky130_fd_sc_hd__inv_1, lshift, sky130_fd_sc_hd__dfxtp_1 and 5 more
+- `build/crossings/divide.log` with the runs in `build/crossings/divide`: Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__mux2_1, bias, inbuf and 6 more
+- `build/crossings/ripple.log` with the runs in `build/crossings/ripple`: Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1, bias, inbuf, lshift and 5 more
 
 Command: `make crossings`
 
@@ -42,84 +42,84 @@ A cell gives the run's value to six significant digits; where the run printed se
 
 | point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|---|
-| default | ac_gain_db | none set | 10.5343 | 8.92559 | 7.73625 | 11.2529 | 9.41968 | 9.32718 |
-| default | rin_ohm | none set | 107.579 | 82.5305 | 86.0543 | 107.853 | 97.3106 | 97.2686..97.2687 |
-| default | gpk | none set | 11.6651 | 9.61618 | 8.45516 | 12.261 | 10.2885 | 10.3359 |
-| default | f3 | none set | 4.65671e+09 | 5.87549e+09 | 5.80512e+09 | 4.95426e+09 | 5.30644e+09 | 4.92506e+09 |
-| default | f3db_ghz | none set | 4.65671 | 5.87549 | 5.80512 | 4.95425 | 5.30644 | 4.92506 |
-| default | cka_pp | none set | 0.523928 | 0.377984 | 0.337416 | 0.568153 | 0.436927 | 0.433746 |
-| default | ckb_pp | none set | 0.518762 | 0.37534 | 0.335028 | 0.563348 | 0.433443 | 0.429865 |
-| default | ckc_pp | none set | 1.24201 | 0.914796 | 0.828209 | 1.32746 | 1.05587 | 1.05223 |
-| default | ckd_pp | none set | 1.22916 | 0.908108 | 0.821987 | 1.31512 | 1.04708 | 1.04231 |
-| default | inb_pp | none set | 0.155702 | 0.135751 | 0.138866 | 0.155938 | 0.14812 | 0.148082 |
-| default | iddc | none set | -0.00133144 | -0.00129053 | -0.00122419 | -0.00130581 | -0.00127305 | -0.0013083 |
-| default | ck150_2g5_mvppd | none set | 523.928 | 377.984 | 337.416 | 568.153 | 436.927 | 433.746 |
-| default | ck150_2g6_mvppd | none set | 518.762 | 375.34 | 335.028 | 563.348 | 433.443 | 429.865 |
-| default | ck400_2g5_mvppd | none set | 1242.01 | 914.796 | 828.209 | 1327.46 | 1055.87 | 1052.23 |
-| default | ck400_2g6_mvppd | none set | 1229.16 | 908.108 | 821.987 | 1315.12 | 1047.08 | 1042.31 |
-| default | ain_mvppd | none set | 155.702 | 135.751 | 138.866 | 155.938 | 148.121 | 148.082 |
-| default | gain_vv | none set | 3.33177 | 2.76492 | 2.41261 | 3.61264 | 2.92629 | 2.90289 |
-| default | idd_ma | none set | 1.33144 | 1.29053 | 1.22419 | 1.30581 | 1.27305 | 1.3083 |
+| default | ac_gain_db | none set | 9.77726 | 8.2645 | 7.04319 | 10.4952 | 8.6744 | 8.58724 |
+| default | rin_ohm | none set | 107.481 | 82.4568 | 85.9809 | 107.727 | 97.2111 | 97.1839 |
+| default | gpk | none set | 11.4328 | 9.32483 | 8.16095 | 12.0237 | 10.0252 | 10.0764 |
+| default | f3 | none set | 3.79264e+09 | 4.79634e+09 | 4.70168e+09 | 3.98315e+09 | 4.25171e+09 | 4.02246e+09 |
+| default | f3db_ghz | none set | 3.79264 | 4.79634 | 4.70168 | 3.98315 | 4.25171 | 4.02246 |
+| default | cka_pp | none set | 0.480856 | 0.351362 | 0.312859 | 0.523196 | 0.402931 | 0.399452 |
+| default | ckb_pp | none set | 0.474211 | 0.347875 | 0.309677 | 0.516571 | 0.39818 | 0.394399 |
+| default | ckc_pp | none set | 1.13469 | 0.848105 | 0.765691 | 1.21112 | 0.969352 | 0.96491 |
+| default | ckd_pp | none set | 1.11808 | 0.83917 | 0.757331 | 1.19368 | 0.957223 | 0.951993 |
+| default | inb_pp | none set | 0.155608 | 0.135672 | 0.13879 | 0.155794 | 0.148021 | 0.147997 |
+| default | iddc | none set | -0.00133225 | -0.00129124 | -0.0012246 | -0.00130645 | -0.00127369 | -0.00130907 |
+| default | ck150_2g5_mvppd | none set | 480.856 | 351.362 | 312.859 | 523.196 | 402.931 | 399.452 |
+| default | ck150_2g6_mvppd | none set | 474.211 | 347.875 | 309.677 | 516.571 | 398.18 | 394.399 |
+| default | ck400_2g5_mvppd | none set | 1134.69 | 848.105 | 765.691 | 1211.12 | 969.352 | 964.91 |
+| default | ck400_2g6_mvppd | none set | 1118.08 | 839.17 | 757.331 | 1193.68 | 957.223 | 951.993 |
+| default | ain_mvppd | none set | 155.608 | 135.672 | 138.79 | 155.794 | 148.021 | 147.997 |
+| default | gain_vv | none set | 3.04748 | 2.56409 | 2.23126 | 3.31572 | 2.69003 | 2.66491 |
+| default | idd_ma | none set | 1.33225 | 1.29124 | 1.2246 | 1.30645 | 1.27369 | 1.30907 |
 
 ## div45_divide
 
 | point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|---|
-| default | tq | none set | 1.44641e-09..1.99279e-08 | 1.43154e-09..1.99047e-08 | 1.43276e-09..1.98992e-08 | 1.44128e-09..1.99207e-08 | 1.43741e-09..1.99095e-08 | 1.44484e-09..1.99249e-08 |
-| default | q2_cycles_div4_2500mhz_ck300 | none set | 4.00002..4.00029 | 4..4.00021 | 4..4.00024 | 4.00002..4.00028 | 4..4.00027 | 4..4.00028 |
+| default | tq | none set | 1.50348e-09..1.99999e-08 | 1.47836e-09..1.9959e-08 | 1.48781e-09..1.99667e-08 | 1.49949e-09..1.99963e-08 | 1.49439e-09..1.9984e-08 | 1.49896e-09..1.99921e-08 |
+| default | q2_cycles_div4_2500mhz_ck300 | none set | 4.00003..4.00049 | 4..4.00028 | 4..4.0003 | 4.00005..4.00051 | 4..4.0004 | 4.00002..4.00042 |
 | default | q2_periods_div4_2500mhz_ck300 | none set | 8 | 8 | 8 | 8 | 8 | 8 |
-| default | iavg | none set | -0.00132757..-0.00111114 | -0.00131948..-0.00111338 | -0.00123271..-0.00103934 | -0.00148268..-0.00120958 | -0.00123673..-0.00102776 | -0.00142847..-0.00124723 |
-| default | idd_ma_div4_2500mhz_ck300 | none set | 1.11135 | 1.11351 | 1.03943 | 1.20982 | 1.02792 | 1.24737 |
-| default | asw | none set | 0.346037..0.466973 | 0.263762..0.355209 | 0.244384..0.348337 | 0.392092..0.539805 | 0.288236..0.397991 | 0.351719..0.458287 |
-| default | q2_swing_mv_div4_2500mhz_ck300 | none set | 348.234 | 264.925 | 245.183 | 394.415 | 289.74 | 353.951 |
-| default | ckmax | none set | 0.149286..0.349619 | 0.144242..0.338135 | 0.145323..0.340486 | 0.14858..0.34915 | 0.147402..0.345622 | 0.147548..0.345378 |
-| default | ck_ppd_mv_div4_2500mhz_ck300 | none set | 298.724 | 288.797 | 291.162 | 297.312 | 295.164 | 295.251 |
-| default | tck | none set | 1.86645e-08..1.98185e-08 | 1.86634e-08..1.98174e-08 | 1.86636e-08..1.98176e-08 | 1.86648e-08..1.98189e-08 | 1.86641e-08..1.98181e-08 | 1.86641e-08..1.98181e-08 |
-| default | clk_to_q_ps_div4_2500mhz_ck300 | none set | 110.2 | 87.84 | 79.12 | 102.68 | 91.86 | 107.46 |
-| default | q2_cycles_div5_2500mhz_ck300 | none set | 5.00002..5.00041 | 5..5.00034 | 5..5.00038 | 5.00002..5.0004 | 5..5.0004 | 5..5.00041 |
+| default | iavg | none set | -0.00131641..-0.00110577 | -0.00131024..-0.00111049 | -0.00125579..-0.00107206 | -0.00151527..-0.00125202 | -0.00127917..-0.00108194 | -0.00140215..-0.00122532 |
+| default | idd_ma_div4_2500mhz_ck300 | none set | 1.10658 | 1.11093 | 1.07253 | 1.25306 | 1.08253 | 1.22596 |
+| default | asw | none set | 0.291353..0.426247 | 0.236942..0.33097 | 0.227608..0.328015 | 0.34826..0.51018 | 0.262862..0.380047 | 0.296224..0.415348 |
+| default | q2_swing_mv_div4_2500mhz_ck300 | none set | 298.932 | 240.236 | 231.706 | 356.606 | 268.679 | 302.936 |
+| default | ckmax | none set | 0.141833..0.332631 | 0.136913..0.320918 | 0.137553..0.322685 | 0.142151..0.333262 | 0.139965..0.328367 | 0.139941..0.32817 |
+| default | ck_ppd_mv_div4_2500mhz_ck300 | none set | 284.788 | 274.764 | 276.144 | 285.621 | 281.058 | 281.064 |
+| default | tck | none set | 1.86711e-08..1.9825e-08 | 1.86697e-08..1.98236e-08 | 1.86699e-08..1.98238e-08 | 1.86714e-08..1.98254e-08 | 1.86706e-08..1.98245e-08 | 1.86705e-08..1.98245e-08 |
+| default | clk_to_q_ps_div4_2500mhz_ck300 | none set | 174.03 | 135.45 | 142.17 | 170.23 | 159.11 | 167 |
+| default | q2_cycles_div5_2500mhz_ck300 | none set | 5.00002..5.00068 | 5..5.00045 | 5..5.00046 | 5.00005..5.00071 | 5..5.00059 | 5..5.00061 |
 | default | q2_periods_div5_2500mhz_ck300 | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | idd_ma_div5_2500mhz_ck300 | none set | 1.11212 | 1.11431 | 1.04024 | 1.21077 | 1.02872 | 1.24832 |
-| default | q2_swing_mv_div5_2500mhz_ck300 | none set | 367.302 | 278.632 | 262.153 | 415.041 | 306.436 | 374.181 |
-| default | ck_ppd_mv_div5_2500mhz_ck300 | none set | 298.895 | 288.753 | 290.998 | 297.505 | 295.08 | 295.348 |
-| default | clk_to_q_ps_div5_2500mhz_ck300 | none set | 108.02 | 86.01 | 77.81 | 100.72 | 90.03 | 105.4 |
-| default | q2_cycles_div4_2500mhz_ck700 | none set | 4.00002..4.00027 | 4..4.0002 | 4..4.00022 | 4.00002..4.00026 | 4..4.00025 | 4..4.00026 |
+| default | idd_ma_div5_2500mhz_ck300 | none set | 1.10716 | 1.11176 | 1.07323 | 1.25402 | 1.08326 | 1.22672 |
+| default | q2_swing_mv_div5_2500mhz_ck300 | none set | 327.722 | 258.672 | 253.512 | 388.679 | 293.667 | 331.89 |
+| default | ck_ppd_mv_div5_2500mhz_ck300 | none set | 285.163 | 274.946 | 276.248 | 286.548 | 281.379 | 281.449 |
+| default | clk_to_q_ps_div5_2500mhz_ck300 | none set | 171.24 | 133.29 | 140.34 | 167.52 | 156.69 | 164.55 |
+| default | q2_cycles_div4_2500mhz_ck700 | none set | 4.00002..4.00042 | 4..4.00028 | 4..4.00032 | 4.00003..4.00042 | 4..4.00038 | 4.00002..4.00039 |
 | default | q2_periods_div4_2500mhz_ck700 | none set | 8 | 8 | 8 | 8 | 8 | 8 |
-| default | idd_ma_div4_2500mhz_ck700 | none set | 1.32558 | 1.3176 | 1.23078 | 1.4805 | 1.23501 | 1.42653 |
-| default | q2_swing_mv_div4_2500mhz_ck700 | none set | 452.123 | 345.653 | 337.219 | 523.487 | 385.78 | 443.393 |
-| default | ck_ppd_mv_div4_2500mhz_ck700 | none set | 698.956 | 676.249 | 680.973 | 698.15 | 691.207 | 690.577 |
-| default | clk_to_q_ps_div4_2500mhz_ck700 | none set | 92.72 | 78.92 | 82.23 | 87.02 | 84.07 | 91.64 |
-| default | q2_cycles_div5_2500mhz_ck700 | none set | 5.00002..5.00038 | 5..5.00032 | 5..5.00035 | 5.00002..5.00038 | 5..5.00038 | 5..5.00038 |
+| default | idd_ma_div4_2500mhz_ck700 | none set | 1.31459 | 1.30851 | 1.25415 | 1.51312 | 1.27762 | 1.40037 |
+| default | q2_swing_mv_div4_2500mhz_ck700 | none set | 401.915 | 316.172 | 309.911 | 482.657 | 359.217 | 391.959 |
+| default | ck_ppd_mv_div4_2500mhz_ck700 | none set | 664.903 | 641.674 | 645.079 | 665.631 | 656.424 | 655.94 |
+| default | clk_to_q_ps_div4_2500mhz_ck700 | none set | 144.43 | 120.64 | 129.8 | 139.9 | 135.92 | 140.45 |
+| default | q2_cycles_div5_2500mhz_ck700 | none set | 5.00003..5.0006 | 5..5.00045 | 5..5.00051 | 5.00003..5.00059 | 5.00003..5.00057 | 5..5.00058 |
 | default | q2_periods_div5_2500mhz_ck700 | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | idd_ma_div5_2500mhz_ck700 | none set | 1.32757 | 1.31948 | 1.23271 | 1.48268 | 1.23673 | 1.42847 |
-| default | q2_swing_mv_div5_2500mhz_ck700 | none set | 466.973 | 355.209 | 348.337 | 539.805 | 397.991 | 458.287 |
-| default | ck_ppd_mv_div5_2500mhz_ck700 | none set | 699.238 | 676.271 | 680.947 | 698.3 | 691.244 | 690.757 |
-| default | clk_to_q_ps_div5_2500mhz_ck700 | none set | 91.11 | 77.47 | 80.89 | 85.56 | 82.57 | 90.07 |
-| default | q2_cycles_div4_2600mhz_ck300 | none set | 4..4.00029 | 4..4.00022 | 4..4.00025 | 4.00002..4.00029 | 4..4.00027 | 4..4.00029 |
+| default | idd_ma_div5_2500mhz_ck700 | none set | 1.31641 | 1.31024 | 1.25579 | 1.51527 | 1.27917 | 1.40215 |
+| default | q2_swing_mv_div5_2500mhz_ck700 | none set | 426.247 | 330.97 | 328.015 | 510.18 | 380.047 | 415.348 |
+| default | ck_ppd_mv_div5_2500mhz_ck700 | none set | 665.262 | 641.836 | 645.37 | 666.524 | 656.734 | 656.34 |
+| default | clk_to_q_ps_div5_2500mhz_ck700 | none set | 141.96 | 118.58 | 127.8 | 137.57 | 133.6 | 138.13 |
+| default | q2_cycles_div4_2600mhz_ck300 | none set | 4..4.00052 | 4..4.00031 | 4..4.00032 | 4.00002..4.00055 | 4..4.00042 | 4..4.00045 |
 | default | q2_periods_div4_2600mhz_ck300 | none set | 9 | 9 | 9 | 9 | 9 | 9 |
-| default | idd_ma_div4_2600mhz_ck300 | none set | 1.11114 | 1.11338 | 1.03934 | 1.20958 | 1.02776 | 1.24723 |
-| default | q2_swing_mv_div4_2600mhz_ck300 | none set | 346.037 | 263.762 | 244.384 | 392.092 | 288.236 | 351.719 |
-| default | ck_ppd_mv_div4_2600mhz_ck300 | none set | 298.572 | 288.531 | 290.843 | 297.161 | 294.923 | 295.097 |
-| default | clk_to_q_ps_div4_2600mhz_ck300 | none set | 109.56 | 87.46 | 79.42 | 102 | 91.54 | 106.94 |
-| default | q2_cycles_div5_2600mhz_ck300 | none set | 5.00003..5.00041 | 5.00001..5.00036 | 5.00001..5.00039 | 5.00001..5.00041 | 5.00001..5.0004 | 5.00001..5.00042 |
+| default | idd_ma_div4_2600mhz_ck300 | none set | 1.10577 | 1.11049 | 1.07206 | 1.25202 | 1.08194 | 1.22532 |
+| default | q2_swing_mv_div4_2600mhz_ck300 | none set | 291.353 | 236.942 | 227.608 | 348.26 | 262.862 | 296.224 |
+| default | ck_ppd_mv_div4_2600mhz_ck300 | none set | 283.665 | 273.826 | 275.106 | 284.302 | 279.929 | 279.882 |
+| default | clk_to_q_ps_div4_2600mhz_ck300 | none set | 175.02 | 135.45 | 142.96 | 171.12 | 159.68 | 167.8 |
+| default | q2_cycles_div5_2600mhz_ck300 | none set | 5.00003..5.00072 | 4.99998..5.00047 | 5.00001..5.00048 | 5.00006..5.00076 | 5.00003..5.00061 | 5.00003..5.00065 |
 | default | q2_periods_div5_2600mhz_ck300 | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | idd_ma_div5_2600mhz_ck300 | none set | 1.11192 | 1.11418 | 1.04016 | 1.21053 | 1.02858 | 1.24817 |
-| default | q2_swing_mv_div5_2600mhz_ck300 | none set | 365.528 | 277.709 | 261.504 | 413.178 | 305.201 | 372.411 |
-| default | ck_ppd_mv_div5_2600mhz_ck300 | none set | 298.659 | 288.484 | 290.647 | 297.394 | 294.804 | 295.111 |
-| default | clk_to_q_ps_div5_2600mhz_ck300 | none set | 107.4 | 85.66 | 78.13 | 100.04 | 89.73 | 104.91 |
-| default | q2_cycles_div4_2600mhz_ck700 | none set | 4..4.00026 | 4..4.0002 | 4..4.00024 | 4.00002..4.00027 | 4..4.00026 | 4..4.00027 |
+| default | idd_ma_div5_2600mhz_ck300 | none set | 1.10618 | 1.11126 | 1.07265 | 1.25287 | 1.08255 | 1.22591 |
+| default | q2_swing_mv_div5_2600mhz_ck300 | none set | 321.556 | 255.996 | 250.141 | 381.961 | 288.912 | 326.419 |
+| default | ck_ppd_mv_div5_2600mhz_ck300 | none set | 284.115 | 274.005 | 275.288 | 285.068 | 280.217 | 280.307 |
+| default | clk_to_q_ps_div5_2600mhz_ck300 | none set | 172.24 | 133.31 | 141.14 | 168.4 | 157.3 | 165.39 |
+| default | q2_cycles_div4_2600mhz_ck700 | none set | 4.00002..4.00044 | 4..4.0003 | 4..4.00035 | 4.00002..4.00044 | 4..4.0004 | 4..4.0004 |
 | default | q2_periods_div4_2600mhz_ck700 | none set | 9 | 9 | 9 | 9 | 9 | 9 |
-| default | idd_ma_div4_2600mhz_ck700 | none set | 1.32474 | 1.31688 | 1.23008 | 1.47943 | 1.23423 | 1.42582 |
-| default | q2_swing_mv_div4_2600mhz_ck700 | none set | 449.374 | 344.077 | 335.328 | 520.372 | 383.644 | 441.001 |
-| default | ck_ppd_mv_div4_2600mhz_ck700 | none set | 698.251 | 675.461 | 680.116 | 697.272 | 690.42 | 689.845 |
-| default | clk_to_q_ps_div4_2600mhz_ck700 | none set | 92.02 | 78.37 | 81.66 | 86.35 | 83.48 | 90.96 |
-| default | q2_cycles_div5_2600mhz_ck700 | none set | 5.00001..5.00038 | 4.99998..5.00034 | 5.00001..5.00037 | 5.00001..5.00038 | 5.00001..5.00039 | 5.00001..5.00039 |
+| default | idd_ma_div4_2600mhz_ck700 | none set | 1.31245 | 1.30685 | 1.25254 | 1.51041 | 1.27572 | 1.39861 |
+| default | q2_swing_mv_div4_2600mhz_ck700 | none set | 395 | 312.412 | 304.81 | 475.511 | 353.295 | 385.588 |
+| default | ck_ppd_mv_div4_2600mhz_ck700 | none set | 662.418 | 639.565 | 642.914 | 663.096 | 654.033 | 653.457 |
+| default | clk_to_q_ps_div4_2600mhz_ck700 | none set | 144.09 | 120.02 | 129.28 | 139.51 | 135.44 | 140.01 |
+| default | q2_cycles_div5_2600mhz_ck700 | none set | 5.00001..5.00063 | 4.99998..5.00048 | 5.00001..5.00052 | 5.00003..5.00061 | 5.00003..5.0006 | 5.00001..5.00061 |
 | default | q2_periods_div5_2600mhz_ck700 | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | idd_ma_div5_2600mhz_ck700 | none set | 1.32669 | 1.31876 | 1.232 | 1.48159 | 1.23594 | 1.42776 |
-| default | q2_swing_mv_div5_2600mhz_ck700 | none set | 464.717 | 353.925 | 346.777 | 537.247 | 396.242 | 456.286 |
-| default | ck_ppd_mv_div5_2600mhz_ck700 | none set | 698.498 | 675.508 | 680.094 | 697.483 | 690.445 | 690.014 |
-| default | clk_to_q_ps_div5_2600mhz_ck700 | none set | 90.43 | 76.92 | 80.34 | 84.89 | 81.97 | 89.4 |
-| default | t0 | none set | 4.54276e-09 | 4.51972e-09 | 4.51188e-09 | 4.53555e-09 | 4.5244e-09 | 4.53978e-09 |
-| default | dr6_ref_fall_ns | none set | 4.54276 | 4.51972 | 4.51188 | 4.53555 | 4.5244 | 4.53978 |
+| default | idd_ma_div5_2600mhz_ck700 | none set | 1.31414 | 1.30855 | 1.2541 | 1.51236 | 1.27725 | 1.40025 |
+| default | q2_swing_mv_div5_2600mhz_ck700 | none set | 420.601 | 327.855 | 323.787 | 504.275 | 375.122 | 410.182 |
+| default | ck_ppd_mv_div5_2600mhz_ck700 | none set | 662.726 | 639.795 | 643.174 | 663.897 | 654.297 | 653.84 |
+| default | clk_to_q_ps_div5_2600mhz_ck700 | none set | 141.61 | 117.95 | 127.27 | 137.17 | 133.12 | 137.7 |
+| default | t0 | none set | 4.61439e-09 | 4.57388e-09 | 4.58157e-09 | 4.61074e-09 | 4.59874e-09 | 4.60678e-09 |
+| default | dr6_ref_fall_ns | none set | 4.61439 | 4.57388 | 4.58157 | 4.61074 | 4.59874 | 4.60678 |
 | default | dr6_div4_periods_d200ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
 | default | dr6_div5_periods_d200ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
 | default | dr6_wrong_periods_d200ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -135,11 +135,11 @@ A cell gives the run's value to six significant digits; where the run printed se
 | default | dr6_div4_periods_d1000ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
 | default | dr6_div5_periods_d1000ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
 | default | dr6_wrong_periods_d1000ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | dr6_div4_periods_d1200ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | dr6_div5_periods_d1200ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
+| default | dr6_div4_periods_d1200ps | none set | 7 | 8 | 8 | 7 | 8 | 8 |
+| default | dr6_div5_periods_d1200ps | none set | 1 | 0 | 0 | 1 | 0 | 0 |
 | default | dr6_wrong_periods_d1200ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | dr6_div4_periods_d1300ps | none set | 7 | 8 | 7 | 7 | 8 | 7 |
-| default | dr6_div5_periods_d1300ps | none set | 1 | 0 | 1 | 1 | 0 | 1 |
+| default | dr6_div4_periods_d1300ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | dr6_div5_periods_d1300ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
 | default | dr6_wrong_periods_d1300ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
 | default | dr6_div4_periods_d1400ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
 | default | dr6_div5_periods_d1400ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
@@ -150,29 +150,29 @@ A cell gives the run's value to six significant digits; where the run printed se
 
 | point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|---|
-| default | tq | none set | 1.3531e-09..1.38863e-08 | 1.08315e-09..1.38482e-08 | 1.0647e-09..1.38458e-08 | 1.34742e-09..1.38869e-08 | 1.15945e-09..1.39436e-08 | 1.28078e-09..1.38731e-08 |
-| default | ck_min_mvppd_2g0 | none set | 100 | 175 | 300 | 75 | 200 | 125 |
-| default | ck_min_mvppd_2g6 | none set | 50 | 150 | 250 | 50 | 150 | 100 |
-| default | ck_min_mvppd_2g8 | none set | 50 | 150 | 250 | 50 | 150 | 75 |
-| default | t1 | none set | 6.30145e-09..6.33002e-09 | 6.28683e-09..6.29499e-09 | 4.66118e-09..6.2936e-09 | 6.29651e-09..6.3233e-09 | 6.29282e-09..6.3001e-09 | 6.29978e-09..6.32274e-09 |
-| default | t2 | none set | 1.11017e-08..1.11303e-08 | 1.1087e-08..1.10951e-08 | 8.26153e-09..1.10938e-08 | 1.10967e-08..1.11235e-08 | 1.1093e-08..1.11003e-08 | 1.11e-08..1.1123e-08 |
-| default | iavg | none set | -0.00139691..-0.00108166 | -0.00138688..-0.00108547 | -0.00129432..-0.00101125 | -0.00157082..-0.00117207 | -0.00130516..-0.00099905 | -0.00148884..-0.00122299 |
-| default | idd_ma_ck200 | none set | 1.08166 | 1.08547 | 1.01125 | 1.17207 | 0.99905 | 1.22299 |
-| default | idd_ma_ck400 | none set | 1.15114 | 1.15116 | 1.07573 | 1.26024 | 1.06642 | 1.27993 |
-| default | idd_ma_ck600 | none set | 1.25948 | 1.25417 | 1.17224 | 1.39699 | 1.17084 | 1.37006 |
-| default | idd_ma_ck800 | none set | 1.39691 | 1.38688 | 1.29432 | 1.57082 | 1.30516 | 1.48884 |
+| default | tq | none set | 1.41331e-09..1.39757e-08 | 1.38599e-09..1.39019e-08 | 1.39593e-09..1.39059e-08 | 1.40868e-09..1.39911e-08 | 1.4036e-09..1.39958e-08 | 1.40866e-09..1.39412e-08 |
+| default | ck_min_mvppd_2g0 | none set | 50 | 125 | 150 | 50 | 75 | 50 |
+| default | ck_min_mvppd_2g6 | none set | 125 | 50 | 50 | 125 | 75 | 100 |
+| default | ck_min_mvppd_2g8 | none set | 175 | 50 | 75 | 175 | 125 | 150 |
+| default | t1 | none set | 6.35882e-09..6.41206e-09 | 6.3343e-09..6.35396e-09 | 6.34341e-09..6.3575e-09 | 6.35483e-09..6.4129e-09 | 6.34974e-09..6.3866e-09 | 6.35408e-09..6.39738e-09 |
+| default | t2 | none set | 1.11592e-08..1.12125e-08 | 1.11345e-08..1.11541e-08 | 1.11436e-08..1.11577e-08 | 1.11552e-08..1.12134e-08 | 1.115e-08..1.11869e-08 | 1.11544e-08..1.11977e-08 |
+| default | iavg | none set | -0.00138425..-0.00107762 | -0.00137594..-0.00108409 | -0.00131522..-0.00104722 | -0.00160069..-0.00121626 | -0.00134432..-0.0010558 | -0.00146097..-0.00120225 |
+| default | idd_ma_ck200 | none set | 1.07762 | 1.08408 | 1.04722 | 1.21626 | 1.0558 | 1.20225 |
+| default | idd_ma_ck400 | none set | 1.14513 | 1.14721 | 1.1064 | 1.30135 | 1.11839 | 1.25758 |
+| default | idd_ma_ck600 | none set | 1.25013 | 1.2468 | 1.198 | 1.43252 | 1.2166 | 1.34531 |
+| default | idd_ma_ck800 | none set | 1.38424 | 1.37594 | 1.31522 | 1.60069 | 1.34432 | 1.46097 |
 
 ## div45_selfosc
 
 | point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|---|
-| default | t1 | none set | 1.01508e-08 | 1.08568e-08 | 1.04576e-08 | 1.03287e-08 | 1.04783e-08 | 1.03583e-08 |
-| default | t2 | none set | 2.91916e-08 | 2.98912e-08 | 2.96902e-08 | 2.9688e-08 | 2.95737e-08 | 2.99533e-08 |
-| default | qmax | none set | 0.409369 | 0.300916 | 0.274605 | 0.455623 | 0.329016 | 0.423566 |
+| default | t1 | none set | 1.19902e-08 | 1.01801e-08 | 1.06359e-08 | 1.08209e-08 | 1.02909e-08 | 1.07239e-08 |
+| default | t2 | none set | 2.99709e-08 | 2.91146e-08 | 2.89284e-08 | 2.811e-08 | 2.91922e-08 | 2.86242e-08 |
+| default | qmax | none set | 0.411702 | 0.302203 | 0.2981 | 0.480866 | 0.360227 | 0.418756 |
 | default | self_osc | none set | 1 | 1 | 1 | 1 | 1 | 1 |
-| default | f_self_ghz | none set | 0.787784 | 1.10327 | 1.14389 | 0.774823 | 1.04738 | 0.867569 |
-| default | f_self_x4_ghz | none set | 3.15113 | 4.41307 | 4.57555 | 3.09929 | 4.1895 | 3.47027 |
-| default | q2_self_amp_mv | none set | 409.369 | 300.917 | 274.605 | 455.623 | 329.016 | 423.566 |
+| default | f_self_ghz | none set | 0.500535 | 0.686574 | 0.656006 | 0.462718 | 0.581972 | 0.558652 |
+| default | f_self_x4_ghz | none set | 2.00214 | 2.7463 | 2.62402 | 1.85087 | 2.32789 | 2.23461 |
+| default | q2_self_amp_mv | none set | 411.702 | 302.203 | 298.1 | 480.866 | 360.227 | 418.756 |
 
 ## lshift_delay
 
@@ -277,38 +277,38 @@ A cell gives the run's value to six significant digits; where the run printed se
 | point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|---|
 | ain 0.4, fin 2 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (band_div32) | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2 GHz, mc_phase 0 | idd_ma | none set | 3.6653..3.6727 | 3.3996..3.4073 | 3.2828..3.2925 | 4.2081..4.2189 | 3.582..3.5923 | 3.696..3.7072 |
+| ain 0.4, fin 2 GHz, mc_phase 0 | idd_ma | none set | 3.6189..3.6276 | 3.3685..3.3775 | 3.2884..3.2995 | 4.2028..4.2158 | 3.5824..3.5941 | 3.6463..3.6594 |
 | ain 0.4, fin 2 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (band_div33) | 33 | 33 | 33 | 33 | 33 | 33 |
 | ain 0.4, fin 2 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 |
 | ain 0.4, fin 2 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2 GHz, mc_phase 0 | mc_settle | none set | 1.886..2.066 | 1.987..2.187 | 1.587..1.627 | 1.265..1.285 | 1.506..1.566 | 1.586..1.646 |
-| ain 0.4, fin 2 GHz, mc_phase 0 | out_delay_ps | none set | 554.86 | 613.61 | 456.21 | 399.42 | 447.24 | 477.28 |
+| ain 0.4, fin 2 GHz, mc_phase 0 | mc_settle | none set | 2.126..2.286 | 2.187..2.327 | 1.767..1.807 | 1.406 | 1.706..1.786 | 1.746..1.806 |
+| ain 0.4, fin 2 GHz, mc_phase 0 | out_delay_ps | none set | 645.8 | 668.35 | 527.06 | 458.79 | 536.73 | 542.62 |
 | ain 0.4, fin 2.3 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (band_div32) | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | idd_ma | none set | 3.6627..3.6708 | 3.4105..3.419 | 3.3035..3.3146 | 4.2091..4.2214 | 3.5917..3.6035 | 3.7099..3.7226 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | idd_ma | none set | 3.6048..3.614 | 3.3752..3.3853 | 3.3066..3.3195 | 4.1873..4.2021 | 3.5848..3.5982 | 3.6525..3.6674 |
 | ain 0.4, fin 2.3 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (band_div33) | 33 | 33 | 33 | 33 | 33 | 33 |
 | ain 0.4, fin 2.3 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 |
 | ain 0.4, fin 2.3 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | mc_settle | none set | 2.151..2.387 | 2.252..2.48 | 1.813..1.88 | 1.433..1.464 | 1.733..1.828 | 1.802..1.879 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | out_delay_ps | none set | 556.03 | 596.8 | 455.94 | 392.57 | 451.32 | 472.03 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | mc_settle | none set | 2.45..2.604 | 2.459..2.628 | 2.015..2.077 | 1.595..1.621 | 1.95..2.04 | 1.996..2.063 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | out_delay_ps | none set | 639.41 | 647.86 | 524.94 | 451.76 | 532.94 | 538 |
 | ain 0.4, fin 2.6 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (band_div32) | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | idd_ma | none set | 3.6582..3.6663 | 3.421..3.4303 | 3.323..3.3357 | 4.2073..4.2213 | 3.5996..3.613 | 3.7226..3.7369 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | idd_ma | none set | 3.5912..3.6013 | 3.3824..3.3935 | 3.3246..3.3394 | 4.1699..4.1865 | 3.5876..3.6028 | 3.6583..3.6752 |
 | ain 0.4, fin 2.6 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (band_div33) | 33 | 33 | 33 | 33 | 33 | 33 |
 | ain 0.4, fin 2.6 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 |
 | ain 0.4, fin 2.6 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | mc_settle | ≤ 4 (mc_settle) | 2.69 | 2.769 | 2.125 | 1.635 | 2.066 | 2.118 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | out_delay_ps | none set | 554.76 | 582.1 | 454.84 | 386.83 | 452.65 | 467.36 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | mc_settle | ≤ 4 (mc_settle) | 2.95 | 2.951 | 2.339 | 1.818 | 2.286 | 2.326 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | out_delay_ps | none set | 631.95 | 633.16 | 522.22 | 447.61 | 526.28 | 533.41 |
 | ain 0.4, fin 2.8 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (stretch_2g8_div32, stretch) | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | idd_ma | none set | 3.6551..3.6636 | 3.4279..3.4378 | 3.3356..3.3492 | 4.2049..4.22 | 3.6044..3.6186 | 3.7307..3.7459 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | idd_ma | none set | 3.5823..3.5931 | 3.3873..3.3991 | 3.3371..3.353 | 4.157..4.1751 | 3.5904..3.6068 | 3.6631..3.6807 |
 | ain 0.4, fin 2.8 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (stretch_2g8_div33, stretch) | 33 | 33 | 33 | 33 | 33 | 33 |
 | ain 0.4, fin 2.8 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 |
 | ain 0.4, fin 2.8 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | mc_settle | none set | 2.616..2.904 | 2.673..2.961 | 2.201..2.281 | 1.712..1.748 | 2.101..2.225 | 2.173..2.269 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | out_delay_ps | none set | 553.18 | 573.9 | 453.72 | 383.45 | 452.09 | 464.51 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | mc_settle | none set | 2.937..3.157 | 2.937..3.145 | 2.442..2.506 | 1.92..1.956 | 2.341..2.449 | 2.409..2.493 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | out_delay_ps | none set | 627.17 | 626.8 | 520.56 | 445.92 | 521.76 | 530.45 |
 
 ## ripple
 
 | point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|---|
 | ain 0.4, fin 2.6 GHz | n33 | ≥ 32.9 and ≤ 33.1 (ripple_count) | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2.6 GHz | step_after_out_ns | none set | 0.159..11.795 | 0.136..11.769 | 0.254..11.89 | 0.311..11.947 | 0.249..11.885 | 0.235..11.87 |
-| ain 0.4, fin 2.6 GHz | shift_ps | ≤ 80 (ripple_shift) | 30.74 | 61.65 | 17.96 | 10.9 | 32.03 | 14.96 |
+| ain 0.4, fin 2.6 GHz | step_after_out_ns | none set | 0.082..11.718 | 0.084..11.717 | 0.187..11.823 | 0.25..11.886 | 0.176..11.811 | 0.169..11.805 |
+| ain 0.4, fin 2.6 GHz | shift_ps | ≤ 80 (ripple_shift) | 35.11 | 57.41 | 22.37 | 14.28 | 30.6 | 18.4 |

@@ -160,7 +160,66 @@ corner given.
   ff_cold at 2.6 GHz (`signoff sim signoff/div45.toml div45_sens`, extracted). The divide bench on the
   extracted core (tt, ss_hot, ss_cold, ss_cold_rclow, ff_cold; 2.0 and 2.6 GHz; 150 and 400 mVppd;
   `signoff sim`, extracted) still loses OUT at 150 mVppd at ss_cold_rclow and puts mc_settle at 3.09
-  input periods at ss_hot, so the prescaler's rows stay on the schematic until the core is mended.
+  input periods at ss_hot, so the prescaler's rows stayed on the schematic until the core was mended
+  (next two notes).
+- **The drawn core's fingers were half the schematic's width.** To interleave every pair A B B A,
+  the second drawing split each device into fingers of half its width (clock devices 1 um, data pairs
+  0.75 and 1 um). Those fall in a narrower bin of the kit's nfet model: at ss, -40 C and the clock's
+  0.92 V gate bias, four 1 um fingers carry 51 uA where one W = 4, nf = 2 device carries 70 uA (a
+  one-off operating-point deck, ngspice). The latches lost a quarter of their current, and at
+  ss_cold_rclow with 150 mVppd at 2.0 GHz the extracted core's Q2 swung 0.24 V where the schematic's
+  swings 0.40 V (same clock, 0.37 Vppd on CK), too little for the level shifter, so OUT never moved.
+  Fix: each finger is drawn at the schematic's W/nf: the clock devices H S H in fingers of 2 um
+  (common centroid with one sensing finger in the middle), each data device one finger of 1.5 or
+  2 um (A B, mirrored, with dummies), the latch pair A B B A in fingers of 2 um, and the latch pair's
+  schematic now says nf = 2, as drawn. Q2 then swings 0.35 V in the same run and every divide row is
+  met at 150 mVppd. The row pitch grew by 3 um.
+- **The core was slow at ss_hot on its wires.** div45_sens on the extracted core at ss_hot gave
+  300 mVppd of least clock at 2.6 GHz (at most 250), where the schematic without wire estimates gives
+  150; removing only the couplings between the halves of each pair from the same netlist gives 50,
+  halving every wire capacitance also 50 (one-off edits of the run's netlist, ngspice). Spreading the
+  Q straps (0.7 um more) or the link pair (1 um more) took only 0.02 to 0.2 fF off each pair's
+  coupling, which is spread over the crossings and the devices' own stripes. Fix: a plain latch's data
+  pair sits in the upper data row, beside its latch pair, so its Q straps and the next latch's input
+  straps are 6 um shorter: 1.4 fF less on Q1 and M2, 0.7 on Q2, and 250 mVppd at ss_hot (met, with no
+  step of the bench's scan to spare).
+- **Extracted loads against the schematic's estimates.** `signoff extract signoff/div45.toml div45`
+  (Magic, C only, the layout of this commit); each figure is the node's whole extracted capacitance,
+  to ground and to every other net, in fF. The schematic carried 2 fF on each Q node (5 on Q2), 1 fF
+  on each tail and no estimate on CK; the extracted Q nodes carry 5 to 10 times that.
+
+  | latch | QP / QN | between QP and QN | sensing tail net1 | holding tail | n2 |
+  |---|---|---|---|---|---|
+  | M1 (nor) | 12.8 / 12.8 | 3.3 | 4.5 | 10.1 | 4.4 |
+  | S1 | 9.5 / 11.6 | 3.3 | 4.8 | 10.3 | - |
+  | M2 | 9.5 / 11.6 | 3.3 | 4.8 | 10.2 | - |
+  | S2 (Q2, out) | 19.7 / 21.2 | 4.7 | 4.8 | 10.2 | - |
+  | M3 (and) | 14.0 / 14.9 | 2.7 | 9.0 | 10.2 | 4.4 |
+  | S3 | 10.6 / 13.2 | 3.1 | 4.8 | 10.3 | - |
+
+  CKP 13.5 and CKN 14.9 fF (9.7 and 11.0 to ground, 2.8 between them), MC5P 3.4 and MC5N 3.2 fF. The
+  halves of a pair differ by up to 2.6 fF: in the A B B A latch pair QN's outer stripes face the
+  holding tail across the finger gaps where QP's face each other (2.1 against 1.4 fF to the tail),
+  and the QN strap runs nearer the next column's tie strap. CKN carries 1.4 fF more than CKP: both
+  tracks run the whole width with nine gate stubs each, but CKN is the upper track, so its stubs are
+  2 um longer and cross under CKP. The divide and ripple rows are met with these differences; they
+  are not mended in this drawing.
+- **What extraction moved (`.ci/run`, `signoff run signoff/husdiv.toml`, extracted core).** Every
+  row is met at every corner. mc_settle went from 2.75 to 3.01 input periods at ss_hot (3.05 in the
+  mismatch samples, own bound 3.2): the path from the launching input edge runs through the core's
+  clock-to-Q2 and Q2 itself into the level shifter, and Q2 now carries 19.7 and 21.2 fF where the
+  schematic estimated 5. The ripple shift went from 61.7 to 57.4 ps at ss_cold_rclow. The start-up
+  time went from 102 to 116.6 ns at ss_cold (own bound 125, 7% to spare): a one-off run of the
+  start-up deck at ss_cold with the bias nodes saved shows the core free-running from 30 ns, then,
+  as the buffer's swing grows with VCMI (still 0.93 V at 80 ns, charged by 50 uA), VBCK dipping from
+  0.91 to 0.78 V at 80 to 90 ns and Q2 collapsing for about 10 ns before it divides; the heavier
+  extracted Q nodes need more of VBCK than the schematic's did. The cause is the bias's charging and
+  the clock's rectification on VBCK (DR-13, DR-14's neighbour), not a wire that the drawing can take
+  away; the figure is left at 116.6 ns with its own bound unchanged. The input buffer's gain into
+  the drawn core's clock (13.5 and 14.9 fF of wire on CKP and CKN) fell by about 8%, from 3.33 to
+  3.05 at ss_cold and from 2.41 to 2.23 at ff_hot_low, its bandwidth from 4.7 to 3.8 GHz at ss_cold
+  (`make crossings`, inbuf_gain); the least inputs that divide (`make sensitivity-min`, extracted)
+  still leave 30% of the 150 mVppd rows at every corner and crossing.
 - **DRC on the way (Magic, full rules).** A via1 on a 0.23 um source or drain stripe needs 0.03 of
   metal1 beyond it along the stripe (each via1 now carries its own 0.26 x 0.32 metal1); tie strips
   need local interconnect beyond their contacts; the keeper diffusion stands 0.525 um off the

@@ -2,54 +2,53 @@
 
 # Least input amplitude
 
-The least ain (mVppd, at a matched 100-ohm load) at which the divide bench divides correctly: every counted period 32 with MC low and 33 with MC high. Found by bisection over ain from 10 to 400 mVppd on a 5 mVppd grid, one `signoff sim` run of the divide bench per step (schematics, nominal devices). A cell gives the least amplitude that divided and, in brackets, the next grid amplitude below it, which miscounted; the search assumes that a larger input never divides worse.
+The least ain (mVppd, at a matched 100-ohm load) at which the divide bench divides correctly: every counted period 32 with MC low and 33 with MC high. Found by bisection over ain from 10 to 400 mVppd on a 5 mVppd grid, one `signoff sim` run of the divide bench per step (the configuration's netlists: div45 extracted from its layout, the other leaves from their schematics; nominal devices). A cell gives the least amplitude that divided and, in brackets, the next grid amplitude below it, which miscounted; the search assumes that a larger input never divides worse.
 
 Command: `make sensitivity-min`
 
 | corner | 2 GHz | 2.5 GHz | 2.6 GHz |
 |---|---|---|---|
-| tt | 55 (50 miscounts) | 45 (40 miscounts) | 45 (40 miscounts) |
-| ss_hot | 50 (45 miscounts) | 35 (30 miscounts) | 35 (30 miscounts) |
-| ss_cold | 30 (25 miscounts) | 20 (15 miscounts) | 20 (15 miscounts) |
-| ff_cold | 50 (45 miscounts) | 45 (40 miscounts) | 45 (40 miscounts) |
-| ss_cold_rclow | FAILED at 50 (divides at 100) [1] | FAILED at 50 (divides at 100) [2] | FAILED at 50 (divides at 100) [3] |
-| ff_hot_low | 125 (120 miscounts) | 115 (110 miscounts) | 115 (110 miscounts) |
-| ff_cold_rchigh | 20 (15 miscounts) | 15 (10 miscounts) | 15 (10 miscounts) |
-| sf_tt | 65 (60 miscounts) | 60 (55 miscounts) | 55 (50 miscounts) |
-| fs_tt | 45 (40 miscounts) | 35 (30 miscounts) | 35 (30 miscounts) |
+| tt | 25 (20 miscounts) | BELOW RANGE (divides at 10, the lowest point) | 20 (15 miscounts) |
+| ss_hot | BELOW RANGE (divides at 10, the lowest point) | 55 (50 miscounts) | 70 (65 miscounts) |
+| ss_cold | BELOW RANGE (divides at 10, the lowest point) | 25 (20 miscounts) | 30 (25 miscounts) |
+| ff_cold | 35 (30 miscounts) | 15 (10 miscounts) | BELOW RANGE (divides at 10, the lowest point) |
+| ss_cold_rclow | FAILED at 50 (divides at 100) [1] | FAILED at 50 (divides at 100) [2] | 105 (100 miscounts) |
+| ff_hot_low | 75 (70 miscounts) | 30 (25 miscounts) | 15 (10 miscounts) |
+| ff_cold_rchigh | BELOW RANGE (divides at 10, the lowest point) | 25 (20 miscounts) | 30 (25 miscounts) |
+| sf_tt | 30 (25 miscounts) | BELOW RANGE (divides at 10, the lowest point) | 15 (10 miscounts) |
+| fs_tt | 25 (20 miscounts) | 15 (10 miscounts) | 25 (20 miscounts) |
 
 Runs of each search, in order (mVppd: d divides, m miscounts, F failed):
 
-- tt, 2 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 d
-- tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
-- tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
-- ss_hot, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 m
-- ss_hot, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
-- ss_hot, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
-- ss_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
-- ss_cold, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 d
-- ss_cold, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 d
-- ff_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 m
-- ff_cold, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
-- ff_cold, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
+- tt, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
+- tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
+- tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 d
+- ss_hot, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
+- ss_hot, 2.5 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 d
+- ss_hot, 2.6 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 m, 65 m, 70 d
+- ss_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
+- ss_cold, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
+- ss_cold, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
+- ff_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
+- ff_cold, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
+- ff_cold, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
 - ss_cold_rclow, 2 GHz: 400 d, 200 d, 100 d, 50 F
 - ss_cold_rclow, 2.5 GHz: 400 d, 200 d, 100 d, 50 F
-- ss_cold_rclow, 2.6 GHz: 400 d, 200 d, 100 d, 50 F
-- ff_hot_low, 2 GHz: 400 d, 200 d, 100 m, 150 d, 125 d, 110 m, 115 m, 120 m
-- ff_hot_low, 2.5 GHz: 400 d, 200 d, 100 m, 150 d, 125 d, 110 m, 115 d
-- ff_hot_low, 2.6 GHz: 400 d, 200 d, 100 m, 150 d, 125 d, 110 m, 115 d
-- ff_cold_rchigh, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 d
-- ff_cold_rchigh, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
-- ff_cold_rchigh, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
-- sf_tt, 2 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 m, 65 d
-- sf_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 m
-- sf_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 d
-- fs_tt, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 m, 40 m, 45 d
-- fs_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
-- fs_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
+- ss_cold_rclow, 2.6 GHz: 400 d, 200 d, 100 m, 150 d, 125 d, 110 d, 105 d
+- ff_hot_low, 2 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 m, 65 m, 70 m
+- ff_hot_low, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
+- ff_hot_low, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
+- ff_cold_rchigh, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
+- ff_cold_rchigh, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
+- ff_cold_rchigh, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
+- sf_tt, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
+- sf_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
+- sf_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
+- fs_tt, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
+- fs_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
+- fs_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
 
 ## FAILED cells
 
 1. ss_cold_rclow at 2 GHz, 50 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2G/ain_50m/spec/divide/ss_cold_rclow_ain_0.05_fin_2000000000.0_mc_phase_0.0/post.log
 2. ss_cold_rclow at 2.5 GHz, 50 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2.5G/ain_50m/spec/divide/ss_cold_rclow_ain_0.05_fin_2500000000.0_mc_phase_0.0/post.log
-3. ss_cold_rclow at 2.6 GHz, 50 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2.6G/ain_50m/spec/divide/ss_cold_rclow_ain_0.05_fin_2600000000.0_mc_phase_0.0/post.log
