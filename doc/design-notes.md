@@ -186,7 +186,9 @@ corner given.
 - **Extracted loads against the schematic's estimates.** `signoff extract signoff/div45.toml div45`
   (Magic, C only, the layout of this commit); each figure is the node's whole extracted capacitance,
   to ground and to every other net, in fF. The schematic carried 2 fF on each Q node (5 on Q2), 1 fF
-  on each tail and no estimate on CK; the extracted Q nodes carry 5 to 10 times that.
+  on each tail and no estimate on CK; the extracted Q nodes carry 5 to 10 times that. In all,
+  div45.wiring_fF = 215.9 (`signoff run signoff/div45.toml`, pex). LVS passed at the first run of
+  this drawing, and Magic's full DRC found nothing new.
 
   | latch | QP / QN | between QP and QN | sensing tail net1 | holding tail | n2 |
   |---|---|---|---|---|---|
