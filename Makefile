@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout picture main test unit signoff budget budget-measure sweep-fine crossings sensitivity-min \
+.PHONY: all deps netlists layout picture curves curves-record electrical main test unit signoff budget budget-measure sweep-fine crossings sensitivity-min \
         clean
 
 # MAIN JOB
@@ -137,6 +137,44 @@ sensitivity-min: deps netlists
 	echo "least_input search: $$(( $$(date +%s) - start )) s wall"; exit $$status
 	python3 benches/least_input.py table build/sensitivity-min/record.json doc/sensitivity-min.md \
 	    --command "$(SENSITIVITY_COMMAND)"
+
+# DATASHEET CURVES
+# supply current against frequency and input amplitude (tt), and the ripple's edge shift against the
+# step's phase (tt and ss_cold_rclow): the runs are recorded in doc/curves/*.csv, the plots drawn from
+# the records
+CURVES_FINS := 1.5e9,2.0e9,2.3e9,2.6e9,2.8e9
+CURVES_AINS := 0.15,0.4,0.8
+CURVES_JOBS := 1
+curves-record: deps netlists layout
+	rm -rf build/curves
+	-signoff sim signoff/husdiv.toml divide --corner tt --at fin=$(CURVES_FINS) --at ain=$(CURVES_AINS) \
+	    --at mc_phase=0 --samples 0 -j $(CURVES_JOBS) --out build/curves/idd > build/curves-idd.log 2>&1
+	-signoff sim signoff/husdiv.toml ripple --corner tt,ss_cold_rclow --samples 0 -j $(CURVES_JOBS) \
+	    --out build/curves/ripple > build/curves-ripple.log 2>&1
+	python3 benches/curves.py record-idd build/curves/idd doc/curves/supply_current.csv
+	python3 benches/curves.py record-ripple build/curves/ripple doc/curves/ripple_shift.csv
+
+curves:
+	python3 benches/curves.py plot-idd doc/curves/supply_current.csv doc/curves/supply_current.png
+	python3 benches/curves.py plot-ripple doc/curves/ripple_shift.csv doc/curves/ripple_shift.png
+
+# DATASHEET TABLES
+# every row at every corner from the last signoff run of each configuration (make signoff, or CI)
+ELECTRICAL_RUN ?= the last signoff run of this tree
+CORNERS_ALL := tt,ss_hot,ss_cold,ff_cold,ss_cold_rclow
+electrical:
+	python3 benches/electrical_table.py --values build/signoff/husdiv/spec/values.csv \
+	    --rows signoff/husdiv.limits.toml signoff/husdiv.toml --corners $(CORNERS_ALL) \
+	    --source "divide=transistors, div45 extracted" --source "ripple=transistors, div45 extracted" \
+	    --source "startup=transistors, div45 extracted" \
+	    --source "sensmodel=model against transistors, div45 extracted" \
+	    --source "noise=estimate: model from .noise" --source "logic=RTL in Icarus" \
+	    --source "flow=routed netlist in OpenSTA" \
+	    --run "$(ELECTRICAL_RUN) (signoff run signoff/husdiv.toml)" --output doc/electrical.md
+	python3 benches/electrical_table.py --values build/signoff/div45/spec/values.csv \
+	    --rows signoff/div45.toml --corners $(CORNERS_ALL) \
+	    --source "div45_sens=transistors, div45 extracted" \
+	    --run "$(ELECTRICAL_RUN) (signoff run signoff/div45.toml)" --output doc/electrical-div45.md
 
 clean:
 	rm -rf build
