@@ -178,3 +178,11 @@ electrical:
 
 clean:
 	rm -rf build
+
+# NOISE ESTIMATE (outside CI, where `signoff run` judges the stretch row at every corner): the
+# additive phase-noise floor, an estimate from .noise through model/jitter.py, at tt and ss_hot
+.PHONY: noise
+noise: deps netlists layout
+	start=$$(date +%s); \
+	signoff sim signoff/husdiv.toml noise --corner tt,ss_hot --samples 0 -j 2 --out build/noise; status=$$?; \
+	echo "signoff sim noise: $$(( $$(date +%s) - start )) s wall"; exit $$status

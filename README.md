@@ -52,7 +52,7 @@ labels the rows "schematic". CI runs the same command on every landing and print
 | model_agreement | at most 1 | not built | | pending |
 | logic_bench, logic_reset, flow_* | 0 failures, unknowns, violations; slack at least 0 | not built | | pending |
 | stretch_2g8_div32, stretch_2g8_div33 | 32 and 33 at 2.8 GHz | 32, 33 | every corner | met, extracted core (stretch) |
-| stretch_phase_noise | at most -145 dBc/Hz | not built | | pending (stretch) |
+| stretch_phase_noise | at most -145 dBc/Hz | -153.5 (-156.8 tt), estimate from .noise | ss_hot | met at tt and ss_hot with `signoff sim`, not yet in a whole run (stretch) |
 
 The project adds rows of its own, all met at every corner in the same run: mc_first_div33 and
 mc_first_div32 (the first output period after each change of MC counts for the new modulus, with MC
@@ -69,6 +69,19 @@ against the leaf schematics clean, extraction (215.9 fF of wiring), the planted 
 div45_ck_min_2g6 (least clock swing at which the extracted core divides by 4 at 2.6 GHz, at most
 250 mVppd): 250 at ss_hot, on the limit at the bench's 50 mVppd step. The core is 54.8 x 39.1 um
 (`doc/div45-layout.png`, generated from the built GDS by `make picture`).
+
+The phase-noise floor is an estimate: ngspice has no periodic noise analysis. The `noise` bench
+(`benches/noise/run.py`, `make noise`) runs the whole IP dividing by 32 at 2.6 GHz and 400 mVppd,
+follows each OUT rise back through the retime flip-flop's RB, the level shifter's LCKN, Q2 and CK,
+and linearises each stage there in its own .noise deck with its real load (input buffer with its
+termination and bias, div45's Q2 slave, level shifter, retime flip-flop, output driver).
+`model/jitter.py` divides each stage's output noise, 1 MHz to 100 GHz, by its slope (a limiting
+stage's by its gain times its input's slope), sums the stages in power and gives L = 4 pi^2 f_out
+sigma_t^2. At tt sigma_t is 255 fs (div45 213, buffer 101, level shifter 95, retime 26, driver
+13 fs), -156.8 dBc/Hz; at ss_hot 374 fs (div45 338), -153.5 dBc/Hz, against the 0.7 ps allocation
+and the -145 dBc/Hz row (`signoff sim signoff/husdiv.toml noise --corner tt` and `--corner ss_hot`,
+extracted core, 2 and 2.1 minutes a corner on one core). The bench also prints that the kit's
+res_high_po makes its 4kTR noise in .noise (termination and latch load, ratio 1.000).
 
 The specification's crossings are run by `make crossings` into `doc/crossings.md`, and the least
 input that divides by `make sensitivity-min` into `doc/sensitivity-min.md`. What is not built yet,

@@ -226,3 +226,30 @@ corner given.
   metal1 beyond it along the stripe (each via1 now carries its own 0.26 x 0.32 metal1); tie strips
   need local interconnect beyond their contacts; the keeper diffusion stands 0.525 um off the
   precision-resistor marker, which overhangs the resistor (the keeper moved to 0.69 um from RN).
+
+## noise estimate (stretch_phase_noise)
+
+The floor is an estimate: ngspice has no periodic noise analysis, so each stage on OUT's path is
+linearised at its crossing (`benches/noise/`, summed by `model/jitter.py`). Figures from
+`signoff sim signoff/husdiv.toml noise --corner tt` and `--corner ss_hot`, extracted core, other
+leaves from their schematics.
+
+- **.noise gave no output.** ngspice 45 solves with KLU by default, and with KLU the noise analysis
+  returns nothing. Every noise deck sets `.options sparse`.
+- **The chain's waveform file was not written.** `let c = v(xdut.xdiv8.c)` took `c`, a constant of
+  ngspice (the speed of light), so the vectors had different lengths and `wrdata` refused. The
+  toggles' levels are now named ta, tab, tc, tcb.
+- **The retime flip-flop had no operating point at its crossing.** With R left free, R rises to VDD
+  through its PMOS at DC, the PMOS over RB is off and RB floats (758 mV at tt, set by leakage; gain
+  from LCKN 0.03). In the chain R is still low when RB crosses: its deck now holds R, M, MB, C, CB
+  and LCKP at the chain's levels at that instant, and RB balances its NMOS stack against the PMOS.
+- **A DC servo through a VCVS, 1 GH and 1 F ran away.** At gain 1000 the retime deck's operating
+  point put LCKN at 830 kV; clamped to the rails, Newton stopped at a rail. Each CMOS deck now finds
+  the input that puts its output at VDD/2 by two DC sweeps (coarse, then fine) and `alter`s its
+  source there before `op` and `noise`; the script checks the output is within 5 mV of VDD/2.
+- **Output noise over output slope gave the level shifter 2 ps.** At its trip point the shifter's
+  small-signal gain from Q2 is 79 (117 at ss_hot) and its output carries 32 mV rms, mostly the input
+  pair's flicker amplified; its edge gains only s_out/s_in = 4. A slow noise moves the crossing by
+  its input-referred value over the input's slope, not by the amplified value over the output's. A
+  limiting stage's noise is now divided by max(s_out, A0 s_in): 95 fs for the shifter at tt. The
+  buffer and the MCML latch keep their output slope.
