@@ -153,8 +153,8 @@ def plot_ripple(csv_path, png):
     axes.set_ylim(0, 90)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Ripple edge shift, 2.6 GHz, 400 mVppd, extracted div45 "
-                   f"(generated from {Path(csv_path).name})", fontsize=8)
+    axes.set_title(f"Ripple edge shift, extracted div45 (generated from {Path(csv_path).name})",
+                   fontsize=8)
     fig.tight_layout()
     fig.savefig(png)
 
