@@ -186,3 +186,30 @@ noise: deps netlists layout
 	start=$$(date +%s); \
 	signoff sim signoff/husdiv.toml noise --corner tt,ss_hot --samples 0 -j 2 --out build/noise; status=$$?; \
 	echo "signoff sim noise: $$(( $$(date +%s) - start )) s wall"; exit $$status
+
+# MODULUS REGISTER
+# the RTL's self-checking bench and reset test in Icarus; the stock OpenROAD flow (flow/flow.sh,
+# into build/flow); the flow's netlist as the SPICE subcircuit that the whole-circuit benches simulate
+.PHONY: logic flow
+KIT_CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+FLOW_NETLIST := build/flow/results/sky130hd/husdiv_mc/base/6_final.v
+LOGIC_BENCH := tb/husdiv_mc_tb.sv tb/husdiv_model.sv rtl/husdiv_mc.sv
+LOGIC_RESET := tb/husdiv_mc_reset_tb.sv rtl/husdiv_mc.sv
+
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o build/logic/bench $(LOGIC_BENCH)
+	vvp -n build/logic/bench
+	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset $(LOGIC_RESET)
+	vvp -n build/logic/reset
+
+flow:
+	flow/flow.sh
+
+netlists: build/husdiv_mc.spice
+
+$(FLOW_NETLIST): rtl/husdiv_mc.sv flow/config.mk flow/husdiv_mc.sdc flow/flow.sh
+	flow/flow.sh
+
+build/husdiv_mc.spice: $(FLOW_NETLIST) flow/netlist_spice.py
+	python3 flow/netlist_spice.py $< $(KIT_CELLS_SPICE) --ports "OUT RSTN MC MCQ" --output $@

@@ -16,7 +16,8 @@ CwMC5P mc5p VSS 10f
 CwMC5N mc5n VSS 10f
 
 * MODULUS REGISTER
-* kit cell until the logic is routed; clocked by OUT, cleared by RSTN
-xmcreg OUT MC RSTN VSS VSS VDD VDD mcq sky130_fd_sc_hd__dfrtp_1
+* the routed netlist of rtl/husdiv_mc.sv (kit cells, build/husdiv_mc.spice); clocked by OUT,
+* cleared by RSTN
+xmcreg VDD VSS OUT RSTN MC mcq husdiv_mc
 
 .ends husdiv

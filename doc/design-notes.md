@@ -253,3 +253,20 @@ leaves from their schematics.
   its input-referred value over the input's slope, not by the amplified value over the output's. A
   limiting stage's noise is now divided by max(s_out, A0 s_in): 95 fs for the shifter at tt. The
   buffer and the MCML latch keep their output slope.
+
+## Modulus register
+
+- **The stock power grid did not fit the first floorplan.** With a 30 x 28.6 um core the flow
+  stopped at PDN-0185: the grid's met5 pair of straps (offset 13.6 um, 15.2 um across) needs more
+  height than that. The die is now 50 x 50 um with a 39 x 38 um core, which holds one VDD and VSS
+  pair of each of the grid's met4 and met5 straps; the flow then routes with no violation
+  (`make flow`).
+- **The whole-circuit benches lost the kit's cells.** With the flow's subcircuit listed under the
+  `netlist` key, the run included the file as it is, and ngspice stopped at "unknown subckt
+  sky130_fd_sc_hd__dfrtp_1", because the deck itself names none of the cells that the flow placed.
+  Listed under `schematic`, the run's `cells.spice` carries the subcircuit and the kit cells it uses
+  (dfrtp_1, dlygate4sd3_1 and clkdlybuf4s15_1), and the divide bench at tt divides by 32 and 33 with
+  it (`signoff sim signoff/husdiv.toml divide --corner tt`, schematic).
+- **The logic bench counted every sample as unknown.** Icarus 13 returns 1 for `$isunknown` of a
+  concatenation whatever its bits (`$isunknown({a, b})` with a = 0 and b = 1), so the first run
+  printed 14300 failures with every period right. The bench now tests OUT and MCQ one at a time.
