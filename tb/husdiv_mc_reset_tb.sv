@@ -19,7 +19,7 @@ module husdiv_mc_reset_tb;
     checks++;
     if ($isunknown(mcq)) begin
       unknown_outputs++;
-      $display("MCQ = %b %s", mcq, when);
+      $display("MCQ unknown (%b) %s", mcq, when);
     end
   endtask
 
