@@ -213,3 +213,29 @@ $(FLOW_NETLIST): rtl/husdiv_mc.sv flow/config.mk flow/husdiv_mc.sdc flow/flow.sh
 
 build/husdiv_mc.spice: $(FLOW_NETLIST) flow/netlist_spice.py
 	python3 flow/netlist_spice.py $< $(KIT_CELLS_SPICE) --ports "OUT RSTN MC MCQ" --output $@
+
+# THE DIVIDER MODEL (outside CI; sensmodel, its check against the transistors, runs in signoff)
+# make sensitivity: the model's block benches at the five corners, the model's least input from 0.5
+# to 4 GHz beside the block bench's own points and the transistors' least inputs of
+# doc/sensitivity-min.md, into doc/sensitivity.csv and doc/sensitivity.png
+# make edge-shift: the model's OUT edge shift under the ripple (div45_step, div8_delay) beside the
+# ripple bench's worst phase, into doc/edge-shift.md
+.PHONY: sensitivity edge-shift
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_cold_rclow
+MODEL_JOBS := 3
+EDGE_CORNERS := tt,ss_cold_rclow
+sensitivity: deps netlists layout
+	rm -rf build/sensitivity
+	signoff sim signoff/husdiv.toml inbuf_gain div45_ckmin --corner $(MODEL_CORNERS) --samples 0 \
+	    -j $(MODEL_JOBS) --out build/sensitivity
+	python3 model/sensitivity.py build/sensitivity --corners $(MODEL_CORNERS) --least doc/sensitivity-min.md \
+	    --csv doc/sensitivity.csv --png doc/sensitivity.png --command "make sensitivity"
+
+edge-shift: deps netlists layout
+	rm -rf build/edge-shift
+	signoff sim signoff/husdiv.toml div45_step div8_delay --corner $(EDGE_CORNERS) --samples 0 \
+	    -j $(MODEL_JOBS) --out build/edge-shift/blocks
+	signoff sim signoff/husdiv.toml ripple --corner $(EDGE_CORNERS) --at fin=2.6e9 --at ain=0.4 --samples 0 \
+	    -j $(MODEL_JOBS) --out build/edge-shift/ripple
+	python3 model/edge_shift.py build/edge-shift --corners $(EDGE_CORNERS) --command "make edge-shift" \
+	    > doc/edge-shift.md

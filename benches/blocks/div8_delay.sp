@@ -26,7 +26,7 @@ cm5n mc5n 0 15f
 + v(xdiv.xa.m)={vdd} v(xdiv.xa.mb)=0 v(xdiv.xb.m)={vdd} v(xdiv.xb.mb)=0 v(xdiv.xc.m)={vdd} v(xdiv.xc.mb)=0
 + v(xdiv.r)=0 v(xdiv.rb)={vdd} v(xdiv.xr.m)=0 v(xdiv.xr.mb)={vdd}
 .csparam vdd0={vdd}
-.save v(q2p) v(q2n) v(ckp) v(xdiv.a) v(xdiv.b) v(xdiv.c) v(mc5p) v(mc5n) v(out)
+.save v(q2p) v(q2n) v(ckp) v(xdiv.rb) v(xdiv.a) v(xdiv.b) v(xdiv.c) v(mc5p) v(mc5n) v(out)
 .tran 2p 30n
 .control
 set num_threads=1
@@ -70,6 +70,9 @@ foreach k 0 1
   meas tran to when v(out)=$&vh rise=1 from=14n
   let w3 = to - 1.5n
   meas tran tq3 when vd=0 fall=last from=$&w3 to=$&to
+  * the same edge stage by stage: the level shifter (CKP falls), the retime flop (RB falls), the driver
+  meas tran tk3 when v(ckp)=$&vh fall=1 from=$&tq3
+  meas tran trb when v(xdiv.rb)=$&vh fall=1 from=$&tk3
   meas tran tor when v(out)=$&v1 rise=1 from=$&w3
   meas tran tor9 when v(out)=$&v9 rise=1 from=$&w3
   meas tran tof when v(out)=$&v9 fall=1 from=$&to
@@ -81,6 +84,9 @@ foreach k 0 1
   let d_or = max(tp, tn) - tc
   let d_rel = max(tp2, tn2) - ta2
   let d_ret = to - tq3
+  let d_rl = tk3 - tq3
+  let d_rf = trb - tk3
+  let d_rd = to - trb
   let d_ass = max(tp, tn) - tq
   let d_reltot = max(tp2, tn2) - tq2
   let skew_a = tp5 - tn5
@@ -103,6 +109,9 @@ foreach k 0 1
     set xr = "$&vx2"
     set tr = "$&trise"
     set tf = "$&tfall"
+    set c1 = "$&d_rl"
+    set c2 = "$&d_rf"
+    set c3 = "$&d_rd"
   else
     set b1 = "$&d_lshift"
     set b2 = "$&d_a"
@@ -113,6 +122,9 @@ foreach k 0 1
     set b7 = "$&d_ret"
     set b8 = "$&d_ass"
     set b9 = "$&d_reltot"
+    set e1 = "$&d_rl"
+    set e2 = "$&d_rf"
+    set e3 = "$&d_rd"
   end
 end
 let lshift_fall_ps = $a1 * 1e12
@@ -163,5 +175,18 @@ echo "mc_cross_assert_v = $&mc_cross_assert_v"
 echo "mc_cross_release_v = $&mc_cross_release_v"
 echo "out_rise_ps = $&out_rise_ps"
 echo "out_fall_ps = $&out_fall_ps"
+* the retime edge (Q2 fall to OUT rise) stage by stage, and each stage's answer to the rail
+let out_lshift_ps = $c1 * 1e12
+let out_flop_ps = $c2 * 1e12
+let out_driver_ps = $c3 * 1e12
+let out_lshift_ps_per_v = ($e1 - $c1) * 1e12 / 0.025
+let out_flop_ps_per_v = ($e2 - $c2) * 1e12 / 0.025
+let out_driver_ps_per_v = ($e3 - $c3) * 1e12 / 0.025
+echo "out_lshift_ps = $&out_lshift_ps"
+echo "out_flop_ps = $&out_flop_ps"
+echo "out_driver_ps = $&out_driver_ps"
+echo "out_lshift_ps_per_v = $&out_lshift_ps_per_v"
+echo "out_flop_ps_per_v = $&out_flop_ps_per_v"
+echo "out_driver_ps_per_v = $&out_driver_ps_per_v"
 .endc
 .end

@@ -41,7 +41,7 @@ rapd spd inpd 50
 rand snd innd 50
 xd vddd 0 inpd innd vbn vbck vcmi ckpd cknd inbuf
 xld vdl 0 ckpd cknd 0 vdl q2pd q2nd div45
-.save v(inpa) v(inna) v(ckpa) v(ckna) v(inpb) v(innb) v(ckpb) v(cknb) v(inpc) v(innc) v(ckpc) v(cknc) v(inpd) v(innd) v(ckpd) v(cknd) i(vddc) i(vapb) v(vbck)
+.save v(xbb.net2) v(xbb.net3) v(xbb.net6) v(xbb.net7) v(inpa) v(inna) v(ckpa) v(ckna) v(inpb) v(innb) v(ckpb) v(cknb) v(inpc) v(innc) v(ckpc) v(cknc) v(inpd) v(innd) v(ckpd) v(cknd) i(vddc) i(vapb) v(vbck)
 .control
 set num_threads=1
 * small signal at b: pins to CK, and the pins' differential impedance
@@ -61,6 +61,28 @@ let f3db_ghz = f3/1e9
 echo "ac_gain_db = $&ac_gain_db"
 echo "f3db_ghz = $&f3db_ghz"
 echo "rin_ohm = $&rin_ohm"
+* the model's stages at b, each a ratio of differential magnitudes: termination (pins against the
+* matched load's 0.5), input coupling (pins to the pair's gates, xschem nets net2/net3), the pair
+* (gates to drains, nets net6/net7) at 0.5 to 4 GHz, output coupling (drains to CK, div45's load)
+let vpins = v(inpb) - v(innb)
+let vgate = v(xbb.net2) - v(xbb.net3)
+let vdrain = v(xbb.net6) - v(xbb.net7)
+let vck = v(ckpb) - v(cknb)
+let kterm = mag(vpins)/0.5
+let kin = mag(vgate)/mag(vpins)
+let apair = mag(vdrain)/mag(vgate)
+let kout = mag(vck)/mag(vdrain)
+meas ac k_term find kterm at=2.5e9
+meas ac k_in find kin at=2.5e9
+meas ac k_out find kout at=2.5e9
+echo "k_term = $&k_term"
+echo "k_in = $&k_in"
+echo "k_out = $&k_out"
+foreach fa 0.5e9 1.0e9 1.5e9 2.0e9 2.5e9 3.0e9 3.5e9 4.0e9
+ meas ac ab find apair at=$fa
+ let tag = floor($fa/1e6 + 0.5)
+ echo "buf_gain_vv_f$&tag = $&ab"
+end
 * large signal: coupling RCs are 2.9 ns, so measure after 10 ns (3.4 RC)
 tran 1p 12n 0 1p
 let cka = v(ckpa)-v(ckna)

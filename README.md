@@ -88,6 +88,32 @@ The specification's crossings are run by `make crossings` into `doc/crossings.md
 input that divides by `make sensitivity-min` into `doc/sensitivity-min.md`. What is not built yet,
 and every row not yet met, is listed in `signoff/pending`.
 
+## The divider model
+
+`model/husdiv.py` holds the model as its equations, every parameter fitted from block benches at
+the corner:
+
+- least input: ain_min(f) = ck_min(f) / gain(f), with gain(f) = k_term k_in a0 / sqrt(1 + (f/f_pole)^2) k_out
+  (termination, input coupling, the pair with its real load, output coupling: `inbuf_gain`), and
+  div45's least CK swing a V around f_lock = 4 x its self-oscillation, ck_min = ck_notch + slope x
+  |f - f_lock| with a slope each side (`div45_ckmin`: div45 clocked from the bias block and the
+  buffer, Q2 on the level shifter, a bisection at each frequency);
+- OUT's edge shift under the ripple: the pins-to-Q2 path's answer to the rail's 50 mV step
+  (`div45_step`) plus the level shifter's, the retime flop's and the driver's delay slopes against
+  vdd (`div8_delay`) times 50 mV;
+- the additive jitter has its place in `model/jitter.py`, apart.
+
+The command bench `sensmodel` (`benches/sensmodel.py`, the row model_agreement) runs those block
+benches at the corner, fits the model, predicts the least input at 2.5 GHz and bisects the
+transistors' own on a 5 mVppd grid with the divide deck's circuit (div45 extracted), from a bracket
+of the prediction +- max(15%, 10 mV) whose two ends it runs first; each run stops at its first wrong
+count. It prints vmin_model_mv, vmin_tr_mv and agree. Outside CI, `make sensitivity` draws the
+model's curve from 0.5 to 4 GHz at the five corners beside the block bench's divide-by-4 points and
+the transistors' least inputs of `doc/sensitivity-min.md` (`doc/sensitivity.csv`,
+`doc/sensitivity.png`), and `make edge-shift` writes the model's edge shift beside the ripple
+bench's worst phase (`doc/edge-shift.md`). `tests/faults/inbuf_load_length.patch` draws the buffer's
+loads ten times too long (the model's a0 collapses) and the typical 150 mVppd row catches it.
+
 ## Running it
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD on

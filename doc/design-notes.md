@@ -270,3 +270,23 @@ leaves from their schematics.
 - **The logic bench counted every sample as unknown.** Icarus 13 returns 1 for `$isunknown` of a
   concatenation whatever its bits (`$isunknown({a, b})` with a = 0 and b = 1), so the first run
   printed 14300 failures with every period right. The bench now tests OUT and MCQ one at a time.
+
+## The divider model
+
+- **div45_sens clocks div45 unlike the prescaler (div45_sens, div45_selfosc, tt).** Its 500 ohm
+  sources, 0.5 pF couplings and ideal 25 uA VBCK put div45's self-oscillation at 4 x 0.570 =
+  2.28 GHz and its least CK swing at 2.5 GHz at 48 mVppd; clocked from the real bias and buffer and
+  loaded by the real level shifter the core self-oscillates at 2.37 GHz and needs 27 mVppd at
+  2.5 GHz. A model fitted from div45_sens put the least input at 2.5 GHz, tt, at about 18 mVppd
+  against the transistors' 10. The model's clock bench, div45_ckmin, now drives div45 from the bias
+  block and the input buffer (from the pins) and loads Q2 with the level shifter, and takes the
+  self-oscillation from a run with no input in that same circuit.
+- **div45_sens's grid was too coarse for a V.** Its scan went down in 25 to 100 mVppd steps to
+  50 mVppd over a 9 ns window: 75 mVppd at both 2.0 and 2.6 GHz at tt, with the notch between
+  unseen. div45_ckmin bisects on a log scale from 1 to 200 mVppd at the pins (seven halvings, 4%)
+  over at least 25 ns or 40 input cycles, so that a slow slip is seen.
+- **A fixed frequency list missed the V's far side (sensmodel, ss_cold_rclow).** 4 x the
+  self-oscillation runs from 2.05 GHz (ss_hot) to 2.82 GHz (ss_cold_rclow), so a list of 2.0 to
+  2.8 GHz left no point above it at ff_cold and ss_cold_rclow and the fit failed. div45_ckmin now
+  adds six frequencies 0.15, 0.3 and 0.5 GHz each side of it, and the model fits the V on the points
+  within 0.55 GHz of it.

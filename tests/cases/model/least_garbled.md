@@ -1,0 +1,3 @@
+| corner | 2 GHz |
+|---|---|
+| tt | 25 (20 miscounts) | 30 |
