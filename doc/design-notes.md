@@ -290,3 +290,17 @@ leaves from their schematics.
   2.8 GHz left no point above it at ff_cold and ss_cold_rclow and the fit failed. div45_ckmin now
   adds six frequencies 0.15, 0.3 and 0.5 GHz each side of it, and the model fits the V on the points
   within 0.55 GHz of it.
+- **The model misses ss_cold_rclow by a factor of 3.7 (sensmodel, ss_cold_rclow: open).** The model
+  puts the least input at 2.5 GHz at 25.9 mVppd; the prescaler's transistors need 95 (`sensmodel`,
+  runs at 15, 40, 60 and 80 mVppd with OUT never toggling before the counting window, 90 with fewer
+  than two OUT edges in it, 95 and 100 right; `make sensitivity-min` found the same: fails at 50,
+  divides at 100). div45_ckmin, the buffer and div45 with the level shifter from the same start,
+  divides by 4 down to 26 mVppd there, so the loss lies past Q2: the level shifter's outputs into
+  div8, the counter's start or the modulus feedback at a small clock. Not mended: model_agreement
+  stays pending at that corner.
+- **The model's edge shift is half of the ripple bench's at ss_cold_rclow (`make edge-shift`).** The
+  Q2 path's answer to the step (2.7 ps) and the CMOS stages' slopes (458 ps/V x 50 mV) give 25.6 ps
+  against the bench's worst phase of 57.4 ps (tt: 12.1 against 17.8). The slopes are taken at a
+  steady rail from a block bench's clean Q2 and with OUT's load on a steady rail; the bench's rail
+  steps in 100 ps while an edge is on its way, and its MC register and OUT load share the rail. Not
+  found yet which of these carries the rest; the record stands as it is and no row is added.
