@@ -49,7 +49,7 @@ labels the rows "schematic". CI runs the same command on every landing and print
 | ripple_count | 33 under the ripple | 33 | every corner and phase | met, extracted core |
 | mismatch_div32, mismatch_div33 | 32 and 33 in every sample, 2.6 GHz | 32, 33 (10 samples) | ss_hot, ss_cold | met, extracted core |
 | startup | 33 from the start-up bound on | 33 | every corner | met, extracted core |
-| model_agreement | at most 1 | 4.85 at ss_cold_rclow (model 25.9, transistors 95 mVppd); 0.12 tt, 0.12 ss_hot, 0.25 ss_cold | ss_cold_rclow | missed there, pending (model against extracted core, `signoff sim ... sensmodel`, one corner a run) |
+| model_agreement | at most 1 | 4.85 at ss_cold_rclow (model 25.9, transistors 95 mVppd); 0.12 tt, 0.12 ss_hot, 0.25 ss_cold, 0.17 ff_cold | ss_cold_rclow | missed there, pending (model against extracted core, `signoff sim ... sensmodel`, one corner a run) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met (`signoff sim ... logic`, not yet in the CI run) |
 | flow_setup_slack, flow_hold_slack, flow_violations | slack at least 0, slow and fast Liberty, 5% derate; no violation | 2.34 ns, 0.14 ns, 0 | setup ss_n40C_1v60, hold ff_n40C_1v95 | met (`signoff sim ... flow`, not yet in the CI run) |
 | stretch_2g8_div32, stretch_2g8_div33 | 32 and 33 at 2.8 GHz | 32, 33 | every corner | met, extracted core (stretch) |
