@@ -304,6 +304,7 @@ def main():
         print(f"model_f_pole_ghz = {buffer.f_pole / 1e9:.4f}")
         print(f"model_f_lock_ghz = {clock.f_lock / 1e9:.4f}")
         print(f"model_ck_min_mvppd = {husdiv.ck_min(clock, FIN_HZ):.3f}")
+        print(f"model_ck_floor_mvppd = {husdiv.ck_floor(clock, FIN_HZ):.3f}")
         print(f"vmin_model_mv = {predicted:.3f}", flush=True)
         model_seconds = time.time() - start
         record = []

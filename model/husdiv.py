@@ -6,7 +6,8 @@ decks print as `name = value`); the equations are these.
 
 SENSITIVITY (least input amplitude ain, mVppd at a matched 100-ohm load, against the input frequency f)
 
-    ain_min(f) = ck_min(f) / gain(f)
+    ain_min(f) = ck_need(f) / gain(f)
+    ck_need(f) = max(ck_min(f), ck_floor(f))               the clock swing the whole chain needs
 
     gain(f)    = k_term * k_in * a_buf(f) * k_out          pins' matched-load swing to div45's CK
     a_buf(f)   = a0 / sqrt(1 + (f / f_pole)^2)             the NMOS pair on its res_high_po loads,
@@ -20,6 +21,11 @@ SENSITIVITY (least input amplitude ain, mVppd at a matched 100-ohm load, against
     f_lock     = 4 f_self                                  div45 pulled by its clock (injection
                                                            locking: the least swing grows with the
                                                            distance from 4 x its free Q2 frequency)
+    ck_floor(f)                                            the least swing at which the level
+                                                           shifter's outputs also swing to the rails
+                                                           (div45_ckmin at 2.0, 2.5, 3.0 GHz), where
+                                                           it is above the V; piecewise linear
+                                                           between those points, flat beyond them
 
 EDGE SHIFT (OUT's rising edge under a 50 mVpp rail square, peak to peak)
 
@@ -45,6 +51,9 @@ RIPPLE_VPP = 0.050
 # the V is fitted on the points within 0.55 GHz of f_lock (div45_ckmin runs six there); farther
 # out the straight V is an extrapolation (make sensitivity plots the block bench's points beside it)
 FIT_HALF_WIDTH_HZ = 0.55e9
+# a floor point counts where the level shifter needs 10% more swing than the V gives there; at or
+# under that, the chain's need is div45's own and the point is the V's
+FLOOR_OVER_V = 1.1
 
 
 class ModelError(Exception):
@@ -106,6 +115,7 @@ class Clock:
     ck_notch: float      # least CK swing at f_lock (mVppd)
     slope_below: float   # its rise per Hz below f_lock (mVppd/Hz)
     slope_above: float   # its rise per Hz above f_lock (mVppd/Hz)
+    floor: tuple = ()    # (f, mVppd) where the level shifter needs more swing than div45
 
 
 def a_buf(buffer, f):
@@ -122,9 +132,27 @@ def ck_min(clock, f):
     return clock.ck_notch + clock.slope_above * (f - clock.f_lock)
 
 
+def ck_floor(clock, f):
+    if not clock.floor:
+        return 0.0
+    points = sorted(clock.floor)
+    if f <= points[0][0]:
+        return points[0][1]
+    if f >= points[-1][0]:
+        return points[-1][1]
+    for (f0, v0), (f1, v1) in zip(points, points[1:]):
+        if f0 <= f <= f1:
+            return v0 + (v1 - v0) * (f - f0) / (f1 - f0)
+    raise ModelError(f"no floor segment holds {f:.4g} Hz")
+
+
+def ck_need(clock, f):
+    return max(ck_min(clock, f), ck_floor(clock, f))
+
+
 def ain_min(buffer, clock, f):
     """Least input amplitude (mVppd at a matched load) at which the prescaler divides, at f."""
-    return ck_min(clock, f) / gain(buffer, f)
+    return ck_need(clock, f) / gain(buffer, f)
 
 
 def fit_buffer(figures):
@@ -176,7 +204,15 @@ def fit_clock(figures, half_width=FIT_HALF_WIDTH_HZ):
     notch, s_below, s_above = least_squares(rows)
     if s_below <= 0 or s_above <= 0:
         raise ModelError("div45_ckmin: the least swing does not grow away from f_lock")
-    return Clock(f_lock, max(notch, 0.0), s_below, s_above)
+    v = Clock(f_lock, max(notch, 0.0), s_below, s_above)
+    # the level shifter's floor: the chain's least swing where it is above the V (-1: the chain did
+    # not divide up to the bisection's top, a point the floor cannot use)
+    chain = tagged(figures, "ck_floor_mvppd_")
+    if not chain:
+        raise ModelError("div45_ckmin: no ck_floor_mvppd_f* figures")
+    floor = tuple(sorted((f, value) for f, value in chain.items()
+                         if value > 0 and value > FLOOR_OVER_V * ck_min(v, f)))
+    return Clock(f_lock, v.ck_notch, s_below, s_above, floor)
 
 
 def line_fit(xs, ys):

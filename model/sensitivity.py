@@ -73,7 +73,7 @@ def model_rows(folder, corners, least):
             rows.append({
                 "corner": corner, "fin_ghz": f"{f / 1e9:.3f}",
                 "model_ain_min_mvppd": f"{husdiv.ain_min(buffer, clock, f):.2f}",
-                "model_ck_min_mvppd": f"{husdiv.ck_min(clock, f):.2f}",
+                "model_ck_need_mvppd": f"{husdiv.ck_need(clock, f):.2f}",
                 "model_gain_vv": f"{husdiv.gain(buffer, f):.3f}",
                 "block_div4_ain_min_mvppd": "" if block is None else
                     ("none up to 200" if block < 0 else f"{block:.2f}"),

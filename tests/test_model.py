@@ -158,3 +158,36 @@ def test_a_missing_or_garbled_least_input_table_fails():
 def test_a_missing_ripple_run_fails(tmp_path):
     with pytest.raises(husdiv.ModelError):
         edge_shift.bench_shifts(tmp_path, "tt")
+
+
+# THE LEVEL SHIFTER'S FLOOR
+def floor_clock():
+    return husdiv.fit_clock(husdiv.read_figures(CASES / "ckmin_floor.log"))
+
+
+def test_floor_points_under_the_v_are_the_vs_own():
+    assert v_clock().floor == ()
+    # 3.0 GHz: 180 mVppd is the V's own 5 + 250 x 0.7, so only 2.0 and 2.5 GHz count
+    assert floor_clock().floor == ((2.0e9, 150.0), (2.5e9, 250.0))
+
+
+def test_the_floor_sets_the_least_input_where_it_is_above_the_v():
+    buffer, clock = one_pole_buffer(), floor_clock()
+    gain = 4.0 / math.sqrt(1.390625)
+    assert husdiv.ain_min(buffer, clock, 2.5e9) == pytest.approx(250.0 / gain, rel=1e-4)
+    # halfway between the floor points: 200 mVppd, far above the V's 12.5 there
+    assert husdiv.ck_need(clock, 2.25e9) == pytest.approx(200.0)
+    # beyond the last point the floor stays flat, and the V takes over where it is higher
+    assert husdiv.ck_need(clock, 2.8e9) == pytest.approx(250.0)
+    assert husdiv.ck_need(clock, 3.5e9) == pytest.approx(5.0 + 250.0 * 1.2)
+    # the floor doubled is seen
+    doubled = husdiv.Clock(clock.f_lock, clock.ck_notch, clock.slope_below, clock.slope_above,
+                           tuple((f, 2 * v) for f, v in clock.floor))
+    assert husdiv.ain_min(buffer, doubled, 2.5e9) == pytest.approx(2 * husdiv.ain_min(buffer, clock, 2.5e9))
+
+
+def test_missing_floor_figures_fail():
+    figures = {name: value for name, value in husdiv.read_figures(CASES / "ckmin_v.log").items()
+               if not name.startswith("ck_floor_")}
+    with pytest.raises(husdiv.ModelError):
+        husdiv.fit_clock(figures)

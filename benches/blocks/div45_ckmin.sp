@@ -30,7 +30,7 @@ cw5n mc5n 0 10f
 * defined start: state Q1Q2Q3 = 000, masters too
 .ic v(xdut.q1p)={vdd-0.45} v(xdut.q1n)={vdd} v(q2p)={vdd-0.45} v(q2n)={vdd} v(xdut.q3p)={vdd-0.45} v(xdut.q3n)={vdd}
 .ic v(xdut.m1p)={vdd-0.45} v(xdut.m1n)={vdd} v(xdut.m2p)={vdd-0.45} v(xdut.m2n)={vdd} v(xdut.m3p)={vdd-0.45} v(xdut.m3n)={vdd}
-.save v(ckp) v(ckn) v(q2p) v(q2n)
+.save v(ckp) v(ckn) v(q2p) v(q2n) v(lckp) v(lckn) v(vdd)
 .control
 set num_threads=1
 * SELF-OSCILLATION: no input, Q2 falls counted from 10 to 40 ns
@@ -171,6 +171,128 @@ foreach f $fins
  end
  echo "ck_min_mvppd_f$&tag = $&ckmv"
  echo "ain_min_mvppd_f$&tag = $&ainmv"
+end
+* LEVEL SHIFTER FLOOR: the same bisection where, beside div45 dividing by 4, both level-shifter
+* outputs must swing from under a tenth of the rail to over two thirds of it in the window (div8's
+* toggles take no less), at 2.0, 2.5 and 3.0 GHz: where the level shifter needs more swing than
+* div45, the least CK swing that the whole chain needs. Printed as ck_floor_mvppd_f<MHz> and
+* ain_floor_mvppd_f<MHz> (-1: none up to 200 mVppd)
+foreach fl 2.0e9 2.5e9 3.0e9
+ let lo = 0.001
+ let hi = 0.2
+ let ckhi = -1
+ let step = 0
+ let fv = $fl
+ let twin = max(25e-9, 40/fv)
+ let tend = 8e-9 + twin
+ alterparam fin = $fl
+ while step < 9
+  if step = 0
+   let a = hi
+  else
+   if step = 1
+    let a = lo
+   else
+    let a = sqrt(lo*hi)
+   end
+  end
+  alterparam ain = $&a
+  reset
+  tran 2p $&tend 0 10p
+  let dq = v(q2p) - v(q2n)
+  let nn = length(dq)
+  let qa = dq[0,nn-2]
+  let qb = dq[1,nn-1]
+  let qt = time[1,nn-1]
+  let qc = (qa gt 0) and (qb le 0) and (qt gt 8e-9)
+  let nfall = floor(mean(qc)*length(qc) + 0.5)
+  let nok = 0
+  let nbad = 0
+  let k = 1
+  let tprev = -1
+  while k <= nfall
+   let tq = -1
+   meas tran tq when dq=0 fall=$&k from=8e-9
+   if tq < 0
+    break
+   end
+   if tprev > 0
+    let cyc = (tq - tprev)*fv
+    if abs(cyc - 4) < 0.1
+     let nok = nok + 1
+    else
+     let nbad = nbad + 1
+    end
+   end
+   let tprev = tq
+   let k = k + 1
+  end
+  let late = 1
+  if tprev > 0
+   if (tend - tprev)*fv <= 6
+    let late = 0
+   end
+  end
+  meas tran rail avg v(vdd) from=8e-9 to=$&tend
+  meas tran lpmin min v(lckp) from=8e-9 to=$&tend
+  meas tran lpmax max v(lckp) from=8e-9 to=$&tend
+  meas tran lnmin min v(lckn) from=8e-9 to=$&tend
+  meas tran lnmax max v(lckn) from=8e-9 to=$&tend
+  let full = 0
+  if lpmin < 0.1*rail
+   if lnmin < 0.1*rail
+    if lpmax > rail*2/3
+     if lnmax > rail*2/3
+      let full = 1
+     end
+    end
+   end
+  end
+  let divides = 0
+  if nok >= 6
+   if nbad = 0
+    if late = 0
+     if full = 1
+      let divides = 1
+     end
+    end
+   end
+  end
+  let ck = v(ckp) - v(ckn)
+  meas tran ckpp pp ck from=8e-9 to=$&tend
+  if step = 0
+   if divides = 0
+    let step = 99
+   else
+    let ckhi = ckpp
+   end
+  else
+   if step = 1
+    if divides = 1
+     let hi = lo
+     let ckhi = ckpp
+     let step = 99
+    end
+   else
+    if divides = 1
+     let hi = a
+     let ckhi = ckpp
+    else
+     let lo = a
+    end
+   end
+  end
+  let step = step + 1
+  destroy all
+ end
+ let tag = floor(fv/1e6 + 0.5)
+ let ckmv = ckhi*1000
+ let ainmv = hi*1000
+ if ckhi < 0
+  let ainmv = -1
+ end
+ echo "ck_floor_mvppd_f$&tag = $&ckmv"
+ echo "ain_floor_mvppd_f$&tag = $&ainmv"
 end
 .endc
 .end

@@ -97,7 +97,9 @@ the corner:
   (termination, input coupling, the pair with its real load, output coupling: `inbuf_gain`), and
   div45's least CK swing a V around f_lock = 4 x its self-oscillation, ck_min = ck_notch + slope x
   |f - f_lock| with a slope each side (`div45_ckmin`: div45 clocked from the bias block and the
-  buffer, Q2 on the level shifter, a bisection at each frequency);
+  buffer, Q2 on the level shifter, a bisection at each frequency), and not below the least swing
+  at which the level shifter's outputs also reach the rails (the same bench at 2.0, 2.5 and
+  3.0 GHz), which sets the least input at ss_cold_rclow;
 - OUT's edge shift under the ripple: the pins-to-Q2 path's answer to the rail's 50 mV step
   (`div45_step`) plus the level shifter's, the retime flop's and the driver's delay slopes against
   vdd (`div8_delay`) times 50 mV;

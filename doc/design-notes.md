@@ -290,14 +290,23 @@ leaves from their schematics.
   2.8 GHz left no point above it at ff_cold and ss_cold_rclow and the fit failed. div45_ckmin now
   adds six frequencies 0.15, 0.3 and 0.5 GHz each side of it, and the model fits the V on the points
   within 0.55 GHz of it.
-- **The model misses ss_cold_rclow by a factor of 3.7 (sensmodel, ss_cold_rclow: open).** The model
+- **The model missed ss_cold_rclow by a factor of 3.7 (sensmodel, ss_cold_rclow).** The model
   puts the least input at 2.5 GHz at 25.9 mVppd; the prescaler's transistors need 95 (`sensmodel`,
   runs at 15, 40, 60 and 80 mVppd with OUT never toggling before the counting window, 90 with fewer
   than two OUT edges in it, 95 and 100 right; `make sensitivity-min` found the same: fails at 50,
   divides at 100). div45_ckmin, the buffer and div45 with the level shifter from the same start,
   divides by 4 down to 26 mVppd there, so the loss lies past Q2: the level shifter's outputs into
-  div8, the counter's start or the modulus feedback at a small clock. Not mended: model_agreement
-  stays pending at that corner.
+  div8, the counter's start or the modulus feedback at a small clock. Second attempt, the fix: a
+  one-off deck of the same circuit at ss_cold_rclow, 2.5 GHz, showed Q2 dividing at every amplitude
+  from 40 to 120 mVppd while the level shifter's outputs reached only 0.63 to 1.11 V of the 1.62 V
+  rail below 100 mVppd (1.33 V at 120). The level shifter sets a floor: div45_ckmin now bisects, at
+  2.0, 2.5 and 3.0 GHz, the least swing at which both level-shifter outputs also swing from under a
+  tenth of the rail to over two thirds of it (ck_floor_mvppd_f*), and the model takes the larger of
+  the V and that floor, piecewise linear between the points where the floor is 10% above the V.
+  `signoff sim signoff/husdiv.toml sensmodel --corner ss_cold_rclow,tt` (div45 extracted): at
+  ss_cold_rclow the floor is 233 mVppd of CK against the V's 61, the model says 98.6 mVppd and the
+  transistors 95 (agree 0.25); at tt the floor is under the V and the model says 11.2 against 10
+  (agree 0.12).
 - **The model's edge shift is half of the ripple bench's at ss_cold_rclow (`make edge-shift`).** The
   Q2 path's answer to the step (2.7 ps) and the CMOS stages' slopes (458 ps/V x 50 mV) give 25.6 ps
   against the bench's worst phase of 57.4 ps (tt: 12.1 against 17.8). The slopes are taken at a
