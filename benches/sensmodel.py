@@ -39,7 +39,9 @@ FLOOR_MV = 5.0
 CEILING_MV = 400.0
 SETTLE_S = 12e-9
 CHECK_CYCLES = 16               # the bisection deck checks its counts every 16 input cycles
-MODEL_FINS = (2.5e9,)          # beside the six that div45_ckmin places around f_lock
+# the floor's frequencies, each with div45's own least swing beside it, and the six that
+# div45_ckmin places around f_lock
+MODEL_FINS = (2.0e9, 2.5e9, 3.0e9)
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 NGSPICE_ERROR = re.compile(r"^\s*(error|Error|ERROR)\b")
 # measures that a block deck guards itself (its may_fail in signoff/husdiv.toml)

@@ -24,7 +24,7 @@ SENSITIVITY (least input amplitude ain, mVppd at a matched 100-ohm load, against
     ck_floor(f)                                            the least swing at which the level
                                                            shifter's outputs also swing to the rails
                                                            (div45_ckmin at 2.0, 2.5, 3.0 GHz), where
-                                                           it is above the V; piecewise linear
+                                                           it is above div45's own; piecewise linear
                                                            between those points, flat beyond them
 
 EDGE SHIFT (OUT's rising edge under a 50 mVpp rail square, peak to peak)
@@ -51,8 +51,8 @@ RIPPLE_VPP = 0.050
 # the V is fitted on the points within 0.55 GHz of f_lock (div45_ckmin runs six there); farther
 # out the straight V is an extrapolation (make sensitivity plots the block bench's points beside it)
 FIT_HALF_WIDTH_HZ = 0.55e9
-# a floor point counts where the level shifter needs 10% more swing than the V gives there; at or
-# under that, the chain's need is div45's own and the point is the V's
+# a floor point counts where the chain needs 10% more swing than div45 alone at the same frequency
+# (the bench's own ck_min there, not the V's straight lines); at or under that, the need is div45's
 FLOOR_OVER_V = 1.1
 
 
@@ -210,8 +210,11 @@ def fit_clock(figures, half_width=FIT_HALF_WIDTH_HZ):
     chain = tagged(figures, "ck_floor_mvppd_")
     if not chain:
         raise ModelError("div45_ckmin: no ck_floor_mvppd_f* figures")
+    missing = sorted(f for f in chain if f not in ck)
+    if missing:
+        raise ModelError(f"div45_ckmin: no ck_min figure beside the floor at {missing[0] / 1e9:g} GHz")
     floor = tuple(sorted((f, value) for f, value in chain.items()
-                         if value > 0 and value > FLOOR_OVER_V * ck_min(v, f)))
+                         if value > 0 and ck[f] > 0 and value > FLOOR_OVER_V * ck[f]))
     return Clock(f_lock, v.ck_notch, s_below, s_above, floor)
 
 

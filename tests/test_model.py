@@ -191,3 +191,10 @@ def test_missing_floor_figures_fail():
                if not name.startswith("ck_floor_")}
     with pytest.raises(husdiv.ModelError):
         husdiv.fit_clock(figures)
+
+
+def test_a_floor_point_without_div45s_own_swing_beside_it_fails():
+    figures = {name: value for name, value in husdiv.read_figures(CASES / "ckmin_floor.log").items()
+               if name != "ck_min_mvppd_f3000"}
+    with pytest.raises(husdiv.ModelError):
+        husdiv.fit_clock(figures)
