@@ -96,8 +96,12 @@ def render(rows, values, corners, sources, run):
             share = relative_margin(row, value)
             if margin(row, value) < 0:
                 margin_text = "**unmet**"
-            elif share is None:
-                margin_text = "exact count" if row["min"] is not None else "-"
+            elif row["min"] is not None and row["max"] is not None:
+                margin_text = "exact count"
+            elif share is None or row["unit"].startswith("dB"):
+                # a bound at zero, or a figure in dB: the margin in the row's own unit
+                unit = "dB" if row["unit"].startswith("dB") else row["unit"]
+                margin_text = f"{margin(row, value):.3g} {unit}".strip()
             else:
                 margin_text = f"{100 * share:.0f}%"
             worst_text = format_value(value)

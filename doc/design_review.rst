@@ -99,8 +99,8 @@ ss_cold, ff_cold and ss_cold_rclow).
      - sigma_t of 1 ps at 2.6 GHz gives -144.9 dBc/Hz, over the -145 dBc/Hz stretch limit. (severity
        low)
      - sigma_t is allocated 0.7 ps per edge (-148 dBc/Hz).
-     - ``budget/budget.py``; the noise estimate is not built yet
-     - Allocation only: the .noise estimate is not built yet (``signoff/pending``).
+     - ``budget/budget.py``; the ``noise`` bench (an estimate from .noise through ``model/jitter.py``), row ``stretch_phase_noise`` in ``signoff run``.
+     - Estimate, div45 extracted (``signoff sim signoff/husdiv.toml noise``): sigma_t 255 fs at tt (-156.8 dBc/Hz) and 374 fs at ss_hot (-153.5 dBc/Hz), within the 0.7 ps allocation; every corner in ``doc/electrical.md``.
    * - R2-1
      - MC rises and OUT rises; MCQ follows a clock-to-Q later, inside the new period, and that period
        must already divide by 33. A bench that labels periods by MCQ and skips the period in
@@ -156,7 +156,7 @@ ss_cold, ff_cold and ss_cold_rclow).
      - Least input tabulated; own rows ``sens150_edges_div32`` and ``sens150_edges_div33`` at 2.0 and
        2.6 GHz, 150 mVppd, every corner; the level shifter widened (DR-12).
      - ``make sensitivity-min`` (``doc/sensitivity-min.md``); the own rows (``signoff run``).
-     - Own rows met at all five corners (``signoff run``). Least input: ``make sensitivity-min`` (run once here, ``doc/sensitivity-min.md``, nominal devices): 115 to 125 mVppd at ff_hot_low (the weakest corner), 55 to 65 at sf_tt, 45 to 55 at tt, ff_cold and fs_tt, 15 to 30 at the cold ss and ff corners; at ss_cold_rclow 100 mVppd divides and at 50 OUT never toggles, so those three searches end FAILED with the least input between 50 and 100 (schematic). Extracted core (``make sensitivity-min`` run again, ``doc/sensitivity-min.md`` now holds it): the weakest is ss_cold_rclow, 105 mVppd at 2.6 GHz and between 50 and 100 at 2.0 and 2.5 GHz (FAILED at 50, divides at 100); then ff_hot_low 75 at 2.0 GHz and ss_hot 70 at 2.6 GHz; 35 or less elsewhere, and at several corners the core divides at the search's lowest point (10 mVppd), where it runs near its own oscillation. At 150 mVppd every corner keeps at least 30% of the input to spare.
+     - Own rows met at all five corners (``signoff run``). Least input: ``make sensitivity-min`` (run once here, ``doc/sensitivity-min.md``, nominal devices): 115 to 125 mVppd at ff_hot_low (the weakest corner), 55 to 65 at sf_tt, 45 to 55 at tt, ff_cold and fs_tt, 15 to 30 at the cold ss and ff corners; at ss_cold_rclow 100 mVppd divides and at 50 OUT never toggles, so those three searches end FAILED with the least input between 50 and 100 (schematic). Extracted core (``make sensitivity-min`` run again, ``doc/sensitivity-min.md`` now holds it): the weakest is ss_cold_rclow, 105 mVppd at 2.6 GHz and between 50 and 100 at 2.0 and 2.5 GHz (FAILED at 50, divides at 100); then ff_hot_low 75 at 2.0 GHz and ss_hot 70 at 2.6 GHz; 35 or less elsewhere, and at several corners the core divides at the search's lowest point (10 mVppd), where it runs near its own oscillation. At 150 mVppd every corner keeps at least 30% of the input to spare. The model's curve (``make sensitivity``, ``doc/sensitivity.png``) follows these points, the level shifter's floor included, and ``sensmodel`` holds it against a bisection of the prescaler at 2.5 GHz at every corner (row ``model_agreement``).
    * - DR-15
      - The modulus path summed 1.46 ns at ss_hot and 1.40 at ss_cold against 1.25 (the OR 0.42 against
        0.25); ``mc_settle`` 3.26, up to 3.36 in 30 mismatch samples.

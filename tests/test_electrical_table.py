@@ -31,6 +31,8 @@ def test_worst_values_margins_and_sources(tmp_path):
     # a row at tt only: a dash at the other corner
     assert rows["current"][2:6] == ["3.5", "-", "3.5", "50%"]
     assert rows["noise"][2:] == ["not measured", "not measured", "not measured", "-", "not stated"]
+    # a bound at zero: the margin in the row's unit
+    assert rows["slack"][4:6] == ["2.5", "2.5 ns"]
 
 
 def test_missing_or_garbled_values_fail(tmp_path):

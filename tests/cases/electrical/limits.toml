@@ -24,3 +24,11 @@ name = "noise"
 figure = "noise.pn_floor_dbc"
 max = -145
 stretch = true
+
+[[spec]]
+name = "slack"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+reason = "one command"

@@ -30,7 +30,8 @@ stage but its own.
 ## Results
 
 Every figure below is from one `signoff run signoff/husdiv.toml` (in `.ci/run` on a clean clone of
-the commit that drew the core's fingers at the schematic's widths), at the specification's corners
+commit 1251db5, which ended SIGNOFF PASS on both configurations; `doc/electrical.md` has every row
+at every corner from the same run), at the specification's corners
 tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and at
 a fifth corner of the project's, ss_cold_rclow (ss, 1.62 V, -40 C, resistors and capacitors low),
 the crossing where the supply ripple moves OUT most. The MCML divide-by-4/5 core is simulated from
@@ -49,11 +50,11 @@ labels the rows "schematic". CI runs the same command on every landing and print
 | ripple_count | 33 under the ripple | 33 | every corner and phase | met, extracted core |
 | mismatch_div32, mismatch_div33 | 32 and 33 in every sample, 2.6 GHz | 32, 33 (10 samples) | ss_hot, ss_cold | met, extracted core |
 | startup | 33 from the start-up bound on | 33 | every corner | met, extracted core |
-| model_agreement | at most 1 | 4.85 at ss_cold_rclow (model 25.9, transistors 95 mVppd); 0.12 tt, 0.12 ss_hot, 0.25 ss_cold, 0.17 ff_cold | ss_cold_rclow | missed there, pending (model against extracted core, `signoff sim ... sensmodel`, one corner a run) |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met (`signoff sim ... logic`, not yet in the CI run) |
-| flow_setup_slack, flow_hold_slack, flow_violations | slack at least 0, slow and fast Liberty, 5% derate; no violation | 2.34 ns, 0.14 ns, 0 | setup ss_n40C_1v60, hold ff_n40C_1v95 | met (`signoff sim ... flow`, not yet in the CI run) |
+| model_agreement | at most 1 | 0.28 (model 22.5, transistors 25 mVppd); 0.25 ss_cold_rclow, 0.16 ss_hot, 0.16 ff_cold, 0.12 tt | ss_cold | met, model against transistors, div45 extracted |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met, RTL |
+| flow_setup_slack, flow_hold_slack, flow_violations | slack at least 0, slow and fast Liberty, 5% derate; no violation | 2.34 ns, 0.14 ns, 0 | setup ss_n40C_1v60, hold ff_n40C_1v95 | met, routed netlist |
 | stretch_2g8_div32, stretch_2g8_div33 | 32 and 33 at 2.8 GHz | 32, 33 | every corner | met, extracted core (stretch) |
-| stretch_phase_noise | at most -145 dBc/Hz | -153.5 (-156.8 tt), estimate from .noise | ss_hot | met at tt and ss_hot with `signoff sim`, not yet in a whole run (stretch) |
+| stretch_phase_noise | at most -145 dBc/Hz | -153.5 dBc/Hz (-156.8 tt, -158.6 ss_cold), estimate from .noise | ss_hot | met, estimate (stretch) |
 
 The project adds rows of its own, all met at every corner in the same run: mc_first_div33 and
 mc_first_div32 (the first output period after each change of MC counts for the new modulus, with MC
@@ -85,8 +86,11 @@ extracted core, 2 and 2.1 minutes a corner on one core). The bench also prints t
 res_high_po makes its 4kTR noise in .noise (termination and latch load, ratio 1.000).
 
 The specification's crossings are run by `make crossings` into `doc/crossings.md`, and the least
-input that divides by `make sensitivity-min` into `doc/sensitivity-min.md`. What is not built yet,
-and every row not yet met, is listed in `signoff/pending`.
+input that divides by `make sensitivity-min` into `doc/sensitivity-min.md`. Every part of the
+specification is built and every row is met, so the pending list, `signoff/pending`, is empty.
+The datasheet is `doc/datasheet.md`; `make electrical` writes its tables (`doc/electrical.md`,
+`doc/electrical-div45.md`) from the last `signoff run`, and `make curves-record` and `make curves`
+its supply-current and ripple curves.
 
 ## The divider model
 

@@ -108,8 +108,7 @@ MC is sampled by the modulus register on OUT rising, and the new modulus applies
 period that this edge opens. A swallow counter clocked by OUT therefore moves MC a clock-to-Q after
 OUT rises, and the first period after each change already counts for the new modulus (own rows
 mc_first_div33 and mc_first_div32, met at every corner with MC from a flip-flop clocked by OUT and at
-three other phases of the output period). MC must be stable from 0.45 ns before to 0.10 ns after
-OUT rises (the kit's dfrtp_1 at the slow corners).
+three other phases of the output period).
 
 The modulus register is `rtl/husdiv_mc.sv`, taken through the kit's stock OpenROAD flow
 (sky130hd) by `flow/flow.sh`; the whole-circuit benches simulate the flow's routed netlist (its

@@ -313,3 +313,9 @@ leaves from their schematics.
   steady rail from a block bench's clean Q2 and with OUT's load on a steady rail; the bench's rail
   steps in 100 ps while an edge is on its way, and its MC register and OUT load share the rail. Not
   found yet which of these carries the rest; the record stands as it is and no row is added.
+- **The divide bench's MC guard is the bare flip-flop's.** `benches/count.py` refuses an MC edge
+  from 0.45 ns before to 0.10 ns after OUT rises, the kit's dfrtp_1 at the slow corners. The routed
+  register puts a port buffer before its flip-flop, so at the MC pin it needs about 0.8 ns of setup
+  at ss_n40C_1v60 (0.33 ns setup and 0.44 ns buffer, the flow's timing). No bench moves MC between
+  0.45 and 0.8 ns before OUT (MC comes a clock-to-Q after OUT, or half a period away), so no count
+  depends on it; the guard is left at the flip-flop's figures and the datasheet gives the pin's.
