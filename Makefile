@@ -42,7 +42,7 @@ budget:
 	python3 budget/budget.py
 
 # block benches at every corner and one timed whole-circuit run, into budget/measured.toml
-BLOCK_BENCHES := bias_op inbuf_gain div45_divide div45_sens lshift_delay div8_func div8_delay
+BLOCK_BENCHES := bias_op inbuf_gain inbuf_supply div45_divide div45_sens lshift_delay div8_func div8_delay
 budget-measure: deps netlists
 	signoff sim signoff/husdiv.toml $(BLOCK_BENCHES) --corner tt,ss_hot,ss_cold,ff_cold --out build/budget
 	start=$$(date +%s); \
@@ -92,12 +92,14 @@ sweep-fine: deps netlists
 
 # CROSSINGS (outside CI): the corners that the specification's ranges allow beside the sign-off's,
 # ss_cold included; each block's shortest bench, the divide bench over the band and at 2.8 GHz, and
-# the ripple bench, once each; a failed run goes into the table as FAILED
+# the ripple and the power-down benches, once each (ff_hot_high: the leakage crossing); a failed run
+# goes into the table as FAILED
 CROSSINGS_CONFIG := crossings/husdiv-crossings.toml
-CROSSINGS_CORNERS := ss_cold,ss_cold_rclow,ff_hot_low,ff_cold_rchigh,sf_tt,fs_tt
-CROSSINGS_BLOCKS := bias_op,inbuf_gain,div45_divide,div45_sens,div45_selfosc,lshift_delay,div8_func,div8_delay
+CROSSINGS_CORNERS := ss_cold,ss_cold_rclow,ff_hot_low,ff_cold_rchigh,ff_hot_high,sf_tt,fs_tt
+CROSSINGS_BLOCKS := bias_op,inbuf_gain,inbuf_supply,div45_divide,div45_sens,div45_selfosc,lshift_delay,div8_func,div8_delay
 CROSSINGS_DIVIDE := fin=2.0e9,2.3e9,2.6e9,2.8e9 ain=0.4 mc_phase=0
 CROSSINGS_RIPPLE := fin=2.6e9 ain=0.4
+CROSSINGS_POWERDOWN := fin=2.6e9 ain=0.4
 CROSSINGS_JOBS := 3
 CROSSINGS_COMMAND := make crossings$(if $(filter command line,$(origin CROSSINGS_CONFIG)), CROSSINGS_CONFIG=$(CROSSINGS_CONFIG))
 SENSITIVITY_COMMAND := make sensitivity-min$(if $(filter command line,$(origin CROSSINGS_CONFIG)), CROSSINGS_CONFIG=$(CROSSINGS_CONFIG))
@@ -117,11 +119,14 @@ crossings: deps netlists
 	$(call crossings_sim,build/crossings/blocks,$(CROSSINGS_BLOCKS),)
 	$(call crossings_sim,build/crossings/divide,divide,$(CROSSINGS_DIVIDE))
 	$(call crossings_sim,build/crossings/ripple,ripple,$(CROSSINGS_RIPPLE))
+	$(call crossings_sim,build/crossings/powerdown,powerdown,$(CROSSINGS_POWERDOWN))
 	python3 benches/crossings_table.py --config $(CROSSINGS_CONFIG) --limits signoff/husdiv.limits.toml \
+	    --limits signoff/husdiv.toml \
 	    --corners $(CROSSINGS_CORNERS) --command "$(CROSSINGS_COMMAND)" \
 	    --runs build/crossings/blocks $(CROSSINGS_BLOCKS) \
 	    --runs build/crossings/divide divide $(CROSSINGS_DIVIDE) \
-	    --runs build/crossings/ripple ripple $(CROSSINGS_RIPPLE) --output doc/crossings.md
+	    --runs build/crossings/ripple ripple $(CROSSINGS_RIPPLE) \
+	    --runs build/crossings/powerdown powerdown $(CROSSINGS_POWERDOWN) --output doc/crossings.md
 
 # DR-14 (outside CI): the least input that divides, by bisection over ain with the divide bench,
 # 10 to 400 mVppd on a 5 mVppd grid, at the four corners and the crossings

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "vin", "vsupply", "out", "mc", "q2", "mc5p", "mc5n", "idd")
+POWERDOWN_COLUMNS = COLUMNS + ("pd",)
 # the modulus register's setup and hold around OUT rising (kit dfrtp_1, D against CLK, fast edges, at
 # the slow corners: setup under 0.40 ns, hold negative); MC may not cross in this window
 MC_SETUP_S = 0.45e-9
@@ -17,6 +18,12 @@ MC_HOLD_S = 0.10e-9
 ASSERT_HOLD_PERIODS = 2.0  # an MC5 rise shorter than this is a ripple glitch
 WRAP_AFTER = 3             # Q2 falls from OUT's launching fall to the counter's wrap
 SETTLED_SHARE = 0.1        # MC5 settled: within 10% of each rail
+PD_LEAST_HIGH_S = 30e-9    # first power-down interval
+IPD_WINDOW_S = 20e-9       # power-down current window
+IPD_GAP_S = 2e-9           # window end before PD falls
+PD_TAIL_S = 10e-9          # run after PD's second rise
+STOP_PERIODS = 1.2         # OUT stops within this many periods
+RUNT_SHARE = 0.1           # rail bands of a runt
 
 
 class BenchError(Exception):
@@ -24,7 +31,7 @@ class BenchError(Exception):
 
 
 # WAVEFORMS
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into named columns."""
     path = Path(path)
     if not path.exists():
@@ -35,14 +42,14 @@ def read_waveforms(path):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise BenchError(f"{path}: unreadable line: {error}") from None
-    if [name.lower() for name in header] != [name.lower() for name in COLUMNS[:len(header)]] \
-            or len(header) != len(COLUMNS):
-        raise BenchError(f"{path}: columns {header}, expected {list(COLUMNS)}")
-    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS):
+    if [name.lower() for name in header] != [name.lower() for name in columns[:len(header)]] \
+            or len(header) != len(columns):
+        raise BenchError(f"{path}: columns {header}, expected {list(columns)}")
+    if data.shape[0] < 100 or data.shape[1] != len(columns):
         raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: a value is not a number")
-    wave = {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    wave = {name: data[:, index] for index, name in enumerate(columns)}
     if np.any(np.diff(wave["time"]) <= 0):
         raise BenchError(f"{path}: time does not increase")
     return wave
@@ -349,6 +356,11 @@ def startup_time(wave, modulus=33):
     rises = rises[rises >= time[up[0]]]
     if rises.size < 4:
         raise BenchError(f"{rises.size} OUT rising edges after the ramp, 4 needed")
+    return first_right_edge(wave, rises, modulus)
+
+
+def first_right_edge(wave, rises, modulus):
+    """The first of the OUT rising edges after which every period counts modulus input cycles."""
     in_edges, period = input_edges(wave)
     counts = cycle_counts(in_edges, period, rises)
     wrong = np.nonzero(counts != modulus)[0]
@@ -362,6 +374,107 @@ def startup_figures(wave, bound):
     return [f"t_start_ns = {start * 1e9:.2f}"] + modulus_33_figures(wave, bound)
 
 
+# POWER-DOWN
+def pd_edges(wave, rail):
+    """PD's first rise, its fall and its second rise, at half rail; PD starts low."""
+    time, half = wave["time"], 0.5 * rail
+    if wave["pd"][0] >= 0.8 * half:
+        raise BenchError("PD does not start low")
+    rises = crossings(time, wave["pd"], half, 0.2 * half, rising=True)
+    falls = crossings(time, wave["pd"], half, 0.2 * half, rising=False)
+    if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise BenchError(f"PD rises {rises.size} and falls {falls.size} times, "
+                         "expected a rise, a fall and a rise")
+    if time[-1] - rises[1] < PD_TAIL_S:
+        raise BenchError(f"the run ends {(time[-1] - rises[1]) * 1e9:.1f} ns after PD's second rise, "
+                         f"{PD_TAIL_S * 1e9:.0f} ns needed")
+    return float(rises[0]), float(falls[0]), float(rises[1])
+
+
+def mean_between(time, value, start, end):
+    """Trapezoid mean from start to end, the ends interpolated."""
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(points, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (end - start))
+
+
+def powerdown_current_ua(wave, rise, fall):
+    """Mean VDD current over the window that ends IPD_GAP_S before PD falls."""
+    if fall - rise < PD_LEAST_HIGH_S:
+        raise BenchError(f"PD is high for {(fall - rise) * 1e9:.1f} ns, "
+                         f"{PD_LEAST_HIGH_S * 1e9:.0f} ns needed")
+    end = fall - IPD_GAP_S
+    mean = mean_between(wave["time"], wave["idd"], end - IPD_WINDOW_S, end)
+    if mean < 0.0:
+        raise BenchError(f"the power-down current averages {mean * 1e6:.4f} uA: check its sign")
+    return mean * 1e6
+
+
+def wake_time(wave, fall, second_rise, half, modulus=33):
+    """From PD's fall to the first OUT rising edge after which every period up to PD's second rise
+    is right."""
+    rises = crossings(wave["time"], wave["out"], half, 0.2 * half, rising=True)
+    rises = rises[(rises > fall) & (rises < second_rise)]
+    if rises.size < 4:
+        raise BenchError(f"{rises.size} OUT rising edges between PD's fall and second rise, 4 needed")
+    start, counts = first_right_edge(wave, rises, modulus)
+    return start - fall, counts
+
+
+def out_edges_powered_down(toggles, falls, downs, out_period):
+    """OUT crossings while the IP should be down, summed over the (PD rise, end) intervals."""
+    total = 0
+    for rise, end in downs:
+        limit = min(rise + STOP_PERIODS * out_period, end)
+        stop = falls[(falls > rise) & (falls <= limit)]
+        # after OUT's first fall within 1.2 periods of PD's rise; without one, after 1.2 periods, plus 1
+        if stop.size:
+            total += int(np.sum((toggles > stop[0]) & (toggles <= end)))
+        else:
+            total += 1 + int(np.sum((toggles > limit) & (toggles <= end)))
+    return total
+
+
+def shortest_pulse(toggles):
+    """The shortest time between consecutive OUT crossings, either polarity."""
+    if toggles.size < 2:
+        raise BenchError(f"OUT crosses half rail {toggles.size} times, 2 needed")
+    return float(np.min(np.diff(toggles)))
+
+
+def runt_count(wave, rail):
+    """OUT excursions that leave a rail's 10% band and return to it without reaching the other."""
+    out = wave["out"][wave["time"] > 0.0]
+    band = np.where(out <= RUNT_SHARE * rail, -1, np.where(out >= (1 - RUNT_SHARE) * rail, 1, 0))
+    inside = np.nonzero(band)[0]
+    returned = band[inside][1:] == band[inside][:-1]
+    away = np.diff(inside) > 1
+    return int(np.sum(returned & away))
+
+
+def powerdown_figures(wave, bound):
+    """Power-down current, wake time, counts from the bound on, OUT's activity while down."""
+    time = wave["time"]
+    rail = float(np.median(wave["vsupply"]))
+    half = 0.5 * rail
+    rise, fall, second_rise = pd_edges(wave, rail)
+    current = powerdown_current_ua(wave, rise, fall)
+    wake, _counts = wake_time(wave, fall, second_rise, half)
+    awake = {name: column[time < second_rise] for name, column in wave.items()}
+    counts = modulus_33_figures(awake, fall + bound)
+    rises = crossings(time, wave["out"], half, 0.2 * half, rising=True)
+    falls = crossings(time, wave["out"], half, 0.2 * half, rising=False)
+    toggles = np.sort(np.concatenate([rises, falls]))
+    _in_edges, in_period = input_edges(wave)
+    downs = ((rise, fall), (second_rise, time[-1]))
+    edges = out_edges_powered_down(toggles, falls, downs, 33 * in_period)
+    return [f"ipd_ua = {current:.4f}", f"wake_ns = {wake * 1e9:.2f}"] + counts + [
+        f"out_edges_pd = {edges}",
+        f"out_min_pulse_ns = {shortest_pulse(toggles) * 1e9:.3f}",
+        f"out_runts = {runt_count(wave, rail)}"]
+
+
 # COMMAND
 def run_directory():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -369,8 +482,9 @@ def run_directory():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("divide", "ripple", "startup"))
-    parser.add_argument("--settle-ns", type=float, required=True)
+    parser.add_argument("bench", choices=("divide", "ripple", "startup", "powerdown"))
+    parser.add_argument("--settle-ns", type=float, help="start of counting (divide, ripple, startup)")
+    parser.add_argument("--bound-ns", type=float, help="start of counting after PD falls (powerdown)")
     parser.add_argument("--launch", choices=("rising", "falling"),
                         help="input crossing that launches Q2's fall (divide)")
     parser.add_argument("--window-ns", type=float, default=100.0, help="ripple period")
@@ -378,10 +492,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.bench == "divide" and args.launch is None:
         parser.error("divide needs --launch")
-    settle = args.settle_ns * 1e-9
+    if args.bench == "powerdown" and args.bound_ns is None:
+        parser.error("powerdown needs --bound-ns")
+    if args.bench != "powerdown" and args.settle_ns is None:
+        parser.error(f"{args.bench} needs --settle-ns")
+    settle = None if args.settle_ns is None else args.settle_ns * 1e-9
     folder = run_directory()
     try:
-        if args.bench == "divide":
+        if args.bench == "powerdown":
+            wave = read_waveforms(folder / "powerdown.dat", POWERDOWN_COLUMNS)
+            lines = powerdown_figures(wave, args.bound_ns * 1e-9)
+        elif args.bench == "divide":
             lines = divide_figures(read_waveforms(folder / "divide.dat"), settle, args.launch)
         elif args.bench == "startup":
             lines = startup_figures(read_waveforms(folder / "startup.dat"), settle)

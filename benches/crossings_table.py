@@ -428,7 +428,9 @@ def read_corners(path, root, seen=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", required=True, help="the configuration that defines the corners")
-    parser.add_argument("--limits", required=True, help="the specification's limits file")
+    parser.add_argument("--limits", action="append", required=True,
+                        help="a file of rows: the specification's limits file, and again for the "
+                             "configuration's own rows")
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--runs", action="append", nargs="+", required=True,
                         metavar=("DIR BENCHES", "NAME=VALUES"),
@@ -447,9 +449,10 @@ def main(argv=None):
             if len(spec) < 2:
                 raise TableError(f"--runs {' '.join(spec)}: needs a folder and its benches")
             groups.append(read_group(spec[0], spec[1].split(","), spec[2:], corners))
-        limits = read_limits(args.limits)
+        limits = [row for path in args.limits for row in read_limits(path)]
         corner_rows = read_corners(args.config, Path.cwd())
-        text, misses, failures = render(groups, corners, corner_rows, limits, args.limits, args.command,
+        limits_text = "` and `".join(args.limits)
+        text, misses, failures = render(groups, corners, corner_rows, limits, limits_text, args.command,
                                          args.note)
     except TableError as error:
         print(f"crossings_table: {error}", file=sys.stderr)

@@ -48,7 +48,7 @@ vrstb rstb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xrstdrv rstb 0 0 vbench vbench rstn sky130_fd_sc_hd__inv_1
 
 * PRESCALER
-xdut vdd 0 inp inn iref mc rstn out husdiv
+xdut vdd 0 inp inn iref mc rstn 0 out husdiv
 
 * OUT LOAD
 * three counter flip-flop clock pins (the MC register above is the first) and the wire to them

@@ -34,7 +34,7 @@ vrstb rstb 0 pwl(0 {v_centre} 1n {v_centre} 1.1n 0)
 xrstdrv rstb 0 0 vdd vdd rstn sky130_fd_sc_hd__inv_1
 
 * PRESCALER
-xdut vdd 0 inp inn iref mc rstn out husdiv
+xdut vdd 0 inp inn iref mc rstn 0 out husdiv
 
 * OUT LOAD
 xload1 out 0 0 0 vdd vdd lq1 sky130_fd_sc_hd__dfxtp_1

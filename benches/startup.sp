@@ -31,7 +31,7 @@ vrstb rstb 0 pwl(0 0 {t_ramp} {vdd} {t_ramp + 2n} {vdd} {t_ramp + 2.1n} 0)
 xrstdrv rstb 0 0 vdd vdd rstn sky130_fd_sc_hd__inv_1
 
 * PRESCALER
-xdut vdd 0 inp inn iref mc rstn out husdiv
+xdut vdd 0 inp inn iref mc rstn 0 out husdiv
 
 * OUT LOAD
 xload1 out 0 0 0 vdd vdd lq1 sky130_fd_sc_hd__dfxtp_1

@@ -37,6 +37,12 @@ RIPPLE_OUT_PATH_NS = 0.55
 RIPPLE_SENS_PER_V = 1.6
 RIPPLE_CK_KICK_PS = 10.0
 JITTER_ALLOC_PS = 0.7
+# DR-22: each bias branch within 5% of its design current (M2 stacks 44.4 uA, VBCK and VCMI 50 uA)
+BIAS_BRANCH_TOL_PCT = 5.0
+# DR-21: VDDI is fed by MS in triode beside R13, not by a current source; the ripple rows are met
+# with the VDD-to-VDDI pole that this gives, 4.4 to 6.4 ns (inbuf_supply), so the budget holds the
+# least of it, not the 10 ns once planned (no limit of its own: ripple_shift judges)
+VDDI_TAU_MIN_NS = 4.0
 CI_CORES = 8
 CI_RUNS = 80
 CI_RUN_CORE_MINUTES = 1.5
@@ -178,6 +184,13 @@ def rows(figures):
     for corner in ("ss_cold", "ss_hot", "tt", "ff_cold"):
         yield line(f"ripple edge shift, block sum ({corner})", RIPPLE_LIMIT_PS, RIPPLE_ALLOC_PS,
                    f"ripple_sum_ps_{corner}", "ps")
+
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        yield line(f"bias branch off its design, largest of three ({corner})", BIAS_BRANCH_TOL_PCT,
+                   BIAS_BRANCH_TOL_PCT, f"bias_err_pct_{corner}", "%")
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        yield line(f"VDD-to-VDDI time constant ({corner})", "n/a",
+                   VDDI_TAU_MIN_NS, f"vddi_tau_ns_{corner}", "ns", better="higher")
 
     yield line("jitter per output edge (tt, estimate)", 1.0, JITTER_ALLOC_PS, "sigma_t_ps_tt", "ps")
     f_out = FIN_MAX_HZ / 32

@@ -10,6 +10,7 @@ FIGURE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>[-+0-9.eE]+)$")
 RIPPLE_VPP = 0.050
 SLOW_CORNERS = ("ss_hot", "ss_cold")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+BIAS_BRANCHES = ("m2", "vbck", "vcmi")
 
 # key: (bench, corner, figure, scale)
 DIRECT = {
@@ -61,6 +62,14 @@ def measured(folder):
     for key, (bench, corner, name, scale) in DIRECT.items():
         result[key] = (figure(bench, corner, name) * scale, f"{bench} at {corner}, schematic: {name}")
     for corner in CORNERS:
+        # the bias branch furthest from its design current, either sign (DR-22)
+        errors = {name: figure("bias_op", corner, f"err_{name}_pct") for name in BIAS_BRANCHES}
+        worst = max(errors, key=lambda name: abs(errors[name]))
+        result[f"bias_err_pct_{corner}"] = (
+            abs(errors[worst]), f"bias_op at {corner}, schematic: err_{worst}_pct, the largest of three")
+        result[f"vddi_tau_ns_{corner}"] = (
+            figure("inbuf_supply", corner, "vddi_tau_ns"),
+            f"inbuf_supply at {corner}, schematic: vddi_tau_ns, the VDD-to-VDDI pole")
         sensitivity = abs(figure("div8_delay", corner, "retime_ps_per_v"))
         result[f"ripple_sum_ps_{corner}"] = (
             sensitivity * RIPPLE_VPP,

@@ -113,7 +113,9 @@ def test_collector_scales_and_names_the_run(tmp_path):
         log("div8_delay", corner, "lshift_fall_ps = 175\ntoggle_a_ps = 140\ntoggle_b_ps = 220\n"
             "toggle_c_ps = 225\nor_assert_ps = 420\nretime_ps_per_v = -684\n")
         log("div45_divide", corner, "clk_to_q_ps_div4_2600mhz_ck300 = 110\n")
-    log("bias_op", "tt", "idd_ma = 0.114\n")
+        log("bias_op", corner, "idd_ma = 0.114\nerr_m2_pct = 1.5\nerr_vbck_pct = -3.25\n"
+            "err_vcmi_pct = 2.0\n")
+        log("inbuf_supply", corner, "vddi_tau_ns = 4.4\n")
     log("inbuf_gain", "tt", "idd_ma = 1.25\ngain_vv = 2.8\n")
     log("div45_sens", "tt", "idd_ma_ck800 = 1.4\nck_min_mvppd_2g6 = 125\n")
     log("div8_func", "tt", "idd_lshift_ma = 0.37\nidd_div8_ma = 0.21\n")
@@ -123,7 +125,45 @@ def test_collector_scales_and_names_the_run(tmp_path):
     # a negative sensitivity is still a shift: 684 ps/V x 50 mV
     assert values["ripple_sum_ps_ss_cold"][0] == pytest.approx(34.2)
     assert "div8_delay at ss_cold" in values["mod_toggle_b_ns_ss_cold"][1]
+    # the worst bias branch by size, the negative one here, named in the run
+    assert values["bias_err_pct_tt"][0] == pytest.approx(3.25)
+    assert "err_vbck_pct" in values["bias_err_pct_tt"][1]
+    assert values["vddi_tau_ns_ff_cold"][0] == pytest.approx(4.4)
     rendered = collect.render(values)
     path = tmp_path / "measured.toml"
     path.write_text(rendered)
     assert budget.load_measured(path)["idd_ma_inbuf_tt"][0] == pytest.approx(1.25)
+
+
+
+def write_block_logs(tmp_path, bias_text):
+    def log(bench, corner, text):
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text(text)
+
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        log("div8_delay", corner, "lshift_fall_ps = 175\ntoggle_a_ps = 140\ntoggle_b_ps = 220\n"
+            "toggle_c_ps = 225\nor_assert_ps = 420\nretime_ps_per_v = -684\n")
+        log("div45_divide", corner, "clk_to_q_ps_div4_2600mhz_ck300 = 110\n")
+        log("bias_op", corner, "idd_ma = 0.114\n" + bias_text)
+        log("inbuf_supply", corner, "vddi_tau_ns = 4.4\n")
+    log("inbuf_gain", "tt", "idd_ma = 1.25\ngain_vv = 2.8\n")
+    log("div45_sens", "tt", "idd_ma_ck800 = 1.4\nck_min_mvppd_2g6 = 125\n")
+    log("div8_func", "tt", "idd_lshift_ma = 0.37\nidd_div8_ma = 0.21\n")
+
+
+@pytest.mark.parametrize("errors,worst", [((1.0, -4.0, 2.0), "vbck"), ((4.0, -1.0, 2.0), "m2"),
+                                          ((1.0, 2.0, -4.5), "vcmi")])
+def test_collector_bias_worst_in_any_order(tmp_path, errors, worst):
+    write_block_logs(tmp_path, "".join(
+        f"err_{name}_pct = {value}\n" for name, value in zip(("m2", "vbck", "vcmi"), errors)))
+    values = collect.measured(tmp_path)
+    assert values["bias_err_pct_ss_cold"][0] == pytest.approx(max(abs(e) for e in errors))
+    assert f"err_{worst}_pct" in values["bias_err_pct_ss_cold"][1]
+
+
+def test_collector_bias_branch_missing_fails(tmp_path):
+    write_block_logs(tmp_path, "err_m2_pct = 1.0\nerr_vbck_pct = 2.0\n")
+    with pytest.raises(ValueError, match="no figure err_vcmi_pct"):
+        collect.measured(tmp_path)

@@ -453,6 +453,184 @@ def test_too_few_periods_of_a_modulus_fail():
         count.divide_figures(synthetic([0, 0, 0, 1, 1, 0]), SETTLE, "rising")
 
 
+# POWER-DOWN
+PD_RISE = 44.1e-9       # OUT high, its pulse ends at 48.05 ns
+HIGH_CYCLES = 16
+
+
+def pulse_edges(rise_cycles, last_falls=True):
+    """OUT changes for pulses that rise OUT_DELAY after the given input cycles."""
+    cycle = 1.0 / FIN
+    changes = []
+    for number, start in enumerate(rise_cycles):
+        changes.append((start * cycle + OUT_DELAY, True))
+        if last_falls or number < len(rise_cycles) - 1:
+            changes.append(((start + HIGH_CYCLES) * cycle + OUT_DELAY, False))
+    return changes
+
+
+def powerdown_run(wake=(29, 35), right=14, pd_high=40e-9, pulses=(), stop=True, ipd=(2e-6, 4e-6),
+                  second_low=False):
+    """A divide-by-33 run: OUT stops at its first fall after PD rises and restarts 2 ns after PD
+    falls with the wake's periods, then right ones; pulses are extra (instant, width) on OUT."""
+    cycle = 1.0 / FIN
+    fall = PD_RISE + pd_high
+    first = int(np.ceil(fall / cycle)) + 5
+    rises = list(first + np.cumsum((0,) + tuple(wake) + (33,) * right))
+    second_rise = (rises[-1] - 10 if second_low else rises[-1] + 8) * cycle
+    time = np.arange(0.0, second_rise + 20e-9, STEP)
+    changes = pulse_edges([4, 37, 70, 103]) + pulse_edges(rises, last_falls=stop)
+    for instant, width in pulses:
+        changes += [(instant, True), (instant + width, False)]
+    stopped = 119 * cycle + OUT_DELAY
+    current = np.where((time > stopped + 1e-9) & (time < fall - 12e-9), ipd[0], 5e-3)
+    current = np.where((time >= fall - 12e-9) & (time < fall - 1e-9), ipd[1], current)
+    current = np.where(time > second_rise + 17 * cycle, ipd[0], current)
+    return {
+        "time": time,
+        "vin": 0.2 * np.sin(2 * np.pi * FIN * time),
+        "vsupply": np.full_like(time, VDD),
+        "out": ramp_wave(time, changes, 0.0, VDD),
+        "mc": np.full_like(time, VDD),
+        "q2": np.zeros_like(time),
+        "mc5p": np.zeros_like(time),
+        "mc5n": np.zeros_like(time),
+        "idd": current,
+        "pd": ramp_wave(time, [(PD_RISE, True), (fall, False), (second_rise, True)], 0.0, VDD),
+    }, fall, [instant * cycle + OUT_DELAY for instant in rises]
+
+
+def powerdown(wave, bound=125e-9):
+    return figures(count.powerdown_figures(wave, bound))
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_powerdown_current_over_its_window(scale):
+    # 2 and 4 uA for 10 ns each; most of the first half sampled ten times more sparsely
+    wave, fall, _rises = powerdown_run(ipd=(2e-6 * scale, 4e-6 * scale))
+    time = wave["time"]
+    sparse = (time > fall - 22e-9) & (time < fall - 13e-9) & (np.arange(time.size) % 10 != 0)
+    wave = {name: column[~sparse] for name, column in wave.items()}
+    assert powerdown(wave)["ipd_ua"] == pytest.approx([3.0 * scale], abs=1e-3)
+
+
+@pytest.mark.parametrize("wake, first_right", [((29, 35), 2), ((33, 33, 29, 35), 4)])
+def test_wake_time_is_the_start_of_the_first_right_period(wake, first_right):
+    wave, fall, rises = powerdown_run(wake=wake)
+    got = powerdown(wave)
+    assert got["wake_ns"] == pytest.approx([(rises[first_right] - fall) * 1e9], abs=0.01)
+    starts = [start for start in rises[:-1] if start >= fall + 125e-9]
+    assert got["n33"] == [33] * len(starts)
+
+
+def test_pd_rising_while_out_is_low():
+    # OUT rises once more after PD: that period is not counted, nor its edges in power-down
+    wave, fall, rises = powerdown_run(second_low=True)
+    got = powerdown(wave)
+    assert len(got["n33"]) == len([start for start in rises[:-2] if start >= fall + 125e-9])
+    assert got["out_edges_pd"] == [0]
+
+
+@pytest.mark.parametrize("pulses, stop, edges", [
+    ((), True, 0),
+    (((70e-9, 1e-9),), True, 2),   # well inside power-down
+    (((50e-9, 1e-9),), True, 2),   # just after OUT stops
+    ((), False, 1),                # OUT never falls after the second rise
+])
+def test_out_edges_in_powerdown(pulses, stop, edges):
+    wave, _fall, _rises = powerdown_run(pulses=pulses, stop=stop)
+    assert powerdown(wave)["out_edges_pd"] == [edges]
+
+
+@pytest.mark.parametrize("pulses", [
+    ((70e-9, 0.3e-9),),
+    ((60e-9, 0.3e-9), (70e-9, 0.5e-9)),
+    ((60e-9, 0.5e-9), (70e-9, 0.3e-9)),
+])
+def test_shortest_out_pulse(pulses):
+    wave, _fall, _rises = powerdown_run(pulses=pulses)
+    assert powerdown(wave)["out_min_pulse_ns"] == pytest.approx([0.3], abs=1e-3)
+
+
+@pytest.mark.parametrize("instant, height, runts", [(None, 0.0, 0), (70e-9, 0.5, 1), ("high", -0.5, 1)])
+def test_runts(instant, height, runts):
+    wave, _fall, rises = powerdown_run()
+    if instant is not None:
+        start = rises[5] + 2e-9 if instant == "high" else instant
+        shape = np.interp(wave["time"], [start, start + 0.1e-9, start + 0.2e-9], [0, 1, 0])
+        wave["out"] = wave["out"] + height * VDD * shape
+    assert powerdown(wave)["out_runts"] == [runts]
+
+
+def test_powerdown_main(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "powerdown.dat", powerdown_run()[0], columns=count.POWERDOWN_COLUMNS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert count.main(["powerdown", "--bound-ns", "125"]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names[:3] == ["ipd_ua", "wake_ns", "n33"]
+    assert names[-3:] == ["out_edges_pd", "out_min_pulse_ns", "out_runts"]
+    with pytest.raises(SystemExit):
+        count.main(["powerdown"])
+    with pytest.raises(SystemExit):
+        count.main(["startup", "--bound-ns", "125"])
+
+
+def test_powerdown_bad_files_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert count.main(["powerdown", "--bound-ns", "125"]) == 1
+    wave = powerdown_run()[0]
+    write(tmp_path / "powerdown.dat", wave)
+    with pytest.raises(count.BenchError, match="columns"):
+        count.read_waveforms(tmp_path / "powerdown.dat", count.POWERDOWN_COLUMNS)
+    assert count.main(["powerdown", "--bound-ns", "125"]) == 1
+    write(tmp_path / "powerdown.dat", wave, columns=count.POWERDOWN_COLUMNS)
+    with open(tmp_path / "powerdown.dat", "a") as handle:
+        handle.write("1.0e-6 0.1 1.8\n")
+    assert count.main(["powerdown", "--bound-ns", "125"]) == 1
+
+
+def never_high(wave, fall):
+    wave["pd"] = np.zeros_like(wave["time"])
+
+
+def no_fall(wave, fall):
+    wave["pd"] = ramp_wave(wave["time"], [(PD_RISE, True)], 0.0, VDD)
+
+
+def starts_high(wave, fall):
+    wave["pd"] = ramp_wave(wave["time"], [(fall, False), (wave["time"][-1] - 20e-9, True)], 0.0, VDD,
+                           start_high=True)
+
+
+def ends_early(wave, fall):
+    keep = wave["time"] < wave["time"][-1] - 12e-9
+    for name in wave:
+        wave[name] = wave[name][keep]
+
+
+def reversed_current(wave, fall):
+    wave["idd"] = -wave["idd"]
+
+
+@pytest.mark.parametrize("change, match", [
+    (never_high, "PD rises 0"), (no_fall, "falls 0"), (starts_high, "start low"),
+    (ends_early, "after PD's second rise"), (reversed_current, "sign")])
+def test_powerdown_pd_pattern_and_sign_fail(change, match):
+    wave, fall, _rises = powerdown_run()
+    change(wave, fall)
+    with pytest.raises(count.BenchError, match=match):
+        count.powerdown_figures(wave, 125e-9)
+
+
+@pytest.mark.parametrize("options, match", [
+    ({"pd_high": 25e-9}, "PD is high"), ({"wake": (), "right": 2}, "OUT rising edges"),
+    ({"right": 10}, "2 periods")])
+def test_powerdown_short_intervals_fail(options, match):
+    wave, _fall, _rises = powerdown_run(**options)
+    with pytest.raises(count.BenchError, match=match):
+        count.powerdown_figures(wave, 125e-9)
+
+
 # SWEEP TABLE
 import sweep_table  # noqa: E402
 

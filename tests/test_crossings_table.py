@@ -197,3 +197,26 @@ def test_a_row_binds_a_point_with_the_default_mc_timing_only():
     assert not ct.applies(row, "divide", "mc_settle", {"fin": 2.6e9, "ain": 0.4, "mc_phase": 0.5})
     assert not ct.applies(row, "divide", "mc_settle", {"fin": 2.6e9, "ain": 0.4, "vdd": 1.8})
     assert not ct.applies(row, "divide", "mc_settle", {"fin": 2.6e9})
+
+
+def test_a_second_rows_file_binds_too(tmp_path):
+    output = tmp_path / "crossings.md"
+    argv = ["--config", str(CASES / "config.toml"), "--limits", str(CASES / "limits.toml"),
+            "--limits", str(CASES / "own_rows.toml"), "--corners", CORNERS, "--output", str(output),
+            "--runs", *DIVIDE]
+    assert ct.main(argv) == 0
+    text = output.read_text()
+    row = table_row(text, "ain 0.4, fin 2 GHz", "tq")
+    assert row[2].startswith("≤ 1e-09 (own_tq)") and row[3] == "**MISS** 1.5e-09"
+    # the first file's rows still bind
+    row = table_row(text, "ain 0.4, fin 2.6 GHz", "n32")
+    assert row[4] == "**MISS** 21"
+    assert "own_rows.toml" in text
+
+
+def test_a_missing_second_rows_file_fails(tmp_path):
+    argv = ["--config", str(CASES / "config.toml"), "--limits", str(CASES / "limits.toml"),
+            "--limits", str(tmp_path / "none.toml"), "--corners", CORNERS,
+            "--output", str(tmp_path / "crossings.md"), "--runs", *DIVIDE]
+    assert ct.main(argv) == 1
+    assert not (tmp_path / "crossings.md").exists()

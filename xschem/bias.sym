@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
+L 4 80 -20 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -20 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.15 0.15 {}
@@ -21,13 +21,19 @@ L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=IREF dir=in}
 T {IREF} -75 34 0 0 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VBN dir=out}
-T {VBN} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=PD dir=in}
+T {PD} -75 54 0 0 0.15 0.15 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VBCK dir=out}
-T {VBCK} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VBN dir=out}
+T {VBN} -75 74 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VCMI dir=out}
-T {VCMI} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=VBCK dir=out}
+T {VBCK} -75 94 0 0 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VCMI dir=out}
+T {VCMI} -75 114 0 0 0.15 0.15 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=HOLD dir=out}
+T {HOLD} -75 134 0 0 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 185 0 0 0.2 0.2 {hcenter=true}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {inbuf: 100 ohm termination, AC-coupled limiting NMOS pair, AC-coupled onto the clock gates at VBCK;
-the loads hang from VDDI, fed by a current source and filtered, so a rail step reaches the clock bias slowly} -1300 -820 0 0 0.4 0.4 {}
+the loads hang from VDDI, fed by MS (in triode) beside R13 and held by MD, so a rail step reaches the clock bias through a 4.4 to 6.4 ns pole} -1300 -820 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -1300 -640 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1300 460 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1300 -160 0 0 {name=p3 lab=INP}
@@ -206,7 +206,7 @@ N -392.5 -440 -392.5 -410 {lab=VSS}
 N -392.5 -410 -400 -410 {lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -560 -560 2 0 {name=C6 W=20 L=20 MF=1 spiceprefix=X model=cap_mim_m3_1}
 T {0.8 pF: VBP follows the rail,
-so MS keeps its current
+so MS's Vsg holds
 through a step} -760 -580 0 0 0.2 0.2 {}
 N -560 -590 -560 -640 {lab=VDD}
 N -560 -530 -560 -500 {lab=VBP}
@@ -214,9 +214,9 @@ N -560 -500 -460 -500 {lab=VBP}
 N -400 -500 480 -500 {lab=VBP}
 N 480 -500 480 -560 {lab=VBP}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -560 0 0 {name=MS L=0.5 W=168 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1.05 mA source, 21 x MB: 80% of the
-pair's 1.3 mA, so a rail step moves
-no current into VDDI} 540 -620 0 0 0.2 0.2 {}
+T {21 x MB, sized as a 1.05 mA source, but in triode
+at every corner (Vsd 0.13 to 0.17 V, Vdsat 0.23 to
+0.29 V, inbuf_supply): 52 to 59% of the pair's 1.3 mA} 540 -620 0 0 0.2 0.2 {}
 N 520 -590 520 -640 {lab=VDD}
 N 520 -560 527.5 -560 {lab=VDD}
 N 527.5 -560 527.5 -590 {lab=VDD}
@@ -224,8 +224,9 @@ N 527.5 -590 520 -590 {lab=VDD}
 N 520 -530 520 -400 {lab=VDDI}
 C {sky130_fd_pr/res_high_po.sym} 700 -520 0 0 {name=R13 W=5.73 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 680 -520 0 0 {name=l26 lab=VSS}
-T {300 ohm: the other 0.25 mA,
-75 mV; with MD a 10 ns filter} 560 -470 0 0 0.2 0.2 {}
+T {300 ohm: the other 41 to 48%; with MS and
+MD, VDD to VDDI has one pole at 25 to 36 MHz
+(4.4 to 6.4 ns, inbuf_supply), not 10 ns} 560 -470 0 0 0.2 0.2 {}
 N 700 -550 700 -640 {lab=VDD}
 N 700 -490 700 -400 {lab=VDDI}
 C {devices/capa.sym} 780 -430 2 0 {name=Cw7 value=10f m=1 footprint=1206 device="ceramic capacitor"}
@@ -240,3 +241,44 @@ C {devices/lab_pin.sym} 900 -450 0 1 {name=l29 lab=VSS}
 N 900 -480 907.5 -480 {lab=VSS}
 N 907.5 -480 907.5 -450 {lab=VSS}
 N 907.5 -450 900 -450 {lab=VSS}
+C {devices/ipin.sym} 1400 -700 0 0 {name=p10 lab=PD}
+T {POWER-DOWN (PD high)} 1400 -800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -560 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -590 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 1580 -560 0 0 {name=l202 lab=PD}
+C {devices/lab_pin.sym} 1620 -530 0 1 {name=l203 lab=PDB}
+N 1620 -560 1640 -560 {lab=VDD}
+C {devices/lab_pin.sym} 1640 -560 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MNI L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=l205 lab=PDB}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l206 lab=PD}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l207 lab=VSS}
+N 1620 -400 1640 -400 {lab=VSS}
+C {devices/lab_pin.sym} 1640 -400 0 1 {name=l208 lab=VSS}
+T {PD inverter} 1680 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -560 0 0 {name=MPB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -590 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 1880 -560 0 0 {name=l210 lab=PDB}
+C {devices/lab_pin.sym} 1920 -530 0 1 {name=l211 lab=VBP}
+N 1920 -560 1940 -560 {lab=VDD}
+C {devices/lab_pin.sym} 1940 -560 0 1 {name=l212 lab=VDD}
+T {MS's gate to VDD in PD: MS off,
+the VDDI source is off (with VBN
+clamped, MB alone leaves it a
+threshold under VDD, MS leaking)} 1960 -640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -460 -500 0 0 {name=l30 lab=VBP}
+C {devices/lab_pin.sym} 840 -400 0 1 {name=l31 lab=VDDI}
+C {devices/lab_pin.sym} 140 -200 0 1 {name=l32 lab=DP}
+C {devices/lab_pin.sym} -140 -200 0 0 {name=l33 lab=DN}
+C {devices/lab_pin.sym} -340 200 0 0 {name=l34 lab=GP}
+C {devices/lab_pin.sym} 340 200 0 1 {name=l35 lab=GN}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -560 0 0 {name=MPV L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -590 0 1 {name=l241 lab=VDD}
+C {devices/lab_pin.sym} 2180 -560 0 0 {name=l242 lab=PDB}
+C {devices/lab_pin.sym} 2220 -530 0 1 {name=l243 lab=VDDI}
+N 2220 -560 2240 -560 {lab=VDD}
+C {devices/lab_pin.sym} 2240 -560 0 1 {name=l244 lab=VDD}
+T {VDDI to VDD in PD: 20 um, some 30 ohm
+against MD's 30 pF, so VDDI reaches the
+rail in about 1 ns and the power-down
+current settles at once, not in R13's 10 ns steps} 2260 -640 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 200 {}
-L 4 80 200 -80 200 {}
-L 4 -80 200 -80 -20 {}
+L 4 80 -20 80 220 {}
+L 4 80 220 -80 220 {}
+L 4 -80 220 -80 -20 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.15 0.15 {}
@@ -33,10 +33,13 @@ L 4 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=VCMI dir=in}
 T {VCMI} -75 114 0 0 0.15 0.15 {}
 L 4 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=CKP dir=out}
-T {CKP} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=PD dir=in}
+T {PD} -75 134 0 0 0.15 0.15 {}
 L 4 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=CKN dir=out}
-T {CKN} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=CKP dir=out}
+T {CKP} -75 154 0 0 0.15 0.15 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=CKN dir=out}
+T {CKN} -75 174 0 0 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 205 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 225 0 0 0.2 0.2 {hcenter=true}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lshift: MCML to CMOS; NMOS pair on a 200 uA VBN tail into PMOS diodes with weak cross-coupled loads,
-mirrored into push-pull nodes, then inverters; OUTP follows INP} -640 -480 0 0 0.4 0.4 {}
+mirrored into push-pull nodes, then inverters; OUTP follows INP; HOLD high holds OUTP high and OUTN low} -640 -620 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -640 -320 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -640 440 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -640 200 0 0 {name=p3 lab=INP}
@@ -207,6 +207,52 @@ N 1720 230 1720 440 {lab=VSS}
 N 1720 200 1727.5 200 {lab=VSS}
 N 1727.5 200 1727.5 230 {lab=VSS}
 N 1727.5 230 1720 230 {lab=VSS}
+C {devices/ipin.sym} -640 380 0 0 {name=p8 lab=HOLD}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -420 0 0 {name=MHA L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 -450 0 1 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} -520 -420 0 0 {name=l42 lab=HOLDB}
+C {devices/lab_pin.sym} -480 -390 0 1 {name=l43 lab=AN}
+N -480 -420 -460 -420 {lab=VDD}
+C {devices/lab_pin.sym} -460 -420 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -420 0 0 {name=MHB L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 -450 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} -320 -420 0 0 {name=l46 lab=HOLDB}
+C {devices/lab_pin.sym} -280 -390 0 1 {name=l47 lab=AP}
+N -280 -420 -260 -420 {lab=VDD}
+C {devices/lab_pin.sym} -260 -420 0 1 {name=l48 lab=VDD}
+T {HOLD: AN, AP to VDD, so the mirrors M8-M11 are off
+even with the pair's 200 uA on one side (2 um: AN stays
+within 0.4 V of VDD at ss 1.62 V -40 C), and YN low,
+YP high by the small switches: OUTP high, OUTN low,
+the counters' clock still. Also keeps AN, AP from
+drifting for 100 ns in power-down (0.5 uA)} -220 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -420 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -450 0 1 {name=l49 lab=YN}
+C {devices/lab_pin.sym} 1160 -420 0 0 {name=l50 lab=HOLD}
+C {devices/lab_pin.sym} 1200 -390 0 1 {name=l51 lab=VSS}
+N 1200 -420 1220 -420 {lab=VSS}
+C {devices/lab_pin.sym} 1220 -420 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -420 0 0 {name=MHP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -450 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 1360 -420 0 0 {name=l54 lab=HOLDB}
+C {devices/lab_pin.sym} 1400 -390 0 1 {name=l55 lab=YP}
+N 1400 -420 1420 -420 {lab=VDD}
+C {devices/lab_pin.sym} 1420 -420 0 1 {name=l56 lab=VDD}
+T {0.42 um: only against leakage
+once AN, AP are up} 1460 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MHI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -230 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l58 lab=HOLD}
+C {devices/lab_pin.sym} 2020 -170 0 1 {name=l59 lab=HOLDB}
+N 2020 -200 2040 -200 {lab=VDD}
+C {devices/lab_pin.sym} 2040 -200 0 1 {name=l60 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MHJ L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l61 lab=HOLDB}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l62 lab=HOLD}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l63 lab=VSS}
+N 2020 200 2040 200 {lab=VSS}
+C {devices/lab_pin.sym} 2040 200 0 1 {name=l64 lab=VSS}
+T {HOLD inverter} 1980 260 0 0 0.2 0.2 {}
 N 1680 200 1660 200 {lab=YP}
 N 1660 200 1660 0 {lab=YP}
 N 1720 0 1720 170 {lab=OUTN}

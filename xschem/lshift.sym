@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 160 {}
-L 4 80 160 -80 160 {}
-L 4 -80 160 -80 -20 {}
+L 4 80 -20 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -20 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.15 0.15 {}
@@ -27,10 +27,13 @@ L 4 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=VBN dir=in}
 T {VBN} -75 74 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=OUTP dir=out}
-T {OUTP} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=HOLD dir=in}
+T {HOLD} -75 94 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=OUTN dir=out}
-T {OUTN} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=OUTP dir=out}
+T {OUTP} -75 114 0 0 0.15 0.15 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=OUTN dir=out}
+T {OUTN} -75 134 0 0 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 165 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 185 0 0 0.2 0.2 {hcenter=true}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -20 {}
+L 4 80 -20 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -20 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.15 0.15 {}
@@ -21,7 +21,10 @@ L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=IN dir=in}
 T {IN} -75 34 0 0 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=OUT dir=out}
-T {OUT} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=PD dir=in}
+T {PD} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=OUT dir=out}
+T {OUT} -75 74 0 0 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}

@@ -10,18 +10,18 @@ div45 ckmin: least CK swing that divides by 4 against frequency, by bisection; s
 .include "$ROOT/spice/div45.spice"
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-xb vdd 0 iref vbn vbck vcmi bias
+xb vdd 0 iref 0 vbn vbck vcmi hold bias
 vsp sp 0 sin(0 {ain/2} {fin} 0 0 0)
 vsn sn 0 sin(0 {ain/2} {fin} 0 0 180)
 rsp sp inp 50
 rsn sn inn 50
-xbuf vdd 0 inp inn vbn vbck vcmi ckp ckn inbuf
+xbuf vdd 0 inp inn vbn vbck vcmi 0 ckp ckn inbuf
 * MC5 low, as the modulus gate holds it through a divide-by-4 cycle
 vm5p mc5p 0 0
 vm5n mc5n 0 {vdd}
 xdut vdd 0 ckp ckn mc5p mc5n q2p q2n div45
 * Q2's load: the level shifter, its outputs loaded by div8's clock gates and wire (lshift_delay's 12 fF)
-xls vdd 0 q2p q2n vbn lckp lckn lshift
+xls vdd 0 q2p q2n vbn hold lckp lckn lshift
 clp lckp 0 12f
 cln lckn 0 12f
 * MC5's wire from div8 back to div45 (as in the top level)

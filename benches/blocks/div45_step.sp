@@ -11,16 +11,16 @@ div45 step: Q2's answer to the rail's 50 mV step, clocked as in the prescaler, b
 * THE STEPPED CIRCUIT
 vdd vdd 0 pulse({v_centre - ripple/2} {v_centre + ripple/2} 12n 100p 100p {50n - 100p} 100n)
 iref vdd iref 50u
-xb vdd 0 iref vbn vbck vcmi bias
+xb vdd 0 iref 0 vbn vbck vcmi hold bias
 vsp sp 0 sin(0 {ain/2} {fin} 0 0 0)
 vsn sn 0 sin(0 {ain/2} {fin} 0 0 180)
 rsp sp inp 50
 rsn sn inn 50
-xbuf vdd 0 inp inn vbn vbck vcmi ckp ckn inbuf
+xbuf vdd 0 inp inn vbn vbck vcmi 0 ckp ckn inbuf
 vm5p mc5p 0 0
 vm5n mc5n 0 {vdd}
 xdut vdd 0 ckp ckn mc5p mc5n q2p q2n div45
-xls vdd 0 q2p q2n vbn lckp lckn lshift
+xls vdd 0 q2p q2n vbn hold lckp lckn lshift
 clp lckp 0 12f
 cln lckn 0 12f
 cw5p mc5p 0 10f
@@ -28,16 +28,16 @@ cw5n mc5n 0 10f
 * THE STEADY COPY, its rail at the step's centre
 vdd_f vdd_f 0 {v_centre - ripple/2}
 iref_f vdd_f iref_f 50u
-xb_f vdd_f 0 iref_f vbn_f vbck_f vcmi_f bias
+xb_f vdd_f 0 iref_f 0 vbn_f vbck_f vcmi_f hold_f bias
 vsp_f sp_f 0 sin(0 {ain/2} {fin} 0 0 0)
 vsn_f sn_f 0 sin(0 {ain/2} {fin} 0 0 180)
 rsp_f sp_f inp_f 50
 rsn_f sn_f inn_f 50
-xbuf_f vdd_f 0 inp_f inn_f vbn_f vbck_f vcmi_f ckp_f ckn_f inbuf
+xbuf_f vdd_f 0 inp_f inn_f vbn_f vbck_f vcmi_f 0 ckp_f ckn_f inbuf
 vm5p_f mc5p_f 0 0
 vm5n_f mc5n_f 0 {vdd}
 xdut_f vdd_f 0 ckp_f ckn_f mc5p_f mc5n_f q2p_f q2n_f div45
-xls_f vdd_f 0 q2p_f q2n_f vbn_f lckp_f lckn_f lshift
+xls_f vdd_f 0 q2p_f q2n_f vbn_f hold_f lckp_f lckn_f lshift
 clp_f lckp_f 0 12f
 cln_f lckn_f 0 12f
 cw5p_f mc5p_f 0 10f

@@ -12,8 +12,8 @@ cq2p q2p 0 5f
 cq2n q2n 0 5f
 iref vdd vbn 50u
 xmb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
-xls vdd vss q2p q2n vbn ckp ckn lshift
-xdiv vdd vss ckp ckn mcq out mc5p mc5n div8
+xls vdd vss q2p q2n vbn vss ckp ckn lshift
+xdiv vdd vss ckp ckn mcq vss out mc5p mc5n div8
 vmcq mcq 0 {vdd}
 xf1 out vss vss vss vdd vdd f1 sky130_fd_sc_hd__dfxtp_1
 xf2 out vss vss vss vdd vdd f2 sky130_fd_sc_hd__dfxtp_1

@@ -15,8 +15,8 @@ iref vdd vbn 50u
 xmb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 vil vdd vddl 0
 vid vdd vddd 0
-xls vddl vss q2p q2n vbn ckp ckn lshift
-xdiv vddd vss ckp ckn mcq out mc5p mc5n div8
+xls vddl vss q2p q2n vbn vss ckp ckn lshift
+xdiv vddd vss ckp ckn mcq vss out mc5p mc5n div8
 * MCQ from a kit inverter: MCQ = 1 until 60 ns, then 0
 vmb mcqb_in 0 pwl(0 0 60n 0 60.1n {vdd})
 xinv mcqb_in vss vss vdd vdd mcq sky130_fd_sc_hd__inv_1

@@ -5,7 +5,7 @@ inbuf_gain: input buffer gain from the pins to CK, loaded by div45 itself
 * one bias, with its own supply
 vddb vddb 0 {vdd}
 iref vddb iref 50u
-xb vddb 0 iref vbn vbck vcmi bias
+xb vddb 0 iref 0 vbn vbck vcmi hold bias
 * clock load: div45 itself, dividing by four on its own supply
 .include "$ROOT/spice/div45.spice"
 vdl vdl 0 {vdd}
@@ -15,7 +15,7 @@ vapa spa 0 sin(0 {ain1/2} {f1})
 vana sna 0 sin(0 {-ain1/2} {f1})
 rapa spa inpa 50
 rana sna inna 50
-xa vdda 0 inpa inna vbn vbck vcmi ckpa ckna inbuf
+xa vdda 0 inpa inna vbn vbck vcmi 0 ckpa ckna inbuf
 xla vdl 0 ckpa ckna 0 vdl q2pa q2na div45
 * b, also the .ac source
 vddbb vddbb 0 {vdd}
@@ -23,7 +23,7 @@ vapb spb 0 dc 0 ac 0.5 sin(0 {ain1/2} {f2})
 vanb snb 0 dc 0 ac 0.5 180 sin(0 {-ain1/2} {f2})
 rapb spb inpb 50
 ranb snb innb 50
-xbb vddbb 0 inpb innb vbn vbck vcmi ckpb cknb inbuf
+xbb vddbb 0 inpb innb vbn vbck vcmi 0 ckpb cknb inbuf
 xlb vdl 0 ckpb cknb 0 vdl q2pb q2nb div45
 * c, its supply current is the figure
 vddc vddc 0 {vdd}
@@ -31,7 +31,7 @@ vapc spc 0 sin(0 {ain2/2} {f1})
 vanc snc 0 sin(0 {-ain2/2} {f1})
 rapc spc inpc 50
 ranc snc innc 50
-xc vddc 0 inpc innc vbn vbck vcmi ckpc cknc inbuf
+xc vddc 0 inpc innc vbn vbck vcmi 0 ckpc cknc inbuf
 xlc vdl 0 ckpc cknc 0 vdl q2pc q2nc div45
 * d
 vddd vddd 0 {vdd}
@@ -39,9 +39,9 @@ vapd spd 0 sin(0 {ain2/2} {f2})
 vand snd 0 sin(0 {-ain2/2} {f2})
 rapd spd inpd 50
 rand snd innd 50
-xd vddd 0 inpd innd vbn vbck vcmi ckpd cknd inbuf
+xd vddd 0 inpd innd vbn vbck vcmi 0 ckpd cknd inbuf
 xld vdl 0 ckpd cknd 0 vdl q2pd q2nd div45
-.save v(xbb.net2) v(xbb.net3) v(xbb.net6) v(xbb.net7) v(inpa) v(inna) v(ckpa) v(ckna) v(inpb) v(innb) v(ckpb) v(cknb) v(inpc) v(innc) v(ckpc) v(cknc) v(inpd) v(innd) v(ckpd) v(cknd) i(vddc) i(vapb) v(vbck)
+.save v(xbb.gp) v(xbb.gn) v(xbb.dp) v(xbb.dn) v(inpa) v(inna) v(ckpa) v(ckna) v(inpb) v(innb) v(ckpb) v(cknb) v(inpc) v(innc) v(ckpc) v(cknc) v(inpd) v(innd) v(ckpd) v(cknd) i(vddc) i(vapb) v(vbck)
 .control
 set num_threads=1
 * small signal at b: pins to CK, and the pins' differential impedance
@@ -65,8 +65,8 @@ echo "rin_ohm = $&rin_ohm"
 * matched load's 0.5), input coupling (pins to the pair's gates, xschem nets net2/net3), the pair
 * (gates to drains, nets net6/net7) at 0.5 to 4 GHz, output coupling (drains to CK, div45's load)
 let vpins = v(inpb) - v(innb)
-let vgate = v(xbb.net2) - v(xbb.net3)
-let vdrain = v(xbb.net6) - v(xbb.net7)
+let vgate = v(xbb.gp) - v(xbb.gn)
+let vdrain = v(xbb.dp) - v(xbb.dn)
 let vck = v(ckpb) - v(cknb)
 let kterm = mag(vpins)/0.5
 let kin = mag(vgate)/mag(vpins)

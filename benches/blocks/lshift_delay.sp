@@ -14,7 +14,7 @@ iref vdd vbn 50u
 xmb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 * lshift, its supply measured alone
 vil vdd vddl 0
-xls vddl vss q2p q2n vbn outp outn lshift
+xls vddl vss q2p q2n vbn vss outp outn lshift
 * load: div8's clock gates (A and retime flops) plus wire
 cop outp 0 12f
 con outn 0 12f

@@ -20,7 +20,7 @@ iref vdd iref 50u
 * PRESCALER: RSTN low clears the modulus register, so MCQ = 0 and it divides by 32
 vrstn rstn 0 0
 vmc mc 0 0
-xdut vdd 0 inp inn iref mc rstn out husdiv
+xdut vdd 0 inp inn iref mc rstn 0 out husdiv
 
 * OUT LOAD: three counter clock pins and their wire, as in the divide bench
 xload1 out 0 0 0 vbench vbench lq1 sky130_fd_sc_hd__dfxtp_1

@@ -23,7 +23,7 @@ vm2n xdiv45.m2n 0 {m2cm0}
 * Q2 load: the level shifter, its tail from the chain's VBN, on a supply of its own
 vdl vdl 0 {vdd}
 vvbn vbn 0 {vbn0}
-xlshift vdl 0 q2p q2n vbn lckp lckn lshift
+xlshift vdl 0 q2p q2n vbn 0 lckp lckn lshift
 
 * the .noise reference input, unconnected to the circuit
 vin nin 0 dc 0 ac 1

@@ -8,13 +8,13 @@ noise inbuf: the input buffer with its termination and bias, CK differential noi
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-xbias vdd 0 iref vbn vbck vcmi bias
+xbias vdd 0 iref 0 vbn vbck vcmi hold bias
 
 * the VCO's source impedance, quiet; vin is the .noise reference input
 vin sp 0 dc 0 ac 1
 rsp sp inp 50 noisy=0
 rsn 0 inn 50 noisy=0
-xinbuf vdd 0 inp inn vbn vbck vcmi ckp ckn inbuf
+xinbuf vdd 0 inp inn vbn vbck vcmi 0 ckp ckn inbuf
 
 * CK load: div45 dividing by 4 (MC5 low), its own supply
 vdl vdl 0 {vdd}

@@ -20,7 +20,7 @@ eq2n q2ns 0 vol='{q2cm0} - (v(q2d) + v(nin)) / 2'
 .csparam vdd0={vdd}
 rq2p q2ps q2p 2k noisy=0
 rq2n q2ns q2n 2k noisy=0
-xlshift vdd 0 q2p q2n vbn lckp lckn lshift
+xlshift vdd 0 q2p q2n vbn 0 lckp lckn lshift
 
 * LCK load: toggle A and the retime flip-flop, on a supply of their own
 vdl vdl 0 {vdd}

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vrbd rbd 0 {vdd / 2}
 erb rb 0 vol='v(rbd) + v(nin)'
 .csparam vdd0={vdd}
-xd vdd 0 rb out outdrv
+xd vdd 0 rb 0 out outdrv
 
 vdl vdl 0 {vdd}
 xmcreg out 0 vdl 0 0 vdl vdl mcq sky130_fd_sc_hd__dfrtp_1

@@ -28,7 +28,7 @@ cwrb rb 0 1f
 
 * RB load: the output driver and OUT's load, on a supply of its own
 vdl vdl 0 {vdd}
-xd vdl 0 rb out outdrv
+xd vdl 0 rb 0 out outdrv
 xmcreg out 0 vdl 0 0 vdl vdl mcq sky130_fd_sc_hd__dfrtp_1
 xload1 out 0 0 0 vdl vdl lq1 sky130_fd_sc_hd__dfxtp_1
 xload2 out 0 0 0 vdl vdl lq2 sky130_fd_sc_hd__dfxtp_1
