@@ -172,6 +172,7 @@ electrical:
 	    --rows signoff/husdiv.limits.toml signoff/husdiv.toml --corners $(CORNERS_ALL) \
 	    --source "divide=transistors, div45 extracted" --source "ripple=transistors, div45 extracted" \
 	    --source "startup=transistors, div45 extracted" \
+	    --source "powerdown=transistors, div45 extracted" \
 	    --source "sensmodel=model against transistors, div45 extracted" \
 	    --source "noise=estimate: model from .noise" --source "logic=RTL in Icarus" \
 	    --source "flow=routed netlist in OpenSTA" \

@@ -297,8 +297,9 @@ def main():
         return 2
     try:
         kit = folder / "kitcells.spice"
+        # the bench's drivers and loads, the register's flip-flop and the power-down flip-flop
         kit_cells({"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_1",
-                   "sky130_fd_sc_hd__mux2_1"}, kit)
+                   "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__dfrtn_1"}, kit)
         env["kit"] = str(kit)
         buffer, clock = fit(folder / "blocks", env)
         predicted = husdiv.ain_min(buffer, clock, FIN_HZ)

@@ -21,7 +21,9 @@ CI_LIMIT_MINUTES = 120.0
 CI_AIM_MINUTES = 30.0
 
 # ALLOCATIONS (plan)
-CURRENT_MA = {"bias": 0.20, "inbuf": 1.50, "div45": 2.50, "lshift": 0.50, "div8": 0.80}
+# the bias at its design (DR-22) draws 0.20 mA with IREF and a wake timer beside it: 0.05 mA moved to
+# it from the buffer's 1.50 (which draws 1.29)
+CURRENT_MA = {"bias": 0.25, "inbuf": 1.45, "div45": 2.50, "lshift": 0.50, "div8": 0.80}
 # the split after DR-15 (div8_delay and div45_divide at ss_hot and ss_cold): the OR has 0.28 of the
 # plan's 0.25, because its MC5N stage gets no faster without MC5N falling before MC5P rises (the
 # starving order of DR-6); Q2 0.12 and the level shifter 0.19, as measured at ss_hot with the wider

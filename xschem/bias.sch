@@ -54,7 +54,7 @@ T {M2A-D: the PMOS diode's sink, two stacks of two M1 units.
 A stack is an L=1 copy whose lower half sits at a fixed Vds
 set by the upper one, so the sink ignores its drain (0.38
 to 0.94 V over corners and crossings, bias_op). The upper halves' body effect gives
-8/9 of IREF, 44.4 uA; M4 and M5 take 9/8 of it back} 480 40 0 0 0.2 0.2 {}
+8/9 of IREF, 44.4 uA; M5 takes 9/8 of it (50 uA), M4 10/8} 480 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 110 0 0 {name=l8 lab=VBN}
 C {devices/lab_pin.sym} 380 110 0 0 {name=l9 lab=VBN}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l10 lab=VBN}
@@ -93,8 +93,8 @@ N 180 -200 220 -200 {lab=pg}
 N 220 -200 580 -200 {lab=pg}
 N 580 -200 1280 -200 {lab=pg}
 C {devices/lab_pin.sym} 580 -200 0 1 {name=l16 lab=pg}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4 L=1 W=72 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {9:8 of M3: 50 uA into M6} 730 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4 L=1 W=80 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10:8 of M3: 55.6 uA into M6} 730 -320 0 0 0.2 0.2 {}
 N 620 -330 620 -440 {lab=VDD}
 N 620 -300 627.5 -300 {lab=VDD}
 N 627.5 -300 627.5 -330 {lab=VDD}
@@ -118,9 +118,10 @@ N 1320 40 1320 70 {lab=VCMI}
 N 1320 -120 1500 -120 {lab=VCMI}
 N 1500 -120 1700 -120 {lab=VCMI}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {clock replica: 50 uA in one 2 um
-finger of div45's clock devices,
-25 uA/um as they run} 730 180 0 0 0.2 0.2 {}
+T {clock replica: 55.6 uA in one 2 um finger
+of div45's clock devices, 27.8 uA/um: at 25
+the core's Q2 at ss 1.62 V -40 C, res low,
+150 mVppd is too small for the level shifter} 730 180 0 0 0.2 0.2 {}
 N 580 200 560 200 {lab=VBCK}
 N 560 200 560 140 {lab=VBCK}
 N 560 140 620 140 {lab=VBCK}

@@ -1,7 +1,7 @@
 bias_op: bias operating voltages, branch currents and supply current, started by ramping the reference
 * IREF ramps in over 100 ns with the rail up: the block has no self-bias, so it follows the reference.
 * PD low throughout. The branches' design currents: the M2 stacks 8/9 of IREF (44.4 uA), the VBCK
-* replica M6 and the VCMI branch 50 uA each
+* replica M6 10/8 of that (55.6 uA), the VCMI branch 9/8 (50 uA)
 xb vdd 0 iref pd vbn vbck vcmi hold bias
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -44,7 +44,7 @@ let i_m2_ua = (i2a + i2c)*1e6
 let i_vbck_ua = i6*1e6
 let i_vcmi_ua = i7*1e6
 let err_m2_pct = 100*(i_m2_ua/(50*8/9) - 1)
-let err_vbck_pct = 100*(i_vbck_ua/50 - 1)
+let err_vbck_pct = 100*(i_vbck_ua/(50*10/9) - 1)
 let err_vcmi_pct = 100*(i_vcmi_ua/50 - 1)
 let idd_ma = -idd*1e3
 * start-up: time for VBCK to come within 2% of its final level

@@ -4,9 +4,9 @@ div45 selfosc: CK held at VBCK, the .ic state as the kick: self-oscillation and 
 vdd vdd 0 {vdd}
 * div45 alone on its own rail, for its current
 vddd vddd 0 {vdd}
-* VBCK as bias makes it: 25 uA into a W=1 L=0.15 diode
-ibck vdd vbck 25u
-XMB vbck vbck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* VBCK as bias makes it: 55.6 uA into its replica M6, one W=2 L=0.15 finger
+ibck vdd vbck 55.6u
+XMB vbck vbck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * CK: differential sine, 500 ohm per side (inbuf's load), 0.5 pF MIM, 5 kohm res_high_po to VBCK
 vsp sp 0 dc 0 sin(0 {1.15*ack/4} {fin} 0 0 0)
 vsn sn 0 dc 0 sin(0 {-1.15*ack/4} {fin} 0 0 0)
