@@ -46,8 +46,8 @@ BLOCK_BENCHES := bias_op inbuf_gain inbuf_supply div45_divide div45_sens lshift_
 budget-measure: deps netlists
 	signoff sim signoff/husdiv.toml $(BLOCK_BENCHES) --corner tt,ss_hot,ss_cold,ff_cold --out build/budget
 	start=$$(date +%s); \
-	signoff sim signoff/husdiv.toml divide --corner tt --at fin=2.5e9 --at ain=0.4 --samples 0 -j 1 \
-	    --out build/budget-divide; \
+	signoff sim signoff/husdiv.toml divide --corner tt --at fin=2.5e9 --at ain=0.4 --at mc_phase=0 \
+	    --samples 0 -j 1 --out build/budget-divide; \
 	seconds=$$(( $$(date +%s) - start )); \
 	python3 budget/collect.py build/budget $$seconds > build/measured.toml
 	mv build/measured.toml budget/measured.toml
@@ -83,11 +83,12 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build $<
 	@test -s $@
 
-# DR-6: fin from 2.0 to 2.8 GHz in 25 MHz steps at ff_cold and ss_cold, every count to a CSV
+# DR-6: fin from 2.0 to 2.8 GHz in 25 MHz steps at ff_cold and ss_cold, every count to a CSV; MC from
+# the register clocked by OUT (mc_phase 0), as the band rows have it
 SWEEP_FINS := $(shell python3 -c "print(','.join('%.4e' % (2.0e9 + 25e6 * k) for k in range(33)))")
 sweep-fine: deps netlists
 	-signoff sim signoff/husdiv.toml divide --corner ff_cold,ss_cold --at fin=$(SWEEP_FINS) --at ain=0.4 \
-	    --samples 0 --out build/sweep
+	    --at mc_phase=0 --samples 0 --out build/sweep
 	python3 benches/sweep_table.py build/sweep doc/sweep-fine.csv
 
 # CROSSINGS (outside CI): the corners that the specification's ranges allow beside the sign-off's,

@@ -6,18 +6,21 @@ import re
 import sys
 from pathlib import Path
 
-RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+?)_ain_(?P<ain>[0-9.e+-]+)_fin_(?P<fin>[0-9.e+-]+)$")
+RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+?)_ain_(?P<ain>[0-9.e+-]+)_fin_(?P<fin>[0-9.e+-]+?)"
+                      r"(_mc_phase_(?P<phase>[0-9.e+-]+))?$")
 FIGURE = re.compile(r"^(?P<name>n32|n33) = (?P<value>-?[0-9]+)$")
 
 
 def runs(folder):
-    """(corner, fin, ain, folder) of every run under a signoff sim output folder's divide bench."""
+    """(corner, fin, ain, mc_phase, folder) of every run under a signoff sim output folder's divide
+    bench; mc_phase is empty where the run's folder names none (the deck's default, 0)."""
     found = []
     for path in sorted(Path(folder).glob("spec/divide/*")):
         match = RUN_NAME.match(path.name)
         if not match:
             raise ValueError(f"{path.name}: not a corner, ain and fin run folder")
-        found.append((match["corner"], float(match["fin"]), float(match["ain"]), path))
+        phase = "" if match["phase"] is None else float(match["phase"])
+        found.append((match["corner"], float(match["fin"]), float(match["ain"]), phase, path))
     if not found:
         raise ValueError(f"{folder}: no divide runs")
     return found
@@ -43,14 +46,14 @@ def counts(run_folder):
 def table(folder):
     """One row per counted period, and one row per run that counted nothing."""
     result = []
-    for corner, fin, ain, path in runs(folder):
+    for corner, fin, ain, phase, path in runs(folder):
         rows, problem = counts(path)
         if problem:
-            result.append({"corner": corner, "fin_ghz": f"{fin / 1e9:.3f}", "ain_v": ain,
+            result.append({"corner": corner, "fin_ghz": f"{fin / 1e9:.3f}", "ain_v": ain, "mc_phase": phase,
                            "modulus": "", "count": "", "correct": "no", "note": problem})
         for name, value in rows:
             modulus = int(name[1:])
-            result.append({"corner": corner, "fin_ghz": f"{fin / 1e9:.3f}", "ain_v": ain,
+            result.append({"corner": corner, "fin_ghz": f"{fin / 1e9:.3f}", "ain_v": ain, "mc_phase": phase,
                            "modulus": modulus, "count": value,
                            "correct": "yes" if value == modulus else "no", "note": ""})
     return result

@@ -205,7 +205,10 @@ def rows(figures):
     per_run = measured_or_none(figures, "core_minutes_divide_tt")
     planned = ci_minutes(CI_RUNS, CI_RUN_CORE_MINUTES, CI_CORES)
     if per_run is not None:
-        yield (f"CI, {CI_RUNS} runs on {CI_CORES} cores", f"{CI_LIMIT_MINUTES} min (aim {CI_AIM_MINUTES})",
+        # an estimate in divide-sized runs only: the ripple and sensmodel runs each last about ten of
+        # them, and the clean-clone run of fbc2bf1 took 31.7 min wall (README)
+        yield (f"CI estimate, {CI_RUNS} divide-sized runs on {CI_CORES} cores",
+               f"{CI_LIMIT_MINUTES} min (aim {CI_AIM_MINUTES})",
                f"{planned:.3g} min", f"{ci_minutes(CI_RUNS, per_run, CI_CORES):.3g} min",
                f"{CI_AIM_MINUTES - ci_minutes(CI_RUNS, per_run, CI_CORES):+.3g} min to aim",
                "from the row above")

@@ -1,8 +1,10 @@
 Design review
 =============
 
-Each failing case found in the reviews of the plan (DR-1 to DR-10, R2-1) and of the first circuit
-(DR-11 to DR-17), with its fix, the test or run that covers it and the result. Results name the run
+Each failing case found in the reviews of the plan (DR-1 to DR-10, R2-1), of the first circuit
+(DR-11 to DR-17) and of the built specification (DR-18 to DR-28), with its fix, the test or run
+that covers it and the result; the power-down mode, added with DR-21 to DR-23 and DR-27, has a row
+of its own (PD). Results name the run
 that made them; "schematic" means the xschem leaves with wire-load estimates, nothing extracted;
 "extracted core" means the same runs with div45 simulated from its drawn layout (Magic, C only)
 and the other leaves from their schematics.
@@ -71,9 +73,10 @@ ss_cold, ff_cold and ss_cold_rclow).
      - The MC5 pair sits above the Q2 pair, with a keeper, and its two rails are sized for small skew.
      - ``div45_divide`` (skewed MC5 edges); ``make sweep-fine`` at ff_cold and ss_cold
      - ``div45_divide``: no wrong period at any corner. ``make sweep-fine`` (run once on the first
-       circuit, ``doc/sweep-fine.csv``): all 462 counted periods right at ff_cold and ss_cold,
-       2.0 to 2.8 GHz. A variant with the pair at the bottom also counted right with 60 ps gaps
-       at tt, so the bench does not show that the fix is needed. Not rerun on this circuit.
+       circuit: all 462 counted periods right at ff_cold and ss_cold, 2.0 to 2.8 GHz; run again on
+       the circuit of fbc2bf1, div45 extracted, ``doc/sweep-fine.csv``: all 528 counted periods of
+       66 runs right). A variant with the pair at the bottom also counted right with 60 ps gaps
+       at tt, so the bench does not show that the fix is needed.
    * - DR-7
      - An MC edge inside the register's setup window labels a period with the new modulus while the
        register kept the old one. (severity medium)
@@ -183,3 +186,107 @@ ss_cold, ff_cold and ss_cold_rclow).
        table. The configuration lists the drawn div45 with its layout, so the decks simulate its extracted netlist.
      - ``.ci/run`` on a clean clone with an empty HOME.
      - ``.ci/run`` on a clean clone with an empty HOME (this tree before the documents' last edit): green in 7.3 min wall on 8 cores; ``make`` installed numpy and pytest, 107 tests passed, ``signoff run`` ended SIGNOFF OPEN with only the rows of parts not built yet open. The extracted div45 in the run's netlist: div45 is drawn (``layout/div45.tcl``) and clean in DRC and LVS (``signoff run signoff/div45.toml``); a trial with div45 listed in ``signoff/husdiv.toml`` with its layout (``signoff sim ... divide``, extracted) ran decks whose ``cells.spice`` held ``* div45, extracted by Magic`` and whose ``run.sp`` held no ``.subckt div45``, so the listed layout replaces the level that the decks include. Now committed: ``signoff/husdiv.toml`` lists div45 with its layout and no latch leaf; in the ``.ci/run`` of the commit that drew the fingers at the schematic's widths, all 82 runs of ``signoff run signoff/husdiv.toml`` held the extracted div45 in ``cells.spice`` and no ``.subckt div45`` in ``run.sp``, and every built row was met (SIGNOFF OPEN on the rows of parts not built yet).
+   * - DR-18
+     - ``model_agreement`` compares the transistors with a re-expression of their own bisection at
+       2.5 GHz (the model's fits take the 2.5 GHz point).
+     - Not yet built: the next step (the model's repairs).
+     - none yet
+     - Open.
+   * - DR-19
+     - The phase-noise rule divides a limiting stage's noise by its gain at 1 MHz, the most
+       optimistic of the defensible rules.
+     - Not yet built: the next step.
+     - none yet
+     - Open.
+   * - DR-20
+     - The edge-shift model gives half the ripple bench's figure (25.6 against 57.4 ps at
+       ss_cold_rclow).
+     - Not yet built: the next step.
+     - none yet
+     - Open.
+   * - DR-21
+     - The buffer loads' supply is not a current source: MS at Vsd 0.13 V against Vdsat 0.23 V at
+       ss_cold_rclow, R13 carrying half, VDD to VDDI a 36.5 MHz pole, not the notes' 10 ns filter.
+     - The circuit kept, its real pole budgeted: MS and R13 described as what they are in the
+       schematic's comments, the design notes, README and datasheet; ``budget/budget.py`` holds a
+       least VDD-to-VDDI time constant of 4.0 ns; a bench that prints MS's state and the pole.
+     - ``inbuf_supply`` at every corner and crossing (MS Vsd, Vdsat, its share, the pole);
+       ``ripple`` at every corner and twelve phases (``signoff run``).
+     - MS in triode at every corner and crossing: Vsd 0.13 to 0.17 V against Vdsat 0.23 to 0.29 V,
+       52 to 59% of the 1.3 mA; the pole 24.7 to 36.3 MHz, 4.4 to 6.4 ns (``signoff sim ...
+       inbuf_supply`` at ten corners and crossings, schematic; table in ``doc/design-notes.md``).
+       With that pole, ``ripple_shift`` 55.1 ps at ss_cold_rclow (31% under 80 ps), 35.7 at ss_cold,
+       26.7 at ss_hot, 17.9 at tt, 13.1 at ff_cold, and ``ripple_count`` 33 at every corner and
+       phase (the clean-clone run of fbc2bf1, ``signoff run``, div45 extracted): met.
+   * - DR-22
+     - The bias mirrors starved at ss_cold: M2 20.1 of 25 uA, the VBCK replica 19.1 of 25, the VCMI
+       branch 35 of 50 uA.
+     - M2 as two stacks of two M1 units (the sink free of its drain), the PMOS mirror at L = 1 in
+       8 um fingers with RS bringing M3's drain to M4's and M5's; M6 one 2 um finger at 55.6 uA; a
+       start-up kick on the PMOS gate line.
+     - ``bias_op`` prints each branch against its design (M2 stacks 44.4 uA, VBCK 55.6, VCMI 50) at
+       every corner and crossing; ``startup`` at every corner.
+     - Every branch within 3.3% of its design at all ten corners and crossings: M2 -1.7 to +1.6%,
+       VBCK -1.2 to +3.3%, VCMI -2.7 to +1.9% (``signoff sim ... bias_op``, schematic; table in
+       ``doc/design-notes.md``; VBCK's design is 55.6 uA, 27.8 uA/um, since at 25 uA/um the
+       150 mVppd row failed at ss_cold_rclow, 2.6 GHz). ``startup`` 33 from the bound at every corner
+       and startup_time 64.4 ns at ss_cold (the clean-clone run of fbc2bf1, div45 extracted).
+   * - DR-23
+     - The routed register's kit cells and the bench's cells carry no junction areas and no wire.
+     - Recorded as an exception: the kit's cell netlists have none; the register's own layout is
+       extracted when the IP is assembled as one macro.
+     - The exception and its reason in ``doc/design-notes.md``.
+     - Recorded, not mended: the register (dfrtp_1 and the flow's buffers), the power-down
+       flip-flop (dfrtn_1) and the bench's cells stay without junction areas or wire until the
+       assembly step.
+   * - DR-24
+     - The datasheet claims what no run shows (input range, least input, worst current, MC hold).
+     - Not yet built: the next step.
+     - none yet
+     - Open.
+   * - DR-25
+     - Measurement code behind published figures has no tests (the noise chain, ``sensmodel``,
+       the edge-shift model).
+     - Not yet built: the next step.
+     - none yet
+     - Open.
+   * - DR-26
+     - div45's pairs carry 2.7 to 4.7 fF between their halves and long holding tails;
+       div45_ck_min_2g6 on its limit at ss_hot.
+     - Not yet built: the step after (div45 redrawn).
+     - none yet
+     - Open.
+   * - DR-27
+     - startup_time 116.6 of 125 ns at ss_cold (7% to spare); div45_ck_min_2g6 on its limit.
+     - After DR-22, the bias's branches at their design and the start-up kick; the bound unchanged.
+       div45_ck_min_2g6 waits for DR-26.
+     - ``startup`` at every corner (``signoff run``).
+     - startup_time 64.4 ns at ss_cold, 61.7 at ss_hot, 61.6 at ss_cold_rclow, 32.3 at tt, 23.4 at
+       ff_cold (the clean-clone run of fbc2bf1, ``signoff run``, div45 extracted): 49% under the
+       125 ns bound, which did not move. div45_ck_min_2g6 is still 250 of 250 mVppd at ss_hot
+       (``signoff run signoff/div45.toml``, same run): open until DR-26.
+   * - DR-28
+     - The ripple bench cannot be read at 2.0 GHz (ngspice's steps under 1e-17 s print as equal
+       times).
+     - Not yet built: the next step.
+     - none yet
+     - Open.
+   * - PD
+     - A synthesizer's prescaler must be off whenever the radio is: a power-down pin, its current,
+       its wake time, OUT still and the counters' state kept.
+     - PD taken on OUT's fall by a kit flip-flop; the bias clamps VBN (IREF sunk through the clamp),
+       VBCK and VCMI and turns its PMOS mirror off; the buffer's VDDI source off and VDDI tied to
+       VDD; OUT = NOR(RB, PD); a wake timer holds the level shifter's outputs until div45 runs.
+     - ``powerdown`` at every corner with the own rows pd_current_tt, pd_current, pd_wake_time,
+       pd_count_after_wake, pd_out_still, pd_out_least_pulse and pd_out_runts (``signoff run``),
+       and at the crossings with ff 1.98 V 85 C (``make crossings``); the planted fault
+       ``bias_vbn_clamp_floating`` (VBN's clamp on a mistyped net); ``tests/test_count.py`` for
+       the figures' code.
+     - Met at every corner (the clean-clone run of fbc2bf1, ``signoff run``, div45 extracted):
+       power-down current 0.127 uA at tt (bound 1 uA) and at most 0.653 uA (ss_hot, bound 10);
+       wake 95.8 ns at ss_cold (23% under 125); 33 after waking; no OUT edge in power-down;
+       shortest OUT pulse 6.19 ns; no runt; the planted fault caught by pd_current_tt (309 uA).
+       At the crossings (``make crossings``, ``doc/crossings.md``, same circuit): 2.70 uA at ff
+       1.98 V 85 C, 1.34 at ff 1.62 V 85 C, at most 0.16 elsewhere; wake at most 93.3 ns; every
+       other powerdown figure as at the corners. The bias branches with PD low and every other row:
+       met (same run).

@@ -655,6 +655,19 @@ def test_sweep_table_rows_and_failures(tmp_path):
     assert "toggle" in by_key[("ss_cold", "2.000", "")]["note"]
 
 
+def test_sweep_table_reads_the_mc_phase_of_a_run(tmp_path):
+    make_run(tmp_path, "ss_cold_ain_0.4_fin_2025000000.0_mc_phase_0", "n32 = 32\n")
+    make_run(tmp_path, "ff_cold_ain_0.4_fin_2800000000.0_mc_phase_0.25", "n33 = 33\n")
+    rows = sweep_table.table(tmp_path)
+    by_corner = {r["corner"]: r for r in rows}
+    assert by_corner["ss_cold"]["fin_ghz"] == "2.025" and by_corner["ss_cold"]["mc_phase"] == 0.0
+    assert by_corner["ff_cold"]["fin_ghz"] == "2.800" and by_corner["ff_cold"]["mc_phase"] == 0.25
+    # a phase that is not a number is not a run folder
+    make_run(tmp_path, "tt_ain_0.4_fin_2000000000.0_mc_phase_x", "n32 = 32\n")
+    with pytest.raises(ValueError):
+        sweep_table.table(tmp_path)
+
+
 def test_sweep_table_empty_or_garbled_fails(tmp_path):
     with pytest.raises(ValueError):
         sweep_table.table(tmp_path)

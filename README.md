@@ -12,9 +12,11 @@ static OR that returns the modulus decision to the merged gate once per output c
 The clock pairs of the tailless latches are AC-coupled from the input buffer and DC-biased from a
 replica diode (VBCK), so each latch's quiescent current is a mirror ratio of IREF rather than of
 the buffer's common mode or the rail. The buffer's loads hang from their own rail, VDDI, fed by a
-PMOS current source and a 10 ns filter, so a fast step of the shared rail reaches the clock bias
-only slowly; the output driver is one inverter on the retime flop, so OUT's rise passes no PMOS
-stage but its own.
+PMOS in triode beside a 300 ohm resistor and held by 32 pF of gate decap, so a fast step of the
+shared rail reaches the clock bias through a pole of 4.4 to 6.4 ns; the output driver is one gate on
+the retime flop, so OUT's rise passes no PMOS stage but its own. A power-down pin PD stops the IP
+at the end of an output period with OUT low, clamps the bias, turns off the buffer's supply and
+holds the counters' state.
 
 ## Block diagram
 
@@ -23,14 +25,16 @@ stage but its own.
             100R, AC in,      ▲  MC5P/MC5N (CMOS pair)                                 A,B,C ripple │   │ C
             loads on VDDI     └──────── static OR(A,B,C,/MCQ), two levels, both rails ◄─────────────┘   ▼
                                                                            retime DFF on LCK ─► inverter ─► OUT
- IREF ─► [bias] ─► VBN (tails), VBCK (clock-pair gate bias), VCMI (input pair gate bias)
+ IREF ─► [bias] ─► VBN (tails), VBCK (clock-pair gate bias), VCMI (input pair gate bias), HOLD (level shifter)
  MC ─► [modulus register, D flip-flop on OUT rising, cleared by RSTN] ─► MCQ
+ PD ─► [flip-flop on OUT falling, cleared by PD low] ─► bias clamps, VDDI source off, OUT held low
 ```
 
 ## Results
 
 Every figure below is from one `signoff run signoff/husdiv.toml` (in `.ci/run` on a clean clone of
-commit 1251db5, which ended SIGNOFF PASS on both configurations; `doc/electrical.md` has every row
+commit fbc2bf1 with an empty HOME, which ended SIGNOFF PASS on both configurations in 31.7 min on
+8 cores; `doc/electrical.md` has every row
 at every corner from the same run), at the specification's corners
 tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and at
 a fifth corner of the project's, ss_cold_rclow (ss, 1.62 V, -40 C, resistors and capacitors low),
@@ -43,33 +47,48 @@ labels the rows "schematic". CI runs the same command on every landing and print
 |---|---|---|---|---|
 | func_tt_div32, func_tt_div33 | 32 and 33 at 2.5 GHz, 400 mVppd | 32, 33 | tt | met, extracted core |
 | band_div32, band_div33 | 32 and 33, 2.0/2.3/2.6 GHz, 400 mVppd | 32, 33 | every corner | met, extracted core |
-| mc_settle | at most 4 input periods, 2.6 GHz | 3.01 (2.95 ss_cold, 2.28 tt, 1.74 ff_cold) | ss_hot | met, extracted core |
+| mc_settle | at most 4 input periods, 2.6 GHz | 3.01 (2.96 ss_cold, 2.29 tt, 1.76 ff_cold) | ss_hot | met, extracted core |
 | sens150_div32, sens150_div33 | 32 and 33 at 150 mVppd, 2.5 GHz | 32, 33 | tt | met, extracted core |
-| supply_current | at most 7 mA | 3.62 mA | tt | met, extracted core |
-| ripple_shift | at most 80 ps, the rail's step at twelve phases | 57.4 ps | ss_cold_rclow (35.1 at ss_cold) | met, extracted core |
+| supply_current | at most 7 mA | 3.75 mA | tt | met, extracted core |
+| ripple_shift | at most 80 ps, the rail's step at twelve phases | 55.1 ps | ss_cold_rclow (35.7 at ss_cold) | met, extracted core |
 | ripple_count | 33 under the ripple | 33 | every corner and phase | met, extracted core |
 | mismatch_div32, mismatch_div33 | 32 and 33 in every sample, 2.6 GHz | 32, 33 (10 samples) | ss_hot, ss_cold | met, extracted core |
 | startup | 33 from the start-up bound on | 33 | every corner | met, extracted core |
-| model_agreement | at most 1 | 0.28 (model 22.5, transistors 25 mVppd); 0.25 ss_cold_rclow, 0.16 ss_hot, 0.16 ff_cold, 0.12 tt | ss_cold | met, model against transistors, div45 extracted |
+| model_agreement | at most 1 | 0.34 (0.34 ff_cold, 0.27 ss_cold, 0.25 ss_cold_rclow, 0.18 ss_hot) | tt | met, model against transistors, div45 extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met, RTL |
 | flow_setup_slack, flow_hold_slack, flow_violations | slack at least 0, slow and fast Liberty, 5% derate; no violation | 2.34 ns, 0.14 ns, 0 | setup ss_n40C_1v60, hold ff_n40C_1v95 | met, routed netlist |
 | stretch_2g8_div32, stretch_2g8_div33 | 32 and 33 at 2.8 GHz | 32, 33 | every corner | met, extracted core (stretch) |
-| stretch_phase_noise | at most -145 dBc/Hz | -153.5 dBc/Hz (-156.8 tt, -158.6 ss_cold), estimate from .noise | ss_hot | met, estimate (stretch) |
+| stretch_phase_noise | at most -145 dBc/Hz | -153.6 dBc/Hz (-156.8 tt, -158.6 ss_cold), estimate from .noise | ss_hot | met, estimate (stretch) |
 
 The project adds rows of its own, all met at every corner in the same run: mc_first_div33 and
 mc_first_div32 (the first output period after each change of MC counts for the new modulus, with MC
 moved by a register clocked by OUT and at three other phases of the period), sens150_edges_div32 and
 sens150_edges_div33 (150 mVppd at 2.0 and 2.6 GHz), startup_time (from the ramp's start to the first
-OUT edge after which every period is right: 116.6 ns worst at ss_cold, bound 125 ns, so 7% to spare;
-102 ns on the schematic), and mc_settle_margin (at most 3.2 input periods in every mismatch sample
-at ss_hot and ss_cold: 3.05). Extraction moved mc_settle from 2.75 to 3.01 input periods (25% of
-the limit to spare) and start-up from 102 to 116.6 ns; `doc/design-notes.md` says why.
+OUT edge after which every period is right: 64.4 ns worst at ss_cold, bound 125 ns, so 49% to
+spare, from 7% before the bias's repair), and mc_settle_margin (at most 3.2 input periods in every
+mismatch sample at ss_hot and ss_cold: 3.07, 4% to spare, a finding: the modulus path's budget is
+nearly spent). The power-down rows, met at every corner in the same run: pd_current_tt (0.127 uA at
+tt, at most 1), pd_current (at most 10 uA at every corner: 0.653 at ss_hot), pd_wake_time (from PD
+falling to the first OUT edge after which every period is right: 95.8 ns at ss_cold, bound 125, 23%
+to spare), pd_count_after_wake (33), pd_out_still (no OUT edge in power-down), pd_out_least_pulse
+(no OUT pulse under 1 ns around either PD edge: 6.19 ns) and pd_out_runts (none); at the crossings,
+ff 1.98 V 85 C among them, `doc/crossings.md`. The bias's branches are within 3.3% of their design
+at every corner and crossing, and the buffer's VDDI is fed through a PMOS in triode beside R13 with
+a 4.4 to 6.4 ns pole (`bias_op`, `inbuf_supply`; tables in `doc/design-notes.md`). The planted fault
+`tests/faults/bias_vbn_clamp_floating.patch` draws the VBN clamp's drain onto a mistyped net, so
+VBN floats in power-down and the tails run; pd_current_tt catches it (the run's faults check: five
+of five caught).
+
+CI ran 31.7 min wall on 8 cores, over its 30-minute aim: the sign-off's simulations add up to
+about 197 core-minutes by the times of its run folders (ripple 52, sensmodel 48, the divide runs 62, noise 19, powerdown 9), and the
+eight cores stay busy to the end (the spec check took 1527 s against 1478 s of work per core).
 
 `signoff run signoff/div45.toml` judges the drawn core alone: Magic DRC (full rules) and LVS
 against the leaf schematics clean, extraction (215.9 fF of wiring), the planted layout fault
 (`tests/faults/crossed_clock_s1.patch`, one slave's clock gates crossed) caught by LVS, and the row
 div45_ck_min_2g6 (least clock swing at which the extracted core divides by 4 at 2.6 GHz, at most
-250 mVppd): 250 at ss_hot, on the limit at the bench's 50 mVppd step. The core is 54.8 x 39.1 um
+250 mVppd): 250 at ss_hot, on the limit at the bench's 50 mVppd step (its ideal VBCK now as the
+repaired bias makes it, 55.6 uA into a 2 um diode; the clean-clone run of fbc2bf1). The core is 54.8 x 39.1 um
 (`doc/div45-layout.png`, generated from the built GDS by `make picture`).
 
 The phase-noise floor is an estimate: ngspice has no periodic noise analysis. The `noise` bench
@@ -136,8 +155,8 @@ make test     # packages, the project's tests, then signoff run on every configu
 `.ci/run` checks the tools and calls `make test`. Other targets, outside CI: `make budget` prints
 the error budget, `make budget-measure` refreshes its measured column from the block benches,
 `make sweep-fine` runs the fine frequency sweep into `doc/sweep-fine.csv`, `make crossings` runs the
-block benches, the divide and the ripple bench at the specification's crossings into
-`doc/crossings.md`, `make sensitivity-min` searches the least input that divides into
+block benches, the divide, the ripple and the power-down bench at the specification's crossings
+(and at ff, 1.98 V, 85 C, the leakage crossing) into `doc/crossings.md`, `make sensitivity-min` searches the least input that divides into
 `doc/sensitivity-min.md`, and `make picture` draws `doc/div45-layout.png` from the built GDS.
 
 The modulus register is `rtl/husdiv_mc.sv`, one flip-flop. `make logic` runs its self-checking
@@ -165,7 +184,8 @@ make flow     # the stock flow and the final timing: slacks and routing and DRC 
 | IREF | input | 0.8 to 0.9 V | 50 uA reference current sunk into an NMOS diode |
 | MC | input | CMOS | modulus: 0 divides by 32, 1 by 33; sampled on OUT's rising edge |
 | RSTN | input | CMOS | clears the modulus register; the dividers need no reset |
-| OUT | output | CMOS | fin/32 or fin/33; drives sky130_fd_sc_hd clock pins |
+| PD | input | CMOS, high = down | power-down: taken at the next fall of OUT, released at once; OUT held low, the counters and the modulus register keep their state, IREF still sunk (through the VBN clamp) |
+| OUT | output | CMOS | fin/32 or fin/33; drives sky130_fd_sc_hd clock pins; low in power-down |
 
 The modulus applies from the output period that the OUT rising edge opens: MC must be stable around
 that edge for the register's setup and hold.
@@ -177,7 +197,7 @@ that edge for the register's setup and hold.
 | `xschem/` | leaf schematics, drawn by hand, and their symbols |
 | `spice/` | hand-written levels: `div45.spice`, `div8.spice`, `husdiv.spice` (top) |
 | `layout/` | `div45.tcl`, the Magic script that draws the divide-by-4/5 core (`make layout` builds `build/layout/div45.gds`; `signoff/div45.toml` judges its DRC, LVS, extraction and one row on the core alone); `picture.py`, which draws the layout's picture |
-| `benches/` | ngspice decks `divide`, `ripple`, `startup`, the counting code `count.py`, block benches in `blocks/`, the table generators |
+| `benches/` | ngspice decks `divide`, `ripple`, `startup`, `powerdown`, the counting code `count.py`, block benches in `blocks/` (among them `bias_op`, each bias branch against its design, and `inbuf_supply`, the buffer loads' supply), the table generators |
 | `budget/` | the error budget and its measured figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the specification's crossings (outside CI) |

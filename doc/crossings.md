@@ -5,8 +5,9 @@
 Each block's shortest bench once at its default point, and the divide and ripple benches, at the crossings that the specification's ranges allow. Written by `make crossings` from these runs:
 
 - `build/crossings/blocks.log` with the runs in `build/crossings/blocks`: Not a sign-off. Schematic of bias, inbuf, sky130_fd_sc_hd__inv_1, lshift, sky130_fd_sc_hd__dfxtp_1 and 5 more
-- `build/crossings/divide.log` with the runs in `build/crossings/divide`: Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__mux2_1, bias, inbuf and 6 more
-- `build/crossings/ripple.log` with the runs in `build/crossings/ripple`: Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1, bias, inbuf, lshift and 5 more
+- `build/crossings/divide.log` with the runs in `build/crossings/divide`: Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__dfrtn_1, bias and 7 more
+- `build/crossings/ripple.log` with the runs in `build/crossings/ripple`: Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtn_1, bias, inbuf and 6 more
+- `build/crossings/powerdown.log` with the runs in `build/crossings/powerdown`: Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtn_1, bias, inbuf and 6 more
 
 Command: `make crossings`
 
@@ -16,10 +17,11 @@ Command: `make crossings`
 | ss_cold_rclow | ss | 1.62 | -40 | low, low |
 | ff_hot_low | ff | 1.62 | 85 | low, low |
 | ff_cold_rchigh | ff | 1.98 | -40 | high, high |
+| ff_hot_high | ff | 1.98 | 85 | low, low |
 | sf_tt | sf | 1.8 | 27 | typical, typical |
 | fs_tt | fs | 1.8 | 27 | typical, typical |
 
-A cell gives the run's value to six significant digits; where the run printed several, the worst against the limit, or least..greatest where no limit applies. **MISS** marks a value beyond the specification's limit at that point and corner; FAILED marks a run that gave no figure, or gave none of that name, with its reason at the end. Limits are the rows of `signoff/husdiv.limits.toml` that bound the figure at that point (mismatch rows left out: these runs are nominal); a row set at fewer corners bounds only those.
+A cell gives the run's value to six significant digits; where the run printed several, the worst against the limit, or least..greatest where no limit applies. **MISS** marks a value beyond the specification's limit at that point and corner; FAILED marks a run that gave no figure, or gave none of that name, with its reason at the end. Limits are the rows of `signoff/husdiv.limits.toml` and `signoff/husdiv.toml` that bound the figure at that point (mismatch rows left out: these runs are nominal); a row set at fewer corners bounds only those.
 
 ## Summary
 
@@ -28,287 +30,350 @@ A cell gives the run's value to six significant digits; where the run printed se
 
 ## bias_op
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| default | vbn_v | none set | 0.854067 | 0.854067 | 0.778431 | 0.814821 | 0.782447 | 0.844398 |
-| default | vbck_v | none set | 0.919696 | 0.919696 | 0.805502 | 0.83474 | 0.798288 | 0.916941 |
-| default | vcmi_v | none set | 1.15155 | 1.07999 | 1.02474 | 1.12869 | 1.07323 | 1.13924 |
-| default | idd | none set | -0.000124197 | -0.000124522 | -0.000134173 | -0.000131638 | -0.000134752 | -0.000131088 |
-| default | tb | none set | 1.30726e-07 | 1.1776e-07 | 1.20347e-07 | 1.26458e-07 | 1.23998e-07 | 1.27361e-07 |
-| default | idd_ma | none set | 0.124197 | 0.124522 | 0.134173 | 0.131638 | 0.134752 | 0.131088 |
-| default | start_ns | none set | 130.726 | 117.76 | 120.347 | 126.458 | 123.998 | 127.361 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| default | vbn_v | none set | 0.854067 | 0.854067 | 0.778431 | 0.814821 | 0.778431 | 0.782447 | 0.844398 |
+| default | vbck_v | none set | 0.920235 | 0.919797 | 0.809668 | 0.844109 | 0.813152 | 0.813201 | 0.908102 |
+| default | vcmi_v | none set | 1.29072 | 1.18962 | 1.1046 | 1.2546 | 1.12024 | 1.16328 | 1.25049 |
+| default | idd | none set | -0.000197969 | -0.000197848 | -0.000197784 | -0.000203473 | -0.000202582 | -0.000200954 | -0.000200912 |
+| default | i2a | none set | 2.20842e-05 | 2.2085e-05 | 2.18494e-05 | 2.25778e-05 | 2.23184e-05 | 2.22923e-05 | 2.22925e-05 |
+| default | i2c | none set | 2.20842e-05 | 2.2085e-05 | 2.18494e-05 | 2.25778e-05 | 2.23184e-05 | 2.22923e-05 | 2.22925e-05 |
+| default | i6 | none set | 5.51564e-05 | 5.49058e-05 | 5.50681e-05 | 5.73748e-05 | 5.6883e-05 | 5.63147e-05 | 5.63091e-05 |
+| default | i7 | none set | 4.86438e-05 | 4.87726e-05 | 4.89375e-05 | 5.09422e-05 | 5.07314e-05 | 5.00539e-05 | 5.0012e-05 |
+| default | hold_v | none set | 7.54312e-09 | 7.45739e-09 | 0.000114393 | 2.23302e-07 | 0.000196452 | 2.48087e-07 | 7.06276e-06 |
+| default | pg_v | none set | 0.37535..0.375351 | 0.375676 | 0.583594 | 0.759535 | 0.941563 | 0.621463 | 0.705835 |
+| default | tb | none set | 1.09084e-07 | 1.01467e-07 | 1.04272e-07 | 1.07484e-07 | 1.04232e-07 | 1.05994e-07 | 1.06553e-07 |
+| default | idd_ma | none set | 0.197969 | 0.197849 | 0.197784 | 0.203473 | 0.202582 | 0.200954 | 0.200912 |
+| default | start_ns | none set | 109.084 | 101.466 | 104.272 | 107.484 | 104.232 | 105.994 | 106.553 |
+| default | i_m2_ua | none set | 44.1685 | 44.17 | 43.6988 | 45.1556 | 44.6368 | 44.5847 | 44.585 |
+| default | i_vbck_ua | none set | 55.1564 | 54.9058 | 55.0681 | 57.3748 | 56.883 | 56.3147 | 56.3091 |
+| default | i_vcmi_ua | none set | 48.6438 | 48.7726 | 48.9375 | 50.9422 | 50.7314 | 50.0539 | 50.012 |
+| default | err_m2_pct | none set | -0.620965 | -0.6175 | -1.67761 | 1.60015 | 0.43289 | 0.31553 | 0.31616 |
+| default | err_vbck_pct | none set | -0.71857 | -1.16951 | -0.877474 | 3.27464 | 2.38936 | 1.36653 | 1.35634 |
+| default | err_vcmi_pct | none set | -2.71234 | -2.45472 | -2.12496 | 1.88438 | 1.46276 | 0.10774 | 0.02398 |
 
 ## inbuf_gain
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| default | ac_gain_db | none set | 9.77726 | 8.2645 | 7.04319 | 10.4952 | 8.6744 | 8.58724 |
-| default | rin_ohm | none set | 107.481 | 82.4568 | 85.9809 | 107.727 | 97.2111 | 97.1839 |
-| default | gpk | none set | 11.4328 | 9.32483 | 8.16095 | 12.0237 | 10.0252 | 10.0764 |
-| default | f3 | none set | 3.79264e+09 | 4.79634e+09 | 4.70168e+09 | 3.98315e+09 | 4.25171e+09 | 4.02246e+09 |
-| default | f3db_ghz | none set | 3.79264 | 4.79634 | 4.70168 | 3.98315 | 4.25171 | 4.02246 |
-| default | cka_pp | none set | 0.480856 | 0.351362 | 0.312859 | 0.523196 | 0.402931 | 0.399452 |
-| default | ckb_pp | none set | 0.474211 | 0.347875 | 0.309677 | 0.516571 | 0.39818 | 0.394399 |
-| default | ckc_pp | none set | 1.13469 | 0.848105 | 0.765691 | 1.21112 | 0.969352 | 0.96491 |
-| default | ckd_pp | none set | 1.11808 | 0.83917 | 0.757331 | 1.19368 | 0.957223 | 0.951993 |
-| default | inb_pp | none set | 0.155608 | 0.135672 | 0.13879 | 0.155794 | 0.148021 | 0.147997 |
-| default | iddc | none set | -0.00133225 | -0.00129124 | -0.0012246 | -0.00130645 | -0.00127369 | -0.00130907 |
-| default | ck150_2g5_mvppd | none set | 480.856 | 351.362 | 312.859 | 523.196 | 402.931 | 399.452 |
-| default | ck150_2g6_mvppd | none set | 474.211 | 347.875 | 309.677 | 516.571 | 398.18 | 394.399 |
-| default | ck400_2g5_mvppd | none set | 1134.69 | 848.105 | 765.691 | 1211.12 | 969.352 | 964.91 |
-| default | ck400_2g6_mvppd | none set | 1118.08 | 839.17 | 757.331 | 1193.68 | 957.223 | 951.993 |
-| default | ain_mvppd | none set | 155.608 | 135.672 | 138.79 | 155.794 | 148.021 | 147.997 |
-| default | gain_vv | none set | 3.04748 | 2.56409 | 2.23126 | 3.31572 | 2.69003 | 2.66491 |
-| default | idd_ma | none set | 1.33225 | 1.29124 | 1.2246 | 1.30645 | 1.27369 | 1.30907 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| default | ac_gain_db | none set | 9.7579 | 8.38046 | 7.1115 | 10.3102 | 7.5468 | 8.65533 | 8.57416 |
+| default | rin_ohm | none set | 107.517 | 82.4582 | 85.9846 | 107.807 | 85.9389 | 97.2254 | 97.2044 |
+| default | gpk | none set | 11.3251 | 9.40253 | 8.19504 | 11.7588 | 8.66984 | 9.97006 | 10.007 |
+| default | f3 | none set | 3.91885e+09 | 4.89223e+09 | 4.78114e+09 | 4.11168e+09 | 4.67959e+09 | 4.31459e+09 | 4.11589e+09 |
+| default | f3db_ghz | none set | 3.91885 | 4.89223 | 4.78114 | 4.11168 | 4.67959 | 4.31459 | 4.11589 |
+| default | k_term | none set | 1.03791 | 0.904709 | 0.925505 | 1.03943 | 0.925256 | 0.987174 | 0.987048 |
+| default | k_in | none set | 0.91868 | 0.900662 | 0.904468 | 0.914661 | 0.903712 | 0.912163 | 0.912656 |
+| default | k_out | none set | 0.930498 | 0.912616 | 0.91247 | 0.928624 | 0.911864 | 0.921939 | 0.922445 |
+| default | ab | none set | 2.98555..4.40358 | 2.75206..3.69431 | 2.36205..3.19329 | 3.23028..4.65737 | 2.47573..3.38079 | 2.71927..3.83583 | 2.66716..3.85284 |
+| default | buf_gain_vv_f500 | none set | 4.40358 | 3.69431 | 3.19329 | 4.65737 | 3.38079 | 3.83583 | 3.85284 |
+| default | buf_gain_vv_f1000 | none set | 4.27776 | 3.61867 | 3.1267 | 4.53517 | 3.30756 | 3.74277 | 3.74999 |
+| default | buf_gain_vv_f1500 | none set | 4.09388 | 3.50955 | 3.02913 | 4.35437 | 3.20049 | 3.60563 | 3.59962 |
+| default | buf_gain_vv_f2000 | none set | 3.87451 | 3.37374 | 2.90807 | 4.13649 | 3.06804 | 3.4382 | 3.41859 |
+| default | buf_gain_vv_f2500 | none set | 3.64137 | 3.22172 | 2.77333 | 3.90229 | 2.92111 | 3.25561 | 3.22412 |
+| default | buf_gain_vv_f3000 | none set | 3.41018 | 3.0631 | 2.63363 | 3.6675 | 2.76929 | 3.0701 | 3.02934 |
+| default | buf_gain_vv_f3500 | none set | 3.19012 | 2.905 | 2.49523 | 3.44183 | 2.61942 | 2.88979 | 2.84231 |
+| default | buf_gain_vv_f4000 | none set | 2.98555 | 2.75206 | 2.36205 | 3.23028 | 2.47572 | 2.71927 | 2.66716 |
+| default | cka_pp | none set | 0.479471 | 0.355916 | 0.31533 | 0.5134 | 0.331665 | 0.402475 | 0.398829 |
+| default | ckb_pp | none set | 0.47322 | 0.352569 | 0.312262 | 0.507208 | 0.328288 | 0.39792 | 0.393958 |
+| default | ckc_pp | none set | 1.13179 | 0.862914 | 0.774121 | 1.2081 | 0.807469 | 0.973075 | 0.970118 |
+| default | ckd_pp | none set | 1.11674 | 0.85407 | 0.765853 | 1.19138 | 0.7988 | 0.961212 | 0.957513 |
+| default | inb_pp | none set | 0.155633 | 0.135674 | 0.138793 | 0.155845 | 0.138755 | 0.148031 | 0.148012 |
+| default | iddc | none set | -0.00138102 | -0.00135145 | -0.00126317 | -0.00134018 | -0.00127888 | -0.00130399 | -0.00134924 |
+| default | ck150_2g5_mvppd | none set | 479.471 | 355.916 | 315.33 | 513.4 | 331.665 | 402.475 | 398.829 |
+| default | ck150_2g6_mvppd | none set | 473.22 | 352.569 | 312.263 | 507.208 | 328.288 | 397.92 | 393.958 |
+| default | ck400_2g5_mvppd | none set | 1131.79 | 862.914 | 774.121 | 1208.1 | 807.469 | 973.075 | 970.119 |
+| default | ck400_2g6_mvppd | none set | 1116.74 | 854.07 | 765.853 | 1191.38 | 798.8 | 961.212 | 957.513 |
+| default | ain_mvppd | none set | 155.632 | 135.674 | 138.793 | 155.845 | 138.755 | 148.031 | 148.012 |
+| default | gain_vv | none set | 3.04062 | 2.59866 | 2.24984 | 3.25456 | 2.36595 | 2.68809 | 2.66165 |
+| default | idd_ma | none set | 1.38102 | 1.35145 | 1.26317 | 1.34018 | 1.27888 | 1.30399 | 1.34924 |
+
+## inbuf_supply
+
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| default | ms_vsd_v | none set | 0.170044 | 0.138066 | 0.135905 | 0.154811 | 0.13488 | 0.147229 | 0.154331 |
+| default | ms_vdsat_v | none set | 0.230942 | 0.23106 | 0.284003 | 0.23242 | 0.290045 | 0.266982 | 0.265371 |
+| default | ms_sat_margin_v | none set | -0.060898 | -0.0929942 | -0.148098 | -0.0776087 | -0.155165 | -0.119753 | -0.11104 |
+| default | ms_ma | none set | 0.751497 | 0.675571 | 0.627271 | 0.75971 | 0.644893 | 0.694498 | 0.712803 |
+| default | tail_ma | none set | 1.33105 | 1.30032 | 1.21022 | 1.28666 | 1.22394 | 1.25134 | 1.29621 |
+| default | ms_share_pct | none set | 56.459 | 51.9543 | 51.8312 | 59.0451 | 52.69 | 55.5003 | 54.9912 |
+| default | r13_share_pct | none set | 43.541 | 48.0457 | 48.1688 | 40.9549 | 47.31 | 44.4997 | 45.0088 |
+| default | vddi_v | none set | 1.44598 | 1.47836 | 1.48077 | 1.82116 | 1.8417 | 1.64909 | 1.64189 |
+| default | fpole | none set | 2.47075e+07 | 3.4072e+07 | 3.53963e+07 | 2.72911e+07 | 3.59079e+07 | 3.1391e+07 | 3.06155e+07 |
+| default | vddi_dc_gain | none set | 1.03286 | 1.01821 | 1.00423 | 1.0086 | 1.00187 | 1.00681 | 1.0053 |
+| default | vddi_pole_mhz | none set | 24.7075 | 34.072 | 35.3963 | 27.2911 | 35.9079 | 31.391 | 30.6155 |
+| default | vddi_tau_ns | none set | 6.44156 | 4.67113 | 4.49637 | 5.83175 | 4.43231 | 5.07007 | 5.1985 |
 
 ## div45_divide
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| default | tq | none set | 1.50348e-09..1.99999e-08 | 1.47836e-09..1.9959e-08 | 1.48781e-09..1.99667e-08 | 1.49949e-09..1.99963e-08 | 1.49439e-09..1.9984e-08 | 1.49896e-09..1.99921e-08 |
-| default | q2_cycles_div4_2500mhz_ck300 | none set | 4.00003..4.00049 | 4..4.00028 | 4..4.0003 | 4.00005..4.00051 | 4..4.0004 | 4.00002..4.00042 |
-| default | q2_periods_div4_2500mhz_ck300 | none set | 8 | 8 | 8 | 8 | 8 | 8 |
-| default | iavg | none set | -0.00131641..-0.00110577 | -0.00131024..-0.00111049 | -0.00125579..-0.00107206 | -0.00151527..-0.00125202 | -0.00127917..-0.00108194 | -0.00140215..-0.00122532 |
-| default | idd_ma_div4_2500mhz_ck300 | none set | 1.10658 | 1.11093 | 1.07253 | 1.25306 | 1.08253 | 1.22596 |
-| default | asw | none set | 0.291353..0.426247 | 0.236942..0.33097 | 0.227608..0.328015 | 0.34826..0.51018 | 0.262862..0.380047 | 0.296224..0.415348 |
-| default | q2_swing_mv_div4_2500mhz_ck300 | none set | 298.932 | 240.236 | 231.706 | 356.606 | 268.679 | 302.936 |
-| default | ckmax | none set | 0.141833..0.332631 | 0.136913..0.320918 | 0.137553..0.322685 | 0.142151..0.333262 | 0.139965..0.328367 | 0.139941..0.32817 |
-| default | ck_ppd_mv_div4_2500mhz_ck300 | none set | 284.788 | 274.764 | 276.144 | 285.621 | 281.058 | 281.064 |
-| default | tck | none set | 1.86711e-08..1.9825e-08 | 1.86697e-08..1.98236e-08 | 1.86699e-08..1.98238e-08 | 1.86714e-08..1.98254e-08 | 1.86706e-08..1.98245e-08 | 1.86705e-08..1.98245e-08 |
-| default | clk_to_q_ps_div4_2500mhz_ck300 | none set | 174.03 | 135.45 | 142.17 | 170.23 | 159.11 | 167 |
-| default | q2_cycles_div5_2500mhz_ck300 | none set | 5.00002..5.00068 | 5..5.00045 | 5..5.00046 | 5.00005..5.00071 | 5..5.00059 | 5..5.00061 |
-| default | q2_periods_div5_2500mhz_ck300 | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | idd_ma_div5_2500mhz_ck300 | none set | 1.10716 | 1.11176 | 1.07323 | 1.25402 | 1.08326 | 1.22672 |
-| default | q2_swing_mv_div5_2500mhz_ck300 | none set | 327.722 | 258.672 | 253.512 | 388.679 | 293.667 | 331.89 |
-| default | ck_ppd_mv_div5_2500mhz_ck300 | none set | 285.163 | 274.946 | 276.248 | 286.548 | 281.379 | 281.449 |
-| default | clk_to_q_ps_div5_2500mhz_ck300 | none set | 171.24 | 133.29 | 140.34 | 167.52 | 156.69 | 164.55 |
-| default | q2_cycles_div4_2500mhz_ck700 | none set | 4.00002..4.00042 | 4..4.00028 | 4..4.00032 | 4.00003..4.00042 | 4..4.00038 | 4.00002..4.00039 |
-| default | q2_periods_div4_2500mhz_ck700 | none set | 8 | 8 | 8 | 8 | 8 | 8 |
-| default | idd_ma_div4_2500mhz_ck700 | none set | 1.31459 | 1.30851 | 1.25415 | 1.51312 | 1.27762 | 1.40037 |
-| default | q2_swing_mv_div4_2500mhz_ck700 | none set | 401.915 | 316.172 | 309.911 | 482.657 | 359.217 | 391.959 |
-| default | ck_ppd_mv_div4_2500mhz_ck700 | none set | 664.903 | 641.674 | 645.079 | 665.631 | 656.424 | 655.94 |
-| default | clk_to_q_ps_div4_2500mhz_ck700 | none set | 144.43 | 120.64 | 129.8 | 139.9 | 135.92 | 140.45 |
-| default | q2_cycles_div5_2500mhz_ck700 | none set | 5.00003..5.0006 | 5..5.00045 | 5..5.00051 | 5.00003..5.00059 | 5.00003..5.00057 | 5..5.00058 |
-| default | q2_periods_div5_2500mhz_ck700 | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | idd_ma_div5_2500mhz_ck700 | none set | 1.31641 | 1.31024 | 1.25579 | 1.51527 | 1.27917 | 1.40215 |
-| default | q2_swing_mv_div5_2500mhz_ck700 | none set | 426.247 | 330.97 | 328.015 | 510.18 | 380.047 | 415.348 |
-| default | ck_ppd_mv_div5_2500mhz_ck700 | none set | 665.262 | 641.836 | 645.37 | 666.524 | 656.734 | 656.34 |
-| default | clk_to_q_ps_div5_2500mhz_ck700 | none set | 141.96 | 118.58 | 127.8 | 137.57 | 133.6 | 138.13 |
-| default | q2_cycles_div4_2600mhz_ck300 | none set | 4..4.00052 | 4..4.00031 | 4..4.00032 | 4.00002..4.00055 | 4..4.00042 | 4..4.00045 |
-| default | q2_periods_div4_2600mhz_ck300 | none set | 9 | 9 | 9 | 9 | 9 | 9 |
-| default | idd_ma_div4_2600mhz_ck300 | none set | 1.10577 | 1.11049 | 1.07206 | 1.25202 | 1.08194 | 1.22532 |
-| default | q2_swing_mv_div4_2600mhz_ck300 | none set | 291.353 | 236.942 | 227.608 | 348.26 | 262.862 | 296.224 |
-| default | ck_ppd_mv_div4_2600mhz_ck300 | none set | 283.665 | 273.826 | 275.106 | 284.302 | 279.929 | 279.882 |
-| default | clk_to_q_ps_div4_2600mhz_ck300 | none set | 175.02 | 135.45 | 142.96 | 171.12 | 159.68 | 167.8 |
-| default | q2_cycles_div5_2600mhz_ck300 | none set | 5.00003..5.00072 | 4.99998..5.00047 | 5.00001..5.00048 | 5.00006..5.00076 | 5.00003..5.00061 | 5.00003..5.00065 |
-| default | q2_periods_div5_2600mhz_ck300 | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | idd_ma_div5_2600mhz_ck300 | none set | 1.10618 | 1.11126 | 1.07265 | 1.25287 | 1.08255 | 1.22591 |
-| default | q2_swing_mv_div5_2600mhz_ck300 | none set | 321.556 | 255.996 | 250.141 | 381.961 | 288.912 | 326.419 |
-| default | ck_ppd_mv_div5_2600mhz_ck300 | none set | 284.115 | 274.005 | 275.288 | 285.068 | 280.217 | 280.307 |
-| default | clk_to_q_ps_div5_2600mhz_ck300 | none set | 172.24 | 133.31 | 141.14 | 168.4 | 157.3 | 165.39 |
-| default | q2_cycles_div4_2600mhz_ck700 | none set | 4.00002..4.00044 | 4..4.0003 | 4..4.00035 | 4.00002..4.00044 | 4..4.0004 | 4..4.0004 |
-| default | q2_periods_div4_2600mhz_ck700 | none set | 9 | 9 | 9 | 9 | 9 | 9 |
-| default | idd_ma_div4_2600mhz_ck700 | none set | 1.31245 | 1.30685 | 1.25254 | 1.51041 | 1.27572 | 1.39861 |
-| default | q2_swing_mv_div4_2600mhz_ck700 | none set | 395 | 312.412 | 304.81 | 475.511 | 353.295 | 385.588 |
-| default | ck_ppd_mv_div4_2600mhz_ck700 | none set | 662.418 | 639.565 | 642.914 | 663.096 | 654.033 | 653.457 |
-| default | clk_to_q_ps_div4_2600mhz_ck700 | none set | 144.09 | 120.02 | 129.28 | 139.51 | 135.44 | 140.01 |
-| default | q2_cycles_div5_2600mhz_ck700 | none set | 5.00001..5.00063 | 4.99998..5.00048 | 5.00001..5.00052 | 5.00003..5.00061 | 5.00003..5.0006 | 5.00001..5.00061 |
-| default | q2_periods_div5_2600mhz_ck700 | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | idd_ma_div5_2600mhz_ck700 | none set | 1.31414 | 1.30855 | 1.2541 | 1.51236 | 1.27725 | 1.40025 |
-| default | q2_swing_mv_div5_2600mhz_ck700 | none set | 420.601 | 327.855 | 323.787 | 504.275 | 375.122 | 410.182 |
-| default | ck_ppd_mv_div5_2600mhz_ck700 | none set | 662.726 | 639.795 | 643.174 | 663.897 | 654.297 | 653.84 |
-| default | clk_to_q_ps_div5_2600mhz_ck700 | none set | 141.61 | 117.95 | 127.27 | 137.17 | 133.12 | 137.7 |
-| default | t0 | none set | 4.61439e-09 | 4.57388e-09 | 4.58157e-09 | 4.61074e-09 | 4.59874e-09 | 4.60678e-09 |
-| default | dr6_ref_fall_ns | none set | 4.61439 | 4.57388 | 4.58157 | 4.61074 | 4.59874 | 4.60678 |
-| default | dr6_div4_periods_d200ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | dr6_div5_periods_d200ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
-| default | dr6_wrong_periods_d200ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | dr6_div4_periods_d400ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | dr6_div5_periods_d400ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
-| default | dr6_wrong_periods_d400ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | dr6_div4_periods_d600ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | dr6_div5_periods_d600ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
-| default | dr6_wrong_periods_d600ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | dr6_div4_periods_d800ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | dr6_div5_periods_d800ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
-| default | dr6_wrong_periods_d800ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | dr6_div4_periods_d1000ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | dr6_div5_periods_d1000ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
-| default | dr6_wrong_periods_d1000ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | dr6_div4_periods_d1200ps | none set | 7 | 8 | 8 | 7 | 8 | 8 |
-| default | dr6_div5_periods_d1200ps | none set | 1 | 0 | 0 | 1 | 0 | 0 |
-| default | dr6_wrong_periods_d1200ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | dr6_div4_periods_d1300ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | dr6_div5_periods_d1300ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
-| default | dr6_wrong_periods_d1300ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | dr6_div4_periods_d1400ps | none set | 7 | 7 | 7 | 7 | 7 | 7 |
-| default | dr6_div5_periods_d1400ps | none set | 1 | 1 | 1 | 1 | 1 | 1 |
-| default | dr6_wrong_periods_d1400ps | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | launch_ckp_fall | none set | 1 | 1 | 1 | 1 | 1 | 1 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| default | tq | none set | 1.50381e-09..1.99971e-08 | 1.47932e-09..1.99571e-08 | 1.48808e-09..1.99657e-08 | 1.49947e-09..1.99951e-08 | 1.48606e-09..1.9967e-08 | 1.49438e-09..1.9984e-08 | 1.49925e-09..1.99886e-08 |
+| default | q2_cycles_div4_2500mhz_ck300 | none set | 4.00002..4.00047 | 4..4.00028 | 4..4.0003 | 4.00005..4.00051 | 4..4.00031 | 4.00002..4.0004 | 4.00002..4.0004 |
+| default | q2_periods_div4_2500mhz_ck300 | none set | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| default | iavg | none set | -0.00113627..-0.000908998 | -0.00112641..-0.000910622 | -0.00118984..-0.00100194 | -0.00145179..-0.00118219 | -0.0013738..-0.00117868 | -0.00127873..-0.00108142 | -0.0011864..-0.000992166 |
+| default | idd_ma_div4_2500mhz_ck300 | none set | 0.909746 | 0.911074 | 1.00241 | 1.1832 | 1.17916 | 1.08202 | 0.992757 |
+| default | asw | none set | 0.237039..0.365871 | 0.188046..0.280699 | 0.208781..0.308078 | 0.329068..0.488834 | 0.256841..0.364217 | 0.262726..0.379907 | 0.235787..0.348157 |
+| default | q2_swing_mv_div4_2500mhz_ck300 | none set | 243.595 | 190.948 | 212.609 | 337.003 | 261.233 | 268.542 | 241.492 |
+| default | ckmax | none set | 0.141776..0.332681 | 0.136762..0.32103 | 0.137507..0.322698 | 0.142059..0.333209 | 0.137608..0.322631 | 0.139964..0.328365 | 0.139897..0.328196 |
+| default | ck_ppd_mv_div4_2500mhz_ck300 | none set | 284.541 | 274.477 | 276.045 | 285.438 | 276.253 | 281.057 | 280.722 |
+| default | tck | none set | 1.8671e-08..1.98248e-08 | 1.86696e-08..1.98235e-08 | 1.86699e-08..1.98237e-08 | 1.86714e-08..1.98254e-08 | 1.867e-08..1.98239e-08 | 1.86706e-08..1.98245e-08 | 1.86705e-08..1.98243e-08 |
+| default | clk_to_q_ps_div4_2500mhz_ck300 | none set | 171.32 | 133.51 | 141.1 | 169.09 | 142.69 | 159.1 | 163.5 |
+| default | q2_cycles_div5_2500mhz_ck300 | none set | 5.00003..5.00066 | 5..5.00045 | 5..5.00046 | 5.00003..5.00071 | 5..5.00048 | 5..5.00058 | 5..5.00059 |
+| default | q2_periods_div5_2500mhz_ck300 | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | idd_ma_div5_2500mhz_ck300 | none set | 0.910195 | 0.911644 | 1.00297 | 1.18416 | 1.18002 | 1.08273 | 0.993302 |
+| default | q2_swing_mv_div5_2500mhz_ck300 | none set | 267.392 | 206.295 | 233.055 | 367.272 | 284.735 | 293.515 | 265.077 |
+| default | ck_ppd_mv_div5_2500mhz_ck300 | none set | 284.874 | 274.484 | 276.126 | 286.218 | 276.473 | 281.377 | 281.063 |
+| default | clk_to_q_ps_div5_2500mhz_ck300 | none set | 168.6 | 131.55 | 139.34 | 166.36 | 140.72 | 156.68 | 161.17 |
+| default | q2_cycles_div4_2500mhz_ck700 | none set | 4.00002..4.00043 | 4..4.00029 | 4..4.00033 | 4.00003..4.00042 | 4..4.00032 | 4..4.00039 | 4.00002..4.0004 |
+| default | q2_periods_div4_2500mhz_ck700 | none set | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| default | idd_ma_div4_2500mhz_ck700 | none set | 1.13488 | 1.12504 | 1.18838 | 1.44972 | 1.37208 | 1.2772 | 1.18498 |
+| default | q2_swing_mv_div4_2500mhz_ck700 | none set | 344.588 | 267.891 | 290.839 | 462.49 | 345.04 | 359.089 | 328.016 |
+| default | ck_ppd_mv_div4_2500mhz_ck700 | none set | 665.208 | 641.852 | 645.159 | 665.676 | 645.021 | 656.422 | 656.145 |
+| default | clk_to_q_ps_div4_2500mhz_ck700 | none set | 144.97 | 121.76 | 130.12 | 139.95 | 128.06 | 135.91 | 140.92 |
+| default | q2_cycles_div5_2500mhz_ck700 | none set | 5.00002..5.00061 | 5..5.00046 | 5..5.00052 | 5.00002..5.0006 | 5..5.00051 | 5.00003..5.00057 | 5.00002..5.0006 |
+| default | q2_periods_div5_2500mhz_ck700 | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | idd_ma_div5_2500mhz_ck700 | none set | 1.13627 | 1.12641 | 1.18984 | 1.45179 | 1.3738 | 1.27873 | 1.1864 |
+| default | q2_swing_mv_div5_2500mhz_ck700 | none set | 365.871 | 280.699 | 308.078 | 488.834 | 364.217 | 379.907 | 348.157 |
+| default | ck_ppd_mv_div5_2500mhz_ck700 | none set | 665.361 | 642.061 | 645.396 | 666.419 | 645.263 | 656.73 | 656.393 |
+| default | clk_to_q_ps_div5_2500mhz_ck700 | none set | 142.46 | 119.74 | 128.13 | 137.59 | 126.02 | 133.59 | 138.61 |
+| default | q2_cycles_div4_2600mhz_ck300 | none set | 4.00002..4.0005 | 4..4.0003 | 4..4.00031 | 4.00002..4.00054 | 4..4.00033 | 4..4.00042 | 4..4.00042 |
+| default | q2_periods_div4_2600mhz_ck300 | none set | 9 | 9 | 9 | 9 | 9 | 9 | 9 |
+| default | idd_ma_div4_2600mhz_ck300 | none set | 0.908998 | 0.910622 | 1.00194 | 1.18219 | 1.17868 | 1.08142 | 0.992166 |
+| default | q2_swing_mv_div4_2600mhz_ck300 | none set | 237.039 | 188.046 | 208.781 | 329.068 | 256.841 | 262.726 | 235.787 |
+| default | ck_ppd_mv_div4_2600mhz_ck300 | none set | 283.552 | 273.523 | 275.013 | 284.118 | 275.216 | 279.928 | 279.793 |
+| default | clk_to_q_ps_div4_2600mhz_ck300 | none set | 172.22 | 133.64 | 142.01 | 169.89 | 143.21 | 159.67 | 164.32 |
+| default | q2_cycles_div5_2600mhz_ck300 | none set | 5.00003..5.0007 | 5.00001..5.00046 | 5.00001..5.00048 | 5.00006..5.00076 | 5.00001..5.00049 | 5.00001..5.00061 | 5.00001..5.00062 |
+| default | q2_periods_div5_2600mhz_ck300 | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | idd_ma_div5_2600mhz_ck300 | none set | 0.909283 | 0.911143 | 1.00241 | 1.18305 | 1.17945 | 1.08204 | 0.992554 |
+| default | q2_swing_mv_div5_2600mhz_ck300 | none set | 262.006 | 203.908 | 229.864 | 360.826 | 281.165 | 288.765 | 260.41 |
+| default | ck_ppd_mv_div5_2600mhz_ck300 | none set | 283.887 | 273.614 | 275.224 | 284.753 | 275.434 | 280.217 | 280.094 |
+| default | clk_to_q_ps_div5_2600mhz_ck300 | none set | 169.52 | 131.7 | 140.24 | 167.17 | 141.27 | 157.28 | 162.03 |
+| default | q2_cycles_div4_2600mhz_ck700 | none set | 4.00002..4.00045 | 3.99997..4.00031 | 4..4.00035 | 4.00002..4.00044 | 4..4.00035 | 4..4.0004 | 4..4.00043 |
+| default | q2_periods_div4_2600mhz_ck700 | none set | 9 | 9 | 9 | 9 | 9 | 9 | 9 |
+| default | idd_ma_div4_2600mhz_ck700 | none set | 1.13269 | 1.12336 | 1.18674 | 1.44697 | 1.37037 | 1.2753 | 1.18319 |
+| default | q2_swing_mv_div4_2600mhz_ck700 | none set | 337.921 | 264.128 | 285.796 | 455.416 | 339.869 | 353.166 | 321.82 |
+| default | ck_ppd_mv_div4_2600mhz_ck700 | none set | 662.792 | 639.784 | 643.023 | 663.128 | 642.721 | 654.032 | 653.843 |
+| default | clk_to_q_ps_div4_2600mhz_ck700 | none set | 144.67 | 121.1 | 129.6 | 139.57 | 127.5 | 135.43 | 140.5 |
+| default | q2_cycles_div5_2600mhz_ck700 | none set | 5.00003..5.00063 | 4.99998..5.00049 | 4.99998..5.00053 | 5.00001..5.00062 | 5.00001..5.00053 | 5.00001..5.0006 | 5.00001..5.00062 |
+| default | q2_periods_div5_2600mhz_ck700 | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | idd_ma_div5_2600mhz_ck700 | none set | 1.134 | 1.12467 | 1.18814 | 1.44891 | 1.37203 | 1.27682 | 1.18452 |
+| default | q2_swing_mv_div5_2600mhz_ck700 | none set | 360.358 | 277.601 | 303.891 | 482.999 | 359.942 | 374.986 | 343.092 |
+| default | ck_ppd_mv_div5_2600mhz_ck700 | none set | 662.972 | 639.993 | 643.216 | 663.772 | 643.057 | 654.295 | 654.043 |
+| default | clk_to_q_ps_div5_2600mhz_ck700 | none set | 142.15 | 119.09 | 127.62 | 137.2 | 125.45 | 133.11 | 138.19 |
+| default | t0 | none set | 4.61159e-09 | 4.57203e-09 | 4.58061e-09 | 4.60952e-09 | 4.58183e-09 | 4.59873e-09 | 4.60328e-09 |
+| default | dr6_ref_fall_ns | none set | 4.61159 | 4.57203 | 4.58061 | 4.60952 | 4.58183 | 4.59873 | 4.60328 |
+| default | dr6_div4_periods_d200ps | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | dr6_div5_periods_d200ps | none set | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| default | dr6_wrong_periods_d200ps | none set | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| default | dr6_div4_periods_d400ps | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | dr6_div5_periods_d400ps | none set | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| default | dr6_wrong_periods_d400ps | none set | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| default | dr6_div4_periods_d600ps | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | dr6_div5_periods_d600ps | none set | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| default | dr6_wrong_periods_d600ps | none set | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| default | dr6_div4_periods_d800ps | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | dr6_div5_periods_d800ps | none set | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| default | dr6_wrong_periods_d800ps | none set | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| default | dr6_div4_periods_d1000ps | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | dr6_div5_periods_d1000ps | none set | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| default | dr6_wrong_periods_d1000ps | none set | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| default | dr6_div4_periods_d1200ps | none set | 7 | 8 | 8 | 7 | 7 | 8 | 8 |
+| default | dr6_div5_periods_d1200ps | none set | 1 | 0 | 0 | 1 | 1 | 0 | 0 |
+| default | dr6_wrong_periods_d1200ps | none set | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| default | dr6_div4_periods_d1300ps | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | dr6_div5_periods_d1300ps | none set | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| default | dr6_wrong_periods_d1300ps | none set | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| default | dr6_div4_periods_d1400ps | none set | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| default | dr6_div5_periods_d1400ps | none set | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| default | dr6_wrong_periods_d1400ps | none set | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| default | launch_ckp_fall | none set | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
 ## div45_sens
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| default | tq | none set | 1.41331e-09..1.39757e-08 | 1.38599e-09..1.39019e-08 | 1.39593e-09..1.39059e-08 | 1.40868e-09..1.39911e-08 | 1.4036e-09..1.39958e-08 | 1.40866e-09..1.39412e-08 |
-| default | ck_min_mvppd_2g0 | none set | 50 | 125 | 150 | 50 | 75 | 50 |
-| default | ck_min_mvppd_2g6 | none set | 125 | 50 | 50 | 125 | 75 | 100 |
-| default | ck_min_mvppd_2g8 | none set | 175 | 50 | 75 | 175 | 125 | 150 |
-| default | t1 | none set | 6.35882e-09..6.41206e-09 | 6.3343e-09..6.35396e-09 | 6.34341e-09..6.3575e-09 | 6.35483e-09..6.4129e-09 | 6.34974e-09..6.3866e-09 | 6.35408e-09..6.39738e-09 |
-| default | t2 | none set | 1.11592e-08..1.12125e-08 | 1.11345e-08..1.11541e-08 | 1.11436e-08..1.11577e-08 | 1.11552e-08..1.12134e-08 | 1.115e-08..1.11869e-08 | 1.11544e-08..1.11977e-08 |
-| default | iavg | none set | -0.00138425..-0.00107762 | -0.00137594..-0.00108409 | -0.00131522..-0.00104722 | -0.00160069..-0.00121626 | -0.00134432..-0.0010558 | -0.00146097..-0.00120225 |
-| default | idd_ma_ck200 | none set | 1.07762 | 1.08408 | 1.04722 | 1.21626 | 1.0558 | 1.20225 |
-| default | idd_ma_ck400 | none set | 1.14513 | 1.14721 | 1.1064 | 1.30135 | 1.11839 | 1.25758 |
-| default | idd_ma_ck600 | none set | 1.25013 | 1.2468 | 1.198 | 1.43252 | 1.2166 | 1.34531 |
-| default | idd_ma_ck800 | none set | 1.38424 | 1.37594 | 1.31522 | 1.60069 | 1.34432 | 1.46097 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| default | tq | none set | 1.41364e-09..1.39578e-08 | 1.38677e-09..1.38993e-08 | 1.39611e-09..1.39054e-08 | 1.40859e-09..1.3996e-08 | 1.39424e-09..1.3907e-08 | 1.40359e-09..1.39957e-08 | 1.40869e-09..1.3932e-08 |
+| default | ck_min_mvppd_2g0 | none set | 50 | 150 | 175 | 50 | 150 | 75 | 75 |
+| default | ck_min_mvppd_2g6 | none set | 125 | 50 | 50 | 125 | 50 | 75 | 100 |
+| default | ck_min_mvppd_2g8 | none set | 175 | 50 | 75 | 175 | 50 | 125 | 150 |
+| default | t1 | none set | 6.35921e-09..6.40567e-09 | 6.33529e-09..6.34854e-09 | 6.34371e-09..6.35514e-09 | 6.35488e-09..6.41036e-09 | 6.34165e-09..6.35988e-09 | 6.34973e-09..6.38658e-09 | 6.35453e-09..6.39056e-09 |
+| default | t2 | none set | 1.11596e-08..1.12061e-08 | 1.11355e-08..1.11487e-08 | 1.11439e-08..1.11553e-08 | 1.11552e-08..1.12109e-08 | 1.11419e-08..1.11601e-08 | 1.115e-08..1.11869e-08 | 1.11548e-08..1.11908e-08 |
+| default | iavg | none set | -0.00120907..-0.000878016 | -0.00119662..-0.000881453 | -0.00125076..-0.000976501 | -0.00153894..-0.00114548 | -0.0014377..-0.00115248 | -0.00134404..-0.00105532 | -0.00125056..-0.000966373 |
+| default | idd_ma_ck200 | none set | 0.878016 | 0.881453 | 0.976501 | 1.14548 | 1.15248 | 1.05532 | 0.966373 |
+| default | idd_ma_ck400 | none set | 0.952202 | 0.951136 | 1.03727 | 1.23303 | 1.21496 | 1.11794 | 1.02831 |
+| default | idd_ma_ck600 | none set | 1.06602 | 1.05922 | 1.13116 | 1.3676 | 1.31218 | 1.21623 | 1.12523 |
+| default | idd_ma_ck800 | none set | 1.20907 | 1.19662 | 1.25076 | 1.53894 | 1.4377 | 1.34404 | 1.25056 |
 
 ## div45_selfosc
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| default | t1 | none set | 1.19902e-08 | 1.01801e-08 | 1.06359e-08 | 1.08209e-08 | 1.02909e-08 | 1.07239e-08 |
-| default | t2 | none set | 2.99709e-08 | 2.91146e-08 | 2.89284e-08 | 2.811e-08 | 2.91922e-08 | 2.86242e-08 |
-| default | qmax | none set | 0.411702 | 0.302203 | 0.2981 | 0.480866 | 0.360227 | 0.418756 |
-| default | self_osc | none set | 1 | 1 | 1 | 1 | 1 | 1 |
-| default | f_self_ghz | none set | 0.500535 | 0.686574 | 0.656006 | 0.462718 | 0.581972 | 0.558652 |
-| default | f_self_x4_ghz | none set | 2.00214 | 2.7463 | 2.62402 | 1.85087 | 2.32789 | 2.23461 |
-| default | q2_self_amp_mv | none set | 411.702 | 302.203 | 298.1 | 480.866 | 360.227 | 418.756 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| default | t1 | none set | 1.15915e-08 | 1.01429e-08 | 1.0631e-08 | 1.06e-08 | 1.05615e-08 | 1.02904e-08 | 1.04915e-08 |
+| default | t2 | none set | 2.8978e-08 | 2.90248e-08 | 2.89213e-08 | 2.96494e-08 | 2.87189e-08 | 2.91905e-08 | 2.97615e-08 |
+| default | qmax | none set | 0.328168 | 0.229129 | 0.268073 | 0.450662 | 0.338915 | 0.359968 | 0.325777 |
+| default | self_osc | none set | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| default | f_self_ghz | none set | 0.517641 | 0.688491 | 0.656086 | 0.472455 | 0.66089 | 0.582006 | 0.570835 |
+| default | f_self_x4_ghz | none set | 2.07056 | 2.75396 | 2.62434 | 1.88982 | 2.64356 | 2.32803 | 2.28334 |
+| default | q2_self_amp_mv | none set | 328.168 | 229.129 | 268.073 | 450.662 | 338.915 | 359.968 | 325.777 |
 
 ## lshift_delay
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| default | tq_r | none set | 9.24051e-09 | 9.24051e-09 | 9.24006e-09..9.24007e-09 | 9.24044e-09 | 9.24045e-09..9.24046e-09 | 9.24005e-09 |
-| default | tq_f | none set | 1.00405e-08 | 1.00405e-08 | 1.00401e-08 | 1.00404e-08 | 1.00405e-08 | 1.00401e-08 |
-| default | to_r | none set | 9.49005e-09..9.4942e-09 | 9.49005e-09..9.4942e-09 | 9.45785e-09..9.45964e-09 | 9.42452e-09..9.42612e-09 | 9.44535e-09..9.44747e-09 | 9.46091e-09..9.46238e-09 |
-| default | to_f | none set | 1.02116e-08..1.02135e-08 | 1.02116e-08..1.02135e-08 | 1.02169e-08..1.02185e-08 | 1.01905e-08..1.01915e-08 | 1.01961e-08..1.01973e-08 | 1.02275e-08..1.02288e-08 |
-| default | tn_r | none set | 1.029e-08..1.02942e-08 | 1.029e-08..1.02942e-08 | 1.02579e-08..1.02596e-08 | 1.02245e-08..1.02261e-08 | 1.02454e-08..1.02475e-08 | 1.02609e-08..1.02624e-08 |
-| default | iavg | none set | 0.000446593..0.000452526 | 0.000446593..0.000452526 | 0.000489387..0.000496738 | 0.000539818..0.00054867 | 0.00054876..0.000555875 | 0.00048468..0.000490303 |
-| default | delay_rise_ps | none set | 253.687 | 253.687 | 219.568 | 185.679 | 207.011 | 222.327 |
-| default | delay_fall_ps | none set | 173.01 | 173.01 | 178.43 | 151.09 | 156.81 | 188.79 |
-| default | delay_outn_rise_ps | none set | 253.69 | 253.69 | 219.57 | 185.68 | 207.01 | 222.33 |
-| default | delay_ps | none set | 253.687 | 253.687 | 219.568 | 185.679 | 207.011 | 222.327 |
-| default | dd_dv_rise_ps_per_v | none set | -166.08 | -166.08 | -71.12 | -63.68 | -84.76 | -58.4 |
-| default | dd_dv_fall_ps_per_v | none set | -75.6 | -75.6 | -62.8 | -42.8 | -47.6 | -55.2 |
-| default | dd_dv_ps_per_v | none set | 166.08 | 166.08 | 71.12 | 63.68 | 84.76 | 58.4 |
-| default | idd_ma | none set | 0.446593 | 0.446593 | 0.489387 | 0.539818 | 0.54876 | 0.48468 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| default | tq_r | none set | 9.2405e-09 | 9.2405e-09 | 9.24006e-09 | 9.24042e-09..9.24043e-09 | 9.24002e-09 | 9.24044e-09..9.24045e-09 | 9.24004e-09 |
+| default | tq_f | none set | 1.00405e-08 | 1.00405e-08 | 1.00401e-08 | 1.00404e-08 | 1.004e-08 | 1.00404e-08..1.00405e-08 | 1.004e-08 |
+| default | to_r | none set | 9.49524e-09..9.49947e-09 | 9.49524e-09..9.49947e-09 | 9.46176e-09..9.46358e-09 | 9.42757e-09..9.42921e-09 | 9.43254e-09..9.43355e-09 | 9.44926e-09..9.45142e-09 | 9.46515e-09..9.46666e-09 |
+| default | to_f | none set | 1.02154e-08..1.02173e-08 | 1.02154e-08..1.02173e-08 | 1.02204e-08..1.0222e-08 | 1.01932e-08..1.01943e-08 | 1.02116e-08..1.02125e-08 | 1.01992e-08..1.02004e-08 | 1.02313e-08..1.02327e-08 |
+| default | tn_r | none set | 1.02943e-08..1.02986e-08 | 1.02943e-08..1.02986e-08 | 1.02615e-08..1.02633e-08 | 1.02273e-08..1.02289e-08 | 1.02323e-08..1.02333e-08 | 1.02493e-08..1.02514e-08 | 1.02643e-08..1.02657e-08 |
+| default | iavg | none set | 0.000447464..0.000453425 | 0.000447464..0.000453425 | 0.00049153..0.000498953 | 0.000542574..0.000551532 | 0.000602748..0.00061095 | 0.000549701..0.000556847 | 0.00048633..0.000492 |
+| default | delay_rise_ps | none set | 258.963 | 258.963 | 223.523 | 188.78 | 193.532 | 210.978 | 226.614 |
+| default | delay_fall_ps | none set | 176.83 | 176.83 | 181.97 | 153.82 | 172.46 | 159.94 | 192.7 |
+| default | delay_outn_rise_ps | none set | 258.05 | 258.05 | 223.23 | 188.47 | 193.3 | 210.97 | 225.7 |
+| default | delay_ps | none set | 258.963 | 258.963 | 223.523 | 188.78 | 193.532 | 210.978 | 226.614 |
+| default | dd_dv_rise_ps_per_v | none set | -169.12 | -169.12 | -72.8 | -65.52 | -40.4 | -86.4 | -60.04 |
+| default | dd_dv_fall_ps_per_v | none set | -76 | -76 | -63.6 | -43.2 | -36 | -48 | -56 |
+| default | dd_dv_ps_per_v | none set | 169.12 | 169.12 | 72.8 | 65.52 | 40.4 | 86.4 | 60.04 |
+| default | idd_ma | none set | 0.447464 | 0.447464 | 0.49153 | 0.542574 | 0.602748 | 0.549701 | 0.48633 |
 
 ## div8_func
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| default | t1 | none set | 1.68631e-08 | 1.68631e-08 | 1.67902e-08 | 1.67126e-08 | 1.67678e-08 | 1.67914e-08 |
-| default | t2 | none set | 2.96631e-08 | 2.96631e-08 | 2.95902e-08 | 2.95126e-08 | 2.95678e-08 | 2.95914e-08 |
-| default | t3 | none set | 9.36631e-08 | 9.36631e-08 | 9.35901e-08 | 9.35126e-08 | 9.35678e-08 | 9.35914e-08 |
-| default | t4 | none set | 1.06463e-07 | 1.06463e-07 | 1.0639e-07 | 1.06313e-07 | 1.06368e-07 | 1.06391e-07 |
-| default | mc5max0 | none set | 0.00321049 | 0.00321049 | 0.00361065 | 0.00370182 | 0.0035769 | 0.0043472 |
-| default | mc5nmin0 | none set | 1.59277 | 1.59277 | 1.5878 | 1.94029 | 1.76551 | 1.76516 |
-| default | mc5w | none set | 2.20917e-08 | 2.20917e-08 | 2.1898e-08 | 2.17187e-08 | 2.18638e-08 | 2.18877e-08 |
-| default | mc5w2 | none set | 2.36001e-08 | 2.36001e-08 | 2.34725e-08 | 2.3311e-08 | 2.34279e-08 | 2.34587e-08 |
-| default | il | none set | 0.000439658 | 0.000439658 | 0.000483974 | 0.00053372 | 0.000542752 | 0.000477944 |
-| default | id | none set | 0.0001984 | 0.0001984 | 0.000220419 | 0.000248835 | 0.00022627 | 0.000256844 |
-| default | out_q2_cycles | none set | 8 | 8 | 8 | 8 | 8 | 8 |
-| default | out_q2_cycles_mcq0 | none set | 7.99999 | 7.99999 | 8.00003 | 7.99998 | 8.00001 | 7.99999 |
-| default | mc5_pulses_per_out | none set | 2 | 2 | 3 | 3 | 2 | 3 |
-| default | mc5_pulses_per_out_mcq0 | none set | 0 | 0 | 0 | 0 | 0 | 0 |
-| default | mc5_width_ps | none set | 1508.41 | 1508.41 | 1574.51 | 1592.33 | 1564.08 | 1571.07 |
-| default | mc5p_max_mcq0_v | none set | 0.00321049 | 0.00321049 | 0.00361065 | 0.00370182 | 0.0035769 | 0.0043472 |
-| default | mc5n_min_mcq0_v | none set | 1.59277 | 1.59277 | 1.58779 | 1.94029 | 1.76551 | 1.76516 |
-| default | idd_lshift_ma | none set | 0.439658 | 0.439658 | 0.483974 | 0.53372 | 0.542752 | 0.477944 |
-| default | idd_div8_ma | none set | 0.1984 | 0.1984 | 0.220419 | 0.248835 | 0.22627 | 0.256844 |
-| default | idd_ma | none set | 0.638058 | 0.638058 | 0.704393 | 0.782555 | 0.769022 | 0.734788 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| default | t1 | none set | 1.68773e-08 | 1.68773e-08 | 1.6797e-08 | 1.67172e-08 | 1.67312e-08 | 1.67766e-08 | 1.67992e-08 |
+| default | t2 | none set | 2.96773e-08 | 2.96773e-08 | 2.9597e-08 | 2.95172e-08 | 2.95312e-08 | 2.95766e-08 | 2.95992e-08 |
+| default | t3 | none set | 9.36773e-08 | 9.36773e-08 | 9.3597e-08 | 9.35172e-08 | 9.35312e-08 | 9.35766e-08 | 9.35992e-08 |
+| default | t4 | none set | 1.06477e-07 | 1.06477e-07 | 1.06397e-07 | 1.06317e-07 | 1.06331e-07 | 1.06377e-07 | 1.06399e-07 |
+| default | mc5max0 | none set | 0.00321092 | 0.00321092 | 0.00360797 | 0.00370374 | 0.00480534 | 0.00357721 | 0.00434823 |
+| default | mc5nmin0 | none set | 1.59271 | 1.59271 | 1.58775 | 1.9404 | 1.93919 | 1.76565 | 1.76532 |
+| default | mc5w | none set | 2.20961e-08 | 2.20961e-08 | 2.19017e-08 | 2.17215e-08 | 2.1757e-08 | 2.18677e-08 | 2.18911e-08 |
+| default | mc5w2 | none set | 2.36045e-08 | 2.36045e-08 | 2.34762e-08 | 2.33139e-08 | 2.33544e-08 | 2.34318e-08 | 2.34621e-08 |
+| default | il | none set | 0.000440532 | 0.000440532 | 0.000486128 | 0.000536486 | 0.000597384 | 0.000543699 | 0.000479602 |
+| default | id | none set | 0.000199033 | 0.000199033 | 0.000221175 | 0.000249681 | 0.000275546 | 0.000227019 | 0.000257703 |
+| default | out_q2_cycles | none set | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| default | out_q2_cycles_mcq0 | none set | 7.99999 | 7.99999 | 8 | 8.00002 | 7.99998 | 7.99999 | 7.99997 |
+| default | mc5_pulses_per_out | none set | 2 | 2 | 3 | 3 | 3 | 2 | 3 |
+| default | mc5_pulses_per_out_mcq0 | none set | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| default | mc5_width_ps | none set | 1508.4 | 1508.4 | 1574.51 | 1592.37 | 1597.33 | 1564.11 | 1571.06 |
+| default | mc5p_max_mcq0_v | none set | 0.00321092 | 0.00321092 | 0.00360797 | 0.00370374 | 0.00480534 | 0.00357721 | 0.00434823 |
+| default | mc5n_min_mcq0_v | none set | 1.59271 | 1.59271 | 1.58775 | 1.9404 | 1.93919 | 1.76565 | 1.76532 |
+| default | idd_lshift_ma | none set | 0.440532 | 0.440532 | 0.486128 | 0.536486 | 0.597384 | 0.543699 | 0.479602 |
+| default | idd_div8_ma | none set | 0.199033 | 0.199033 | 0.221175 | 0.249681 | 0.275546 | 0.227019 | 0.257703 |
+| default | idd_ma | none set | 0.639564 | 0.639564 | 0.707303 | 0.786166 | 0.87293 | 0.770718 | 0.737305 |
 
 ## div8_delay
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| default | tc | none set | 2.18651e-08..2.18846e-08 | 2.18651e-08..2.18846e-08 | 2.17529e-08..2.17632e-08 | 2.16182e-08..2.16239e-08 | 2.17141e-08..2.17233e-08 | 2.17478e-08..2.17566e-08 |
-| default | tb | none set | 2.17012e-08..2.17144e-08 | 2.17012e-08..2.17144e-08 | 2.1629e-08..2.16362e-08 | 2.15349e-08..2.15391e-08 | 2.15971e-08..2.16036e-08 | 2.16273e-08..2.16334e-08 |
-| default | ta | none set | 2.15384e-08..2.15455e-08 | 2.15384e-08..2.15455e-08 | 2.15062e-08..2.15102e-08 | 2.14519e-08..2.14546e-08 | 2.14807e-08..2.14845e-08 | 2.15079e-08..2.15111e-08 |
-| default | tk | none set | 2.14059e-08..2.14069e-08 | 2.14059e-08..2.14069e-08 | 2.1412e-08..2.14128e-08 | 2.13866e-08..2.13872e-08 | 2.13912e-08..2.13918e-08 | 2.14225e-08..2.14232e-08 |
-| default | tq | none set | 2.12405e-08 | 2.12405e-08 | 2.12401e-08 | 2.12404e-08 | 2.12405e-08 | 2.124e-08 |
-| default | tp | none set | 2.21202e-08..2.21499e-08 | 2.21202e-08..2.21499e-08 | 2.19296e-08..2.19443e-08 | 2.1746e-08..2.17539e-08 | 2.18985e-08..2.19121e-08 | 2.19171e-08..2.19296e-08 |
-| default | tn | none set | 2.21169e-08..2.21462e-08 | 2.21169e-08..2.21462e-08 | 2.19429e-08..2.1958e-08 | 2.17473e-08..2.17553e-08 | 2.18957e-08..2.19092e-08 | 2.19302e-08..2.1943e-08 |
-| default | tp5 | none set | 2.20638e-08..2.20917e-08 | 2.20638e-08..2.20917e-08 | 2.1884e-08..2.18979e-08 | 2.17108e-08..2.17184e-08 | 2.18508e-08..2.18636e-08 | 2.18755e-08..2.18875e-08 |
-| default | tn5 | none set | 2.20686e-08..2.20967e-08 | 2.20686e-08..2.20967e-08 | 2.18947e-08..2.19089e-08 | 2.17166e-08..2.17242e-08 | 2.18539e-08..2.18667e-08 | 2.18849e-08..2.1897e-08 |
-| default | tx | none set | 2.2066e-08..2.2094e-08 | 2.2066e-08..2.2094e-08 | 2.18881e-08..2.19021e-08 | 2.17132e-08..2.17208e-08 | 2.18521e-08..2.18649e-08 | 2.1879e-08..2.1891e-08 |
-| default | vx | none set | 0.852279..0.865005 | 0.852279..0.865005 | 0.928283..0.94253 | 1.10041..1.11593 | 0.937156..0.952945 | 1.02045..1.03606 |
-| default | ta2 | none set | 2.33375e-08..2.33512e-08 | 2.33375e-08..2.33512e-08 | 2.32574e-08..2.32648e-08 | 2.316e-08..2.31643e-08 | 2.32328e-08..2.32398e-08 | 2.32518e-08..2.32582e-08 |
-| default | tq2 | none set | 2.28405e-08 | 2.28405e-08 | 2.28401e-08 | 2.28404e-08 | 2.28404e-08..2.28405e-08 | 2.28401e-08 |
-| default | tp2 | none set | 2.36402e-08..2.36626e-08 | 2.36402e-08..2.36626e-08 | 2.35266e-08..2.35392e-08 | 2.33458e-08..2.33522e-08 | 2.34707e-08..2.34815e-08 | 2.35104e-08..2.35212e-08 |
-| default | tn2 | none set | 2.36525e-08..2.36788e-08 | 2.36525e-08..2.36788e-08 | 2.34792e-08..2.34917e-08 | 2.33292e-08..2.33363e-08 | 2.34582e-08..2.34704e-08 | 2.34585e-08..2.34691e-08 |
-| default | tp25 | none set | 2.35792e-08..2.36e-08 | 2.35792e-08..2.36e-08 | 2.34607e-08..2.34725e-08 | 2.33048e-08..2.3311e-08 | 2.34176e-08..2.34278e-08 | 2.34486e-08..2.34587e-08 |
-| default | tn25 | none set | 2.35427e-08..2.35653e-08 | 2.35427e-08..2.35653e-08 | 2.3395e-08..2.34062e-08 | 2.32596e-08..2.3266e-08 | 2.33671e-08..2.33778e-08 | 2.33832e-08..2.33928e-08 |
-| default | tx2 | none set | 2.35637e-08..2.35856e-08 | 2.35637e-08..2.35856e-08 | 2.34241e-08..2.34355e-08 | 2.32819e-08..2.32883e-08 | 2.33932e-08..2.34038e-08 | 2.34101e-08..2.34199e-08 |
-| default | vx2 | none set | 0.961838..0.988873 | 0.961838..0.988873 | 1.10652..1.12595 | 1.31656..1.33664 | 1.16662..1.18753 | 1.24695..1.26633 |
-| default | to | none set | 1.68516e-08..1.68631e-08 | 1.68516e-08..1.68631e-08 | 1.6784e-08..1.67901e-08 | 1.67087e-08..1.67125e-08 | 1.67619e-08..1.67677e-08 | 1.6786e-08..1.67913e-08 |
-| default | tq3 | none set | 1.64405e-08 | 1.64405e-08 | 1.64401e-08 | 1.64404e-08 | 1.64405e-08 | 1.644e-08 |
-| default | tor | none set | 1.6794e-08..1.68035e-08 | 1.6794e-08..1.68035e-08 | 1.67363e-08..1.67414e-08 | 1.66734e-08..1.66767e-08 | 1.67151e-08..1.67201e-08 | 1.67428e-08..1.67474e-08 |
-| default | tor9 | none set | 1.69324e-08..1.69465e-08 | 1.69324e-08..1.69465e-08 | 1.68491e-08..1.68563e-08 | 1.6761e-08..1.67654e-08 | 1.68288e-08..1.68358e-08 | 1.68432e-08..1.68493e-08 |
-| default | tof | none set | 2.3258e-08..2.32699e-08 | 2.3258e-08..2.32699e-08 | 2.31894e-08..2.31958e-08 | 2.31086e-08..2.31126e-08 | 2.3163e-08..2.3169e-08 | 2.31912e-08..2.31967e-08 |
-| default | tof1 | none set | 2.33325e-08..2.33462e-08 | 2.33325e-08..2.33462e-08 | 2.32611e-08..2.32687e-08 | 2.31585e-08..2.31629e-08 | 2.32269e-08..2.32337e-08 | 2.32592e-08..2.32657e-08 |
-| default | lshift_fall_ps | none set | 166.41 | 166.41 | 172.74 | 146.78 | 151.36 | 183.14 |
-| default | toggle_a_ps | none set | 138.59 | 138.59 | 97.41 | 67.37 | 92.68 | 87.92 |
-| default | toggle_b_ps | none set | 168.91 | 168.91 | 125.93 | 84.52 | 119.1 | 122.24 |
-| default | toggle_c_ps | none set | 170.18 | 170.18 | 127.08 | 84.8 | 119.73 | 123.26 |
-| default | or_assert_ps | none set | 265.25 | 265.25 | 194.74 | 131.37 | 188.79 | 186.44 |
-| default | or_release_ps | none set | 327.57 | 327.57 | 274.37 | 187.93 | 241.72 | 262.93 |
-| default | retime_ps | none set | 422.57 | 422.57 | 350 | 272.08 | 327.25 | 351.29 |
-| default | mc_assert_ps | none set | 909.34 | 909.34 | 717.9 | 514.84 | 671.66 | 703 |
-| default | mc_release_ps | none set | 838.29 | 838.29 | 699.15 | 511.8 | 641.03 | 681.11 |
-| default | lshift_fall_ps_per_v | none set | -42 | -42 | -33.2 | -23.2 | -22.8 | -28.8 |
-| default | toggle_a_ps_per_v | none set | -240.4 | -240.4 | -126.4 | -86 | -127.2 | -100.4 |
-| default | toggle_b_ps_per_v | none set | -247.6 | -247.6 | -126.8 | -59.6 | -110 | -111.2 |
-| default | toggle_c_ps_per_v | none set | -249.6 | -249.6 | -128.8 | -60.8 | -110.8 | -112.8 |
-| default | or_assert_ps_per_v | none set | -408.4 | -408.4 | -186 | -88.4 | -174 | -160.8 |
-| default | or_release_ps_per_v | none set | -503.2 | -503.2 | -207.6 | -84.4 | -152 | -174.8 |
-| default | retime_ps_per_v | none set | -458.4 | -458.4 | -241.2 | -152.4 | -232 | -214.8 |
-| default | mc_assert_ps_per_v | none set | -1188 | -1188 | -601.2 | -318 | -544.8 | -514 |
-| default | mc_release_ps_per_v | none set | -1053.6 | -1053.6 | -504.4 | -258.4 | -430.4 | -431.2 |
-| default | mc_skew_assert_ps | none set | -5.04 | -5.04 | -11.01 | -5.86 | -3.07 | -9.52 |
-| default | mc_skew_release_ps | none set | 34.7 | 34.7 | 66.29 | 44.98 | 50.04 | 65.91 |
-| default | mc_cross_assert_v | none set | 0.852279 | 0.852279 | 0.928283 | 1.10041 | 0.937156 | 1.02045 |
-| default | mc_cross_release_v | none set | 0.961838 | 0.961838 | 1.10652 | 1.31656 | 1.16662 | 1.24695 |
-| default | out_rise_ps | none set | 142.95 | 142.95 | 114.86 | 88.68 | 115.7 | 101.92 |
-| default | out_fall_ps | none set | 76.39 | 76.39 | 72.89 | 50.38 | 64.75 | 69.02 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| default | tc | none set | 2.18694e-08..2.1889e-08 | 2.18694e-08..2.1889e-08 | 2.17565e-08..2.17669e-08 | 2.16209e-08..2.16267e-08 | 2.1653e-08..2.16582e-08 | 2.1718e-08..2.17273e-08 | 2.17511e-08..2.176e-08 |
+| default | tb | none set | 2.17055e-08..2.17188e-08 | 2.17055e-08..2.17188e-08 | 2.16326e-08..2.16398e-08 | 2.15376e-08..2.15419e-08 | 2.15602e-08..2.15639e-08 | 2.1601e-08..2.16076e-08 | 2.16307e-08..2.16367e-08 |
+| default | ta | none set | 2.15428e-08..2.15499e-08 | 2.15428e-08..2.15499e-08 | 2.15099e-08..2.15139e-08 | 2.14546e-08..2.14574e-08 | 2.14681e-08..2.14703e-08 | 2.14846e-08..2.14885e-08 | 2.15112e-08..2.15145e-08 |
+| default | tk | none set | 2.14096e-08..2.14107e-08 | 2.14096e-08..2.14107e-08 | 2.14155e-08..2.14163e-08 | 2.13893e-08..2.13899e-08 | 2.14074e-08..2.14078e-08 | 2.13943e-08..2.13949e-08 | 2.14263e-08..2.1427e-08 |
+| default | tq | none set | 2.12405e-08 | 2.12405e-08 | 2.12401e-08 | 2.12404e-08 | 2.124e-08 | 2.12404e-08..2.12405e-08 | 2.124e-08 |
+| default | tp | none set | 2.21245e-08..2.21542e-08 | 2.21245e-08..2.21542e-08 | 2.19332e-08..2.1948e-08 | 2.17488e-08..2.17567e-08 | 2.17885e-08..2.17957e-08 | 2.19024e-08..2.19161e-08 | 2.19204e-08..2.1933e-08 |
+| default | tn | none set | 2.21212e-08..2.21506e-08 | 2.21212e-08..2.21506e-08 | 2.19466e-08..2.19616e-08 | 2.17501e-08..2.17581e-08 | 2.17994e-08..2.18066e-08 | 2.18997e-08..2.19131e-08 | 2.19335e-08..2.19464e-08 |
+| default | tp5 | none set | 2.20681e-08..2.2096e-08 | 2.20681e-08..2.2096e-08 | 2.18876e-08..2.19016e-08 | 2.17135e-08..2.17212e-08 | 2.17499e-08..2.17568e-08 | 2.18547e-08..2.18676e-08 | 2.18788e-08..2.18909e-08 |
+| default | tn5 | none set | 2.20729e-08..2.21011e-08 | 2.20729e-08..2.21011e-08 | 2.18984e-08..2.19126e-08 | 2.17194e-08..2.1727e-08 | 2.17595e-08..2.17664e-08 | 2.18578e-08..2.18707e-08 | 2.18882e-08..2.19004e-08 |
+| default | tx | none set | 2.20703e-08..2.20984e-08 | 2.20703e-08..2.20984e-08 | 2.18917e-08..2.19058e-08 | 2.17159e-08..2.17236e-08 | 2.17536e-08..2.17605e-08 | 2.1856e-08..2.18689e-08 | 2.18823e-08..2.18944e-08 |
+| default | vx | none set | 0.852814..0.864782 | 0.852814..0.864782 | 0.928546..0.941283 | 1.09992..1.11303 | 1.1462..1.16184 | 0.938249..0.952418 | 1.02084..1.0342 |
+| default | ta2 | none set | 2.33418e-08..2.33556e-08 | 2.33418e-08..2.33556e-08 | 2.32611e-08..2.32686e-08 | 2.31628e-08..2.31671e-08 | 2.31862e-08..2.319e-08 | 2.32368e-08..2.32437e-08 | 2.32552e-08..2.32616e-08 |
+| default | tq2 | none set | 2.28405e-08 | 2.28405e-08 | 2.28401e-08 | 2.28404e-08 | 2.284e-08 | 2.28404e-08 | 2.284e-08 |
+| default | tp2 | none set | 2.36445e-08..2.36669e-08 | 2.36445e-08..2.36669e-08 | 2.35303e-08..2.35429e-08 | 2.33486e-08..2.3355e-08 | 2.34065e-08..2.34126e-08 | 2.34747e-08..2.34855e-08 | 2.35137e-08..2.35245e-08 |
+| default | tn2 | none set | 2.36568e-08..2.36832e-08 | 2.36568e-08..2.36832e-08 | 2.34829e-08..2.34955e-08 | 2.3332e-08..2.33392e-08 | 2.33592e-08..2.33653e-08 | 2.34622e-08..2.34744e-08 | 2.34618e-08..2.34725e-08 |
+| default | tp25 | none set | 2.35835e-08..2.36044e-08 | 2.35835e-08..2.36044e-08 | 2.34644e-08..2.34761e-08 | 2.33076e-08..2.33138e-08 | 2.33485e-08..2.33543e-08 | 2.34216e-08..2.34318e-08 | 2.3452e-08..2.34621e-08 |
+| default | tn25 | none set | 2.3547e-08..2.35697e-08 | 2.3547e-08..2.35697e-08 | 2.33987e-08..2.34099e-08 | 2.32623e-08..2.32689e-08 | 2.32877e-08..2.32932e-08 | 2.3371e-08..2.33818e-08 | 2.33865e-08..2.33962e-08 |
+| default | tx2 | none set | 2.3568e-08..2.359e-08 | 2.3568e-08..2.359e-08 | 2.34277e-08..2.34392e-08 | 2.32847e-08..2.32911e-08 | 2.33147e-08..2.33203e-08 | 2.33971e-08..2.34078e-08 | 2.34135e-08..2.34233e-08 |
+| default | vx2 | none set | 0.961638..0.988105 | 0.961638..0.988105 | 1.10658..1.1257 | 1.31709..1.33656 | 1.37973..1.39862 | 1.16645..1.1879 | 1.24683..1.26586 |
+| default | to | none set | 1.68651e-08..1.68773e-08 | 1.68651e-08..1.68773e-08 | 1.67907e-08..1.67969e-08 | 1.67131e-08..1.6717e-08 | 1.67279e-08..1.67311e-08 | 1.67705e-08..1.67765e-08 | 1.67936e-08..1.67992e-08 |
+| default | tq3 | none set | 1.64405e-08 | 1.64405e-08 | 1.64401e-08 | 1.64404e-08 | 1.644e-08 | 1.64404e-08..1.64405e-08 | 1.644e-08 |
+| default | tk3 | none set | 1.66096e-08..1.66107e-08 | 1.66096e-08..1.66107e-08 | 1.66155e-08..1.66163e-08 | 1.65893e-08..1.65899e-08 | 1.66074e-08..1.66078e-08 | 1.65943e-08..1.65949e-08 | 1.66263e-08..1.6627e-08 |
+| default | trb | none set | 1.67427e-08..1.67497e-08 | 1.67427e-08..1.67497e-08 | 1.67177e-08..1.6722e-08 | 1.66564e-08..1.66592e-08 | 1.66728e-08..1.66752e-08 | 1.66864e-08..1.66902e-08 | 1.67213e-08..1.6725e-08 |
+| default | tor | none set | 1.68037e-08..1.68136e-08 | 1.68037e-08..1.68136e-08 | 1.67417e-08..1.6747e-08 | 1.66778e-08..1.66812e-08 | 1.66888e-08..1.66915e-08 | 1.67219e-08..1.67271e-08 | 1.67487e-08..1.67534e-08 |
+| default | tor9 | none set | 1.69539e-08..1.69691e-08 | 1.69539e-08..1.69691e-08 | 1.68617e-08..1.68692e-08 | 1.67681e-08..1.67727e-08 | 1.67869e-08..1.67907e-08 | 1.68432e-08..1.68505e-08 | 1.68568e-08..1.68633e-08 |
+| default | tof | none set | 2.32764e-08..2.32888e-08 | 2.32764e-08..2.32888e-08 | 2.32053e-08..2.3212e-08 | 2.312e-08..2.31241e-08 | 2.31374e-08..2.31409e-08 | 2.31782e-08..2.31844e-08 | 2.32057e-08..2.32114e-08 |
+| default | tof1 | none set | 2.33552e-08..2.33696e-08 | 2.33552e-08..2.33696e-08 | 2.32808e-08..2.32888e-08 | 2.31725e-08..2.31771e-08 | 2.32009e-08..2.3205e-08 | 2.32455e-08..2.32526e-08 | 2.32774e-08..2.32842e-08 |
+| default | lshift_fall_ps | none set | 170.19 | 170.19 | 176.24 | 149.45 | 167.78 | 154.45 | 187.01 |
+| default | toggle_a_ps | none set | 139.19 | 139.19 | 97.6 | 67.49 | 62.53 | 93.55 | 87.43 |
+| default | toggle_b_ps | none set | 168.91 | 168.91 | 125.94 | 84.54 | 93.55 | 119.11 | 122.25 |
+| default | toggle_c_ps | none set | 170.18 | 170.18 | 127.08 | 84.8 | 94.36 | 119.73 | 123.26 |
+| default | or_assert_ps | none set | 265.25 | 265.25 | 194.73 | 131.39 | 148.41 | 188.79 | 186.45 |
+| default | or_release_ps | none set | 327.57 | 327.57 | 274.36 | 187.9 | 222.55 | 241.73 | 262.93 |
+| default | retime_ps | none set | 436.77 | 436.77 | 356.87 | 276.62 | 291.1 | 336.09 | 359.13 |
+| default | mc_assert_ps | none set | 913.72 | 913.72 | 721.59 | 517.67 | 566.63 | 675.63 | 706.4 |
+| default | mc_release_ps | none set | 842.68 | 842.68 | 702.86 | 514.62 | 572.57 | 645.03 | 684.51 |
+| default | lshift_fall_ps_per_v | none set | -42.4 | -42.4 | -33.6 | -22.8 | -15.2 | -23.6 | -29.6 |
+| default | toggle_a_ps_per_v | none set | -242.4 | -242.4 | -127.2 | -87.6 | -73.2 | -128.4 | -101.2 |
+| default | toggle_b_ps_per_v | none set | -247.2 | -247.2 | -127.6 | -60 | -60 | -110 | -111.2 |
+| default | toggle_c_ps_per_v | none set | -250 | -250 | -128.4 | -60.8 | -60.8 | -110.4 | -112.8 |
+| default | or_assert_ps_per_v | none set | -408.4 | -408.4 | -185.2 | -88.4 | -82.4 | -174 | -161.2 |
+| default | or_release_ps_per_v | none set | -503.6 | -503.6 | -207.2 | -83.6 | -89.6 | -152.8 | -174.4 |
+| default | retime_ps_per_v | none set | -486.8 | -486.8 | -250 | -157.6 | -128 | -242.4 | -223.6 |
+| default | mc_assert_ps_per_v | none set | -1190.4 | -1190.4 | -602 | -319.6 | -291.6 | -546.4 | -516 |
+| default | mc_release_ps_per_v | none set | -1056 | -1056 | -505.6 | -258.8 | -243.6 | -432.4 | -432.8 |
+| default | mc_skew_assert_ps | none set | -5.04 | -5.04 | -11.01 | -5.88 | -9.64 | -3.07 | -9.52 |
+| default | mc_skew_release_ps | none set | 34.7 | 34.7 | 66.28 | 44.97 | 61.05 | 50.04 | 65.91 |
+| default | mc_cross_assert_v | none set | 0.852814 | 0.852814 | 0.928546 | 1.09992 | 1.1462 | 0.938249 | 1.02084 |
+| default | mc_cross_release_v | none set | 0.961638 | 0.961638 | 1.10658 | 1.31709 | 1.37973 | 1.16645 | 1.24683 |
+| default | out_rise_ps | none set | 155.53 | 155.53 | 122.26 | 91.47 | 99.14 | 123.5 | 109.88 |
+| default | out_fall_ps | none set | 80.8 | 80.8 | 76.73 | 53 | 64.02 | 68.19 | 72.76 |
+| default | out_lshift_ps | none set | 170.19 | 170.19 | 176.23 | 149.45 | 167.77 | 154.44 | 187 |
+| default | out_flop_ps | none set | 138.97 | 138.97 | 105.75 | 69.29 | 67.4 | 95.34 | 97.95 |
+| default | out_driver_ps | none set | 127.61 | 127.61 | 74.89 | 57.88 | 55.93 | 86.31 | 74.18 |
+| default | out_lshift_ps_per_v | none set | -42.4 | -42.4 | -33.6 | -23.2 | -15.2 | -23.2 | -29.2 |
+| default | out_flop_ps_per_v | none set | -237.6 | -237.6 | -140.8 | -88.8 | -79.2 | -129.2 | -118.4 |
+| default | out_driver_ps_per_v | none set | -206.8 | -206.8 | -75.6 | -45.6 | -33.6 | -90 | -76 |
 
 ## divide
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| ain 0.4, fin 2 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (band_div32) | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2 GHz, mc_phase 0 | idd_ma | none set | 3.6189..3.6276 | 3.3685..3.3775 | 3.2884..3.2995 | 4.2028..4.2158 | 3.5824..3.5941 | 3.6463..3.6594 |
-| ain 0.4, fin 2 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (band_div33) | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2 GHz, mc_phase 0 | mc_settle | none set | 2.126..2.286 | 2.187..2.327 | 1.767..1.807 | 1.406 | 1.706..1.786 | 1.746..1.806 |
-| ain 0.4, fin 2 GHz, mc_phase 0 | out_delay_ps | none set | 645.8 | 668.35 | 527.06 | 458.79 | 536.73 | 542.62 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (band_div32) | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | idd_ma | none set | 3.6048..3.614 | 3.3752..3.3853 | 3.3066..3.3195 | 4.1873..4.2021 | 3.5848..3.5982 | 3.6525..3.6674 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (band_div33) | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | mc_settle | none set | 2.45..2.604 | 2.459..2.628 | 2.015..2.077 | 1.595..1.621 | 1.95..2.04 | 1.996..2.063 |
-| ain 0.4, fin 2.3 GHz, mc_phase 0 | out_delay_ps | none set | 639.41 | 647.86 | 524.94 | 451.76 | 532.94 | 538 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (band_div32) | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | idd_ma | none set | 3.5912..3.6013 | 3.3824..3.3935 | 3.3246..3.3394 | 4.1699..4.1865 | 3.5876..3.6028 | 3.6583..3.6752 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (band_div33) | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | mc_settle | ≤ 4 (mc_settle) | 2.95 | 2.951 | 2.339 | 1.818 | 2.286 | 2.326 |
-| ain 0.4, fin 2.6 GHz, mc_phase 0 | out_delay_ps | none set | 631.95 | 633.16 | 522.22 | 447.61 | 526.28 | 533.41 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (stretch_2g8_div32, stretch) | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | idd_ma | none set | 3.5823..3.5931 | 3.3873..3.3991 | 3.3371..3.353 | 4.157..4.1751 | 3.5904..3.6068 | 3.6631..3.6807 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (stretch_2g8_div33, stretch) | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | mc_settle | none set | 2.937..3.157 | 2.937..3.145 | 2.442..2.506 | 1.92..1.956 | 2.341..2.449 | 2.409..2.493 |
-| ain 0.4, fin 2.8 GHz, mc_phase 0 | out_delay_ps | none set | 627.17 | 626.8 | 520.56 | 445.92 | 521.76 | 530.45 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| ain 0.4, fin 2 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (band_div32) | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| ain 0.4, fin 2 GHz, mc_phase 0 | idd_ma | none set | 3.7407..3.7494 | 3.5173..3.5265 | 3.4251..3.4361 | 4.3773..4.3901 | 3.819..3.8334 | 3.7767..3.788 | 3.7003..3.7131 |
+| ain 0.4, fin 2 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (band_div33) | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| ain 0.4, fin 2 GHz, mc_phase 0 | mc_settle | none set | 2.126..2.286 | 2.187..2.327 | 1.767..1.807 | 1.406..1.426 | 1.487 | 1.706..1.766 | 1.766..1.806 |
+| ain 0.4, fin 2 GHz, mc_phase 0 | out_delay_ps | none set | 660.9 | 682.09 | 534.72 | 463.43 | 462.43 | 539.08 | 552.32 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (band_div32) | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | idd_ma | none set | 3.7305..3.7395 | 3.5242..3.5344 | 3.4437..3.4564 | 4.3661..4.3805 | 3.8467..3.8634 | 3.7809..3.7939 | 3.7075..3.7221 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (band_div33) | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | mc_settle | none set | 2.451..2.615 | 2.47..2.639 | 2.02..2.082 | 1.595..1.626 | 1.691..1.721 | 1.94..2.035 | 2.009..2.081 |
+| ain 0.4, fin 2.3 GHz, mc_phase 0 | out_delay_ps | none set | 654.26 | 661.77 | 532.34 | 456.21 | 459.18 | 536.01 | 547.88 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (band_div32) | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | idd_ma | none set | 3.7199..3.7298 | 3.5312..3.5426 | 3.4621..3.4765 | 4.3521..4.3685 | 3.8732..3.8921 | 3.785..3.7996 | 3.7144..3.7309 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (band_div33) | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | n33_first | ≥ 32.9 and ≤ 33.1 (mc_first_div33) | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | n32_first | ≥ 31.9 and ≤ 32.1 (mc_first_div32) | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | mc_settle | ≤ 4 (mc_settle) | 2.956 | 2.951 | 2.339 | 1.818 | 1.927 | 2.286 | 2.338 |
+| ain 0.4, fin 2.6 GHz, mc_phase 0 | out_delay_ps | none set | 646.75 | 647.12 | 529.46 | 451.82 | 456 | 530.46 | 543.36 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | n32 | ≥ 31.9 and ≤ 32.1 (stretch_2g8_div32, stretch) | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | idd_ma | none set | 3.7126..3.7231 | 3.5359..3.548 | 3.4746..3.4903 | 4.3417..4.3593 | 3.8904..3.9108 | 3.7882..3.804 | 3.7201..3.737 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | n33 | ≥ 32.9 and ≤ 33.1 (stretch_2g8_div33, stretch) | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | n33_first | none set | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | n32_first | none set | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | mc_settle | none set | 2.945..3.165 | 2.945..3.149 | 2.453..2.522 | 1.92..1.96 | 2.045..2.078 | 2.341..2.449 | 2.425..2.505 |
+| ain 0.4, fin 2.8 GHz, mc_phase 0 | out_delay_ps | none set | 641.94 | 640.74 | 527.64 | 450.05 | 454.04 | 526.59 | 540.38 |
 
 ## ripple
 
-| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | sf_tt | fs_tt |
-|---|---|---|---|---|---|---|---|---|
-| ain 0.4, fin 2.6 GHz | n33 | ≥ 32.9 and ≤ 33.1 (ripple_count) | 33 | 33 | 33 | 33 | 33 | 33 |
-| ain 0.4, fin 2.6 GHz | step_after_out_ns | none set | 0.082..11.718 | 0.084..11.717 | 0.187..11.823 | 0.25..11.886 | 0.176..11.811 | 0.169..11.805 |
-| ain 0.4, fin 2.6 GHz | shift_ps | ≤ 80 (ripple_shift) | 35.11 | 57.41 | 22.37 | 14.28 | 30.6 | 18.4 |
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| ain 0.4, fin 2.6 GHz | n33 | ≥ 32.9 and ≤ 33.1 (ripple_count) | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2.6 GHz | step_after_out_ns | none set | 0.068..11.704 | 0.07..11.705 | 0.18..11.816 | 0.245..11.882 | 0.243..11.878 | 0.172..11.807 | 0.159..11.795 |
+| ain 0.4, fin 2.6 GHz | shift_ps | ≤ 80 (ripple_shift) | 35.74 | 55.13 | 21.37 | 13.99 | 11.39 | 26.25 | 18.61 |
+
+## powerdown
+
+| point | figure | limit | ss_cold | ss_cold_rclow | ff_hot_low | ff_cold_rchigh | ff_hot_high | sf_tt | fs_tt |
+|---|---|---|---|---|---|---|---|---|---|
+| ain 0.4, fin 2.6 GHz | t_q2_start | none set | 1.56698e-07 | 1.43624e-07 | 1.44784e-07 | 1.46702e-07 | 1.417e-07 | 1.49373e-07 | 1.49426e-07 |
+| ain 0.4, fin 2.6 GHz | t_hold_release | none set | 1.90704e-07 | 1.71689e-07 | 1.57757e-07 | 1.8825e-07 | 1.66095e-07 | 1.75194e-07 | 1.75721e-07 |
+| ain 0.4, fin 2.6 GHz | hold_margin_ns | none set | 34.0064 | 28.0653 | 12.973 | 41.5481 | 24.3943 | 25.8209 | 26.2957 |
+| ain 0.4, fin 2.6 GHz | ipd_ua | ≤ 1 at tt only (pd_current_tt); ≤ 10 (pd_current) | 0.1453 | 0.1027 | 1.3389 | 0.1004 | 2.7038 | 0.1142 | 0.1636 |
+| ain 0.4, fin 2.6 GHz | wake_ns | ≤ 125 (pd_wake_time) | 95.75 | 76.52 | 62.18 | 93.27 | 71.34 | 79.11 | 80.65 |
+| ain 0.4, fin 2.6 GHz | n33 | ≥ 32.9 and ≤ 33.1 (pd_count_after_wake) | 33 | 33 | 33 | 33 | 33 | 33 | 33 |
+| ain 0.4, fin 2.6 GHz | out_edges_pd | ≤ 0 (pd_out_still) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ain 0.4, fin 2.6 GHz | out_min_pulse_ns | ≥ 1 (pd_out_least_pulse) | 6.203 | 6.204 | 6.204 | 6.185 | 6.192 | 6.193 | 6.199 |
+| ain 0.4, fin 2.6 GHz | out_runts | ≤ 0 (pd_out_runts) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |

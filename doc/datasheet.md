@@ -4,7 +4,7 @@ Husdiv is a divide-by-32/33 dual-modulus prescaler for the frequency synthesizer
 transceiver, on SKY130. It takes the VCO's 2.0 to 2.6 GHz differential sine at its input pins and
 gives the synthesizer's counters a CMOS clock at fin/32 or fin/33, chosen by the MC pin once per
 output period. It runs from one 1.62 to 1.98 V rail, shared with those counters, over -40 to 85 C,
-and draws 3.6 mA at 2.5 GHz at the typical corner.
+and draws 3.75 mA at 2.5 GHz at the typical corner. A power-down pin takes it to 0.13 uA.
 
 We built it in the classic split: a synchronous divide-by-4/5 in MOS current-mode logic (MCML) with
 its modulus gates merged into the flip-flops and no latch tail sources, a level shifter, an
@@ -20,8 +20,9 @@ latch's quiescent current is a mirror ratio of the reference current.
             100R, AC in,      ▲  MC5P/MC5N (CMOS pair)                                 A,B,C ripple │   │ C
             loads on VDDI     └──────── static OR(A,B,C,/MCQ), two levels, both rails ◄─────────────┘   ▼
                                                                            retime DFF on LCK ─► inverter ─► OUT
- IREF ─► [bias] ─► VBN (tails), VBCK (clock-pair gate bias), VCMI (input pair gate bias)
+ IREF ─► [bias] ─► VBN (tails), VBCK (clock-pair gate bias), VCMI (input pair gate bias), HOLD (level shifter)
  MC ─► [modulus register, D flip-flop on OUT rising, cleared by RSTN] ─► MCQ
+ PD ─► [flip-flop on OUT falling, cleared by PD low] ─► bias clamps, VDDI source off, OUT held low
 ```
 
 ## Pins
@@ -33,7 +34,8 @@ latch's quiescent current is a mirror ratio of the reference current.
 | IREF | input | 0.8 to 0.9 V | 50 uA reference current sunk into an NMOS diode |
 | MC | input | CMOS | modulus: 0 divides by 32, 1 by 33; sampled on OUT rising |
 | RSTN | input | CMOS, active low | clears the modulus register; the dividers need no reset |
-| OUT | output | CMOS | fin/32 or fin/33; drives sky130_fd_sc_hd clock pins |
+| PD | input | CMOS, high = down | power-down: taken at the next fall of OUT, released at once; OUT held low, the counters and the modulus register keep their state, IREF still sunk (through the VBN clamp) |
+| OUT | output | CMOS | fin/32 or fin/33; drives sky130_fd_sc_hd clock pins; low in power-down |
 
 ## Operating conditions
 
@@ -64,10 +66,12 @@ core extracted from its layout (Magic, capacitance only) and the other blocks fr
 | division ratio | 2.0, 2.3, 2.6 GHz, 400 mVppd, every corner, 10 mismatch samples at ss_hot and ss_cold | exactly 32 and 33 | 32 and 33 |
 | division ratio | 2.8 GHz, 400 mVppd, every corner | exactly 32 and 33 | 32 and 33 (stretch) |
 | least input | 2.5 GHz, typical | see Sensitivity | 150 mVppd |
-| supply current | 2.5 GHz, 400 mVppd, typical, IREF included | 3.62 mA | 7 mA |
+| supply current | 2.5 GHz, 400 mVppd, typical, IREF included | 3.75 mA | 7 mA |
 | modulus settling | 2.6 GHz, 400 mVppd, worst over corners | 3.01 input periods (ss_hot) | 4 input periods |
-| ripple edge shift | 50 mVpp, 10 MHz ripple, 2.6 GHz, twelve phases of the step | 57.4 ps pk-pk (ss_cold_rclow) | 80 ps |
-| start-up time | from the supply ramp's start, 2.6 GHz | 116.6 ns (ss_cold) | 125 ns (own bound) |
+| ripple edge shift | 50 mVpp, 10 MHz ripple, 2.6 GHz, twelve phases of the step | 55.1 ps pk-pk (ss_cold_rclow) | 80 ps |
+| start-up time | from the supply ramp's start, 2.6 GHz | 64.4 ns (ss_cold) | 125 ns (own bound) |
+| power-down current | PD high, typical, IREF excluded | 0.127 uA | 1 uA (own bound) |
+| wake time | PD falling to the first OUT edge after which every period is right | 95.8 ns (ss_cold) | 125 ns (own bound) |
 
 ## Sensitivity
 
@@ -102,6 +106,11 @@ shift of the OUT edges over one ripple period against the ripple-free run. The p
 `doc/curves/ripple_shift.csv` (ripple bench at tt and ss_cold_rclow, 2.6 GHz, 400 mVppd;
 transistors, div45 extracted), recorded by `make curves-record` and drawn by `make curves`.
 
+The input buffer's loads hang from their own rail, VDDI, fed through a PMOS in triode beside
+300 ohm and held by 32 pF of gate decap, so a step of the shared rail reaches the clock bias
+through one pole at 25 to 36 MHz, 4.4 to 6.4 ns over the corners and crossings (`inbuf_supply`,
+schematic).
+
 ## Modulus control
 
 MC is sampled by the modulus register on OUT rising, and the new modulus applies from the output
@@ -122,9 +131,36 @@ the divider, 441 periods) and its reset test pass in Icarus.
 ## Start-up
 
 The dividers need no reset: from a supply ramp with IREF rising with the rail, every output period
-divides correctly from 116.6 ns after the ramp's start at ss_cold, the slowest corner (76.3 ns at
+divides correctly from 64.4 ns after the ramp's start at ss_cold, the slowest corner (32.3 ns at
 tt). Before that the divide-by-4/5 runs at its own oscillation while the bias nodes charge, and OUT
 may give periods of any length.
+
+## Power-down
+
+PD high powers the IP down; it is taken at the next fall of OUT, so OUT stops low with its output
+period ended, and it is released at once when PD falls. In power-down the bias clamps its three
+lines to VSS and still sinks IREF (through the VBN clamp, so the reference keeps its compliance at
+about 0.16 V), the input buffer's supply is off, OUT is held low and static, and the counters and
+the modulus register keep their state. On waking, the level shifter's outputs are held for about
+45 ns more, until the divide-by-4/5 runs again, so that no short pulse reaches OUT.
+
+| quantity | conditions | value | limit (own rows) |
+|---|---|---|---|
+| power-down current | typical (tt) | 0.127 uA | 1 uA |
+| power-down current | worst of the five corners | 0.653 uA (ss_hot) | 10 uA |
+| power-down current | the leakage crossing, ff 1.98 V 85 C | 2.70 uA | 10 uA |
+| wake time | PD falling to the first OUT edge after which every period is right | 95.8 ns (ss_cold), 74.4 (ff_cold) | 125 ns |
+| count after waking | every period from 125 ns after PD falls | 33 at every corner | 33 |
+| OUT in power-down | edges after the output period that PD ends | none, OUT low | none |
+| shortest OUT pulse | over the run, both PD edges | 6.19 ns | at least 1 ns |
+
+The figures are from the clean-clone run of fbc2bf1 (`signoff run signoff/husdiv.toml`, powerdown
+bench, 2.6 GHz, 400 mVppd; transistors, div45 extracted) and, at the crossing, from `make
+crossings` (same circuit).
+
+The reference current (50 uA into IREF) is excluded from the power-down current: the bench feeds
+it from its own supply, as it does the bench's own cells; the input sine (2.6 GHz, 400 mVppd)
+runs throughout the bench.
 
 ## Phase noise (estimate)
 
@@ -153,4 +189,8 @@ The picture is generated from the built GDS by `make picture`.
   its oscillation frequency the core divides even inputs of 10 mVppd.
 - The halves of each differential pair in the drawn core carry up to 2.6 fF of different load
   (`doc/design-notes.md`); the counts and margins above include it.
-- The start-up time keeps 7% of its own 125 ns bound at ss_cold.
+- At ss, 1.62 V, -40 C with passives low, 150 mVppd at 2.6 GHz divides in the nominal run but in
+  only 6 of 10 mismatch samples (9 of 10 at 2.0 GHz; divide bench, `signoff sim`, div45 extracted);
+  no row asks for mismatch at 150 mVppd.
+- The modulus feedback keeps 4% of the project's own 3.2-period bound in mismatch (3.07 input
+  periods at ss_hot) and 25% of the specification's 4 periods.

@@ -227,6 +227,173 @@ corner given.
   need local interconnect beyond their contacts; the keeper diffusion stands 0.525 um off the
   precision-resistor marker, which overhangs the resistor (the keeper moved to 0.69 um from RN).
 
+## Repairs after the review of the built specification, and the power-down mode
+
+- **The bias mirrors were starved at ss_cold (DR-22).** M2 was one 2.5/0.5 device and M3 to M5
+  PMOS of L = 0.5 with 0.26 V of drain against their diode's 0.85 V: at ss, 1.62 V, -40 C M2
+  carried 20.1 of 25 uA, the VBCK replica M6 19.1 of 25 and the VCMI branch 35 of 50 uA. Unit
+  copies of M1 alone were tried first (scratch decks, ngspice): at equal finger widths they matched
+  M1 to 0.5% at equal Vds but moved with Vds, from 45.2 to 51.7 uA for a 50 uA unit as Vds went from
+  0.25 to 1.2 V, and a 2.5 um finger against M1's 5 um added 12%. Fix, drawn in `xschem/bias.sch`:
+  M2 is two stacks of two M1 units (the lower half of each sits at a Vds that the upper one sets, so
+  the sink ignores its drain, which moves from 0.38 to 0.94 V over corners and crossings); the PMOS
+  mirror is L = 1 in 8 um fingers (M3 eight, M5 nine, so 9/8 of the stacks' 44.4 uA, 50 uA, feeds
+  VCMI; M4 ten, 55.6 uA, feeds VBCK); RS (9 kohm) sits between M3's drain and its gate, so M3's Vsd
+  is its Vsg plus 0.4 V, near M4's and M5's drains; M6 is one 2 um finger like div45's clock
+  devices, at 27.8 uA/um (next note). The stacks' design is 8/9 of IREF, which the upper halves'
+  body effect gives at every corner. Each branch at every corner and crossing, against its design (bias_op, `signoff sim signoff/husdiv.toml bias_op`
+  and `signoff sim crossings/husdiv-crossings.toml bias_op`, schematic; the branches are the same
+  devices in every run):
+
+  | corner | M2 stacks, uA (44.4) | VBCK M6, uA (55.6) | VCMI M7, uA (50) | PMOS gate line, V |
+  |---|---|---|---|---|
+  | tt | 44.59 (+0.3%) | 56.31 (+1.4%) | 50.04 (+0.1%) | 0.66 |
+  | ss_hot | 43.86 (-1.3%) | 55.36 (-0.4%) | 48.81 (-2.4%) | 0.56 |
+  | ss_cold | 44.17 (-0.6%) | 55.16 (-0.7%) | 48.64 (-2.7%) | 0.38 |
+  | ff_cold | 45.16 (+1.6%) | 57.06 (+2.7%) | 50.87 (+1.7%) | 0.76 |
+  | ss_cold_rclow | 44.17 (-0.6%) | 54.91 (-1.2%) | 48.77 (-2.5%) | 0.38 |
+  | ff_hot_low | 43.70 (-1.7%) | 55.07 (-0.9%) | 48.94 (-2.1%) | 0.58 |
+  | ff_cold_rchigh | 45.16 (+1.6%) | 57.38 (+3.3%) | 50.94 (+1.9%) | 0.76 |
+  | ff_hot_high | 44.64 (+0.4%) | 56.88 (+2.4%) | 50.73 (+1.5%) | 0.94 |
+  | sf_tt | 44.59 (+0.3%) | 56.31 (+1.4%) | 50.05 (+0.1%) | 0.62 |
+  | fs_tt | 44.59 (+0.3%) | 56.31 (+1.4%) | 50.01 (+0.0%) | 0.71 |
+
+  Every branch is within 3.3% of its design. The bias now draws 0.201 mA with IREF (bias_op, tt),
+  against 0.133 before.
+- **The clock bias at 25 uA/um lost the 150 mVppd row at ss_cold_rclow.** With M4 at 50 uA (M6 at
+  div45's nominal 25 uA/um), the clean-clone run of c8a8f3c missed sens150_edges at
+  ss_cold_rclow, 2.6 GHz, 150 mVppd: Q2 swung 0.26 V a side and OUT stopped (divide bench, extracted
+  core). The old replica, a 1 um finger starved to 19 uA, had set VBCK 10 mV higher there (0.920
+  against 0.910 V) because a narrow finger needs more gate for its current. Scratch runs of the same
+  deck: the old level shifter with the new bias divided, as did the new level shifter with the old
+  bias (Q2 0.29 to 0.32 V a side) or with M4 at 55.6 uA; 39 uA in VCMI instead of 50 changed
+  nothing. M4 went to ten fingers (VBCK 0.920 V at ss_cold again); the nominal runs then divide at
+  ss_cold_rclow, ss_hot and tt at 2.0 and 2.6 GHz with 150 mVppd (divide, `signoff sim`,
+  extracted core). The same call also ran 10 mismatch samples at each point, which no row asks
+  for at 150 mVppd; at ss_cold_rclow 9 of 10 divide at 2.0 GHz and 6 of 10 at 2.6 GHz, and in the
+  others OUT never toggles ("OUT did not toggle before the counting window"): with mismatch, the
+  level shifter's floor at that crossing reaches 150 mVppd. This is a finding, not a row. All 20
+  samples at ss_hot divide; at tt 2 of 2 finished samples divide (the call was stopped there).
+  The block benches that stand an ideal source in for VBCK (div45_divide, div45_sens, div45_selfosc) now feed 55.6 uA into a
+  2 um diode as the bias does; div45_ck_min_2g6 stays 250 mVppd at ss_hot (`signoff sim
+  signoff/div45.toml div45_sens`). With that VBCK, div45_divide's clock-to-Q2 at 300 mVppd of
+  clock grew from 0.118 to 0.201 ns at ss_hot and from 0.110 to 0.172 at ss_cold (`make
+  budget-measure`, schematic), over the budget's 0.12 ns for that stage: the larger quiescent
+  current is steered more slowly by a small clock. The modulus path's block sum is still 1.23 of
+  its 1.25 ns at ss_hot and 1.19 at ss_cold (the other stages under their shares), and in the whole
+  circuit, where CK is near 1 V, mc_settle stayed at 3.01 input periods at ss_hot (clean-clone run of
+  fbc2bf1). A finding for the budget, not mended here.
+- **The buffer loads' supply is not a current source (DR-21).** MS was sized as a 1.05 mA source
+  (21 times MB) beside 300 ohm of R13, and the notes above called VDDI "a current source and a 10 ns
+  filter". The `inbuf_supply` bench (operating point and the rail's transfer to VDDI, with the bias
+  and the input pins idle, schematic) shows what it is:
+
+  | corner | MS Vsd, V | MS Vdsat, V | MS's share of 1.3 mA | VDD-to-VDDI pole, MHz | time constant, ns |
+  |---|---|---|---|---|---|
+  | tt | 0.151 | 0.266 | 55% | 31.0 | 5.1 |
+  | ss_hot | 0.173 | 0.292 | 56% | 26.9 | 5.9 |
+  | ss_cold | 0.170 | 0.231 | 56% | 24.7 | 6.4 |
+  | ff_cold | 0.128 | 0.233 | 54% | 36.3 | 4.4 |
+  | ss_cold_rclow | 0.138 | 0.231 | 52% | 34.1 | 4.7 |
+  | ff_hot_low | 0.136 | 0.284 | 52% | 35.4 | 4.5 |
+  | ff_cold_rchigh | 0.155 | 0.232 | 59% | 27.3 | 5.8 |
+  | ff_hot_high | 0.135 | 0.290 | 53% | 35.9 | 4.4 |
+  | sf_tt | 0.147 | 0.267 | 56% | 31.4 | 5.1 |
+  | fs_tt | 0.154 | 0.265 | 55% | 30.6 | 5.2 |
+
+  MS is in triode at every corner and crossing: a resistive feed beside R13, each carrying about
+  half, with MD's 32 pF one pole at 25 to 36 MHz. Making MS a source would need more drop on R13 and
+  MS, which the pair's headroom at 1.62 V has not got (VDDI is 1.45 V at ss_cold already). The
+  circuit stays; its comments, the README, the datasheet and the budget (a 4.0 ns least time
+  constant, `budget/budget.py`) now give the real pole. The ripple rows are met with it:
+  ripple_shift 55.1 ps at ss_cold_rclow (31% under 80), 35.7 at ss_cold, 26.7 at ss_hot, 17.9 at tt,
+  13.1 at ff_cold, and ripple_count 33 in every counted period at every corner and all twelve
+  phases (the clean-clone run of fbc2bf1, div45 extracted). At ss_cold_rclow, where the MC5 pair
+  crosses near 0 V at its ripple glitches, no count moves.
+- **The start-up margin (DR-27).** With the mirrors at their design the bias charges VBCK and VCMI
+  at full current, and a start-up kick (K = NOR(VCMI, PD) pulling the PMOS gate line down through MK
+  until VCMI passes an NMOS threshold) starts the mirrors before C1 and C2 have charged. startup_time
+  at ss_cold went from 116.6 ns to 64.4 ns, 49% under the 125 ns bound (61.7 at ss_hot, 61.6 at
+  ss_cold_rclow, 32.3 at tt, 23.4 at ff_cold; the clean-clone run of fbc2bf1, `signoff run
+  signoff/husdiv.toml`, div45 extracted). Its bound does not move.
+- **The fine sweep again.** `make sweep-fine` on this circuit (div45 extracted; MC from the
+  register clocked by OUT, mc_phase 0, now named in the call, since signoff sim otherwise adds the
+  own rows' four MC phases at every point): 66 runs at ff_cold and ss_cold from 2.0 to 2.8 GHz in
+  25 MHz steps at 400 mVppd, 528 counted periods, none wrong or missing (`doc/sweep-fine.csv`).
+- **DR-23, kit cells without junction areas or wires: an exception.** The modulus register's routed
+  netlist (dfrtp_1, the flow's buffers), the power-down synchroniser (dfrtn_1) and the bench's
+  drivers and OUT loads are the kit's own cell netlists, which carry no ad, as, pd or ps and no wire;
+  the specification simulates schematics with junction areas and wire estimates. They stay so until
+  the IP is assembled as one macro, when the register's own layout is extracted with the rest. The
+  cells are digital, clocked at fout (at most 88 MHz) with 2.34 ns of setup slack in the flow's
+  timing, and OUT's load already carries 20 fF of wire estimate; the analog leaves all carry their
+  junction expressions and wire estimates.
+
+### The power-down mode
+
+PD (CMOS, high = down) is taken by a kit flip-flop (dfrtn_1) on the fall of OUT, so the IP stops
+with OUT low and the output period ended; PD's fall clears the flop at once. Its output pdq goes to
+the bias, the buffer and the output driver:
+
+- bias: MCN (4 um) clamps VBN and sinks IREF through R1, so IREF sits at 0.16 V, inside its
+  compliance, and no branch hangs open on the reference; MCK and MCC clamp VBCK and VCMI; MCP pulls
+  the PMOS gate line to VDD, so M3 to M5 are off and the clamps carry no mirror current;
+- buffer: MPB pulls MS's gate to VDD (MS off) and MPV (20 um) ties VDDI to VDD;
+- output driver: OUT = NOR(RB, PD), so OUT is held low;
+- the bias's HOLD (PD, or a wake timer still running) holds the level shifter's outputs: AN and AP
+  to VDD (the mirrors off), YN low and YP high, so LCKP stays high and LCKN low and the counters and
+  the retime flop keep their state; the modulus register keeps its own, since OUT does not move.
+
+Design failures on the way (powerdown bench at 2.6 GHz, 400 mVppd, schematic, `signoff sim`):
+
+- **The DCVSL counter rang at 1 mA in power-down.** With only the bias clamped, the level shifter's
+  outputs settled mid-rail and not complementary, and the DCVSL toggles, clocked from both, oscillated.
+  Fix: the level shifter's outputs held at a complementary state.
+- **1.46 uA in power-down at tt, falling for 100 ns.** VDDI rose to the rail through R13 alone into
+  MD's 32 pF (about 10 ns a step, 0.15 V to go), so the window still saw VDDI charging. Fix: MPV ties
+  VDDI to VDD in power-down (0.70 uA then).
+- **0.56 uA more from the level shifter.** With the tail off, AN and AP drift up through the diodes'
+  leakage for over 100 ns, and the mirrors M8 to M11 carry 0.13 uA each meanwhile (a scratch deck
+  with each block on its own supply, tt). Fix: AN and AP pulled to VDD in hold: 0.13 uA in all.
+- **Short OUT pulses on waking at the fast corners.** OUT's shortest pulse fell to 0.8 ns at ff_cold
+  and at ff, 1.98 V, 85 C: on waking, div45 sat idle (Q2 balanced) for 30 to 45 ns while VBN, VBCK
+  and VCMI came back, and the biased level shifter, fed a balanced Q2, gave mid-rail outputs that
+  the DCVSL toggles took as clocks. A 1/0.5 bleed on AN did not help (the shifter's gain is too low
+  at Q2 = 0). Fix: a wake timer in the bias (T precharged in power-down, emptied by a 10 uA copy of
+  IREF into 0.45 pF) keeps HOLD high about 45 ns after VBN is back; the shortest pulse is then
+  6.2 ns, half an output period, at every corner. With 0.4 pF the hold fell only 6.3 ns after div45's
+  first 0.2 V of Q2 at ff, 1.62 V, 85 C (the least-gain crossing, where div45 starts last); 0.45 pF
+  gives 10.7 ns there and costs 7.7 ns of wake time at ss_cold (88.1 to 95.8 ns; powerdown,
+  `signoff sim`, schematic, figure hold_margin_ns).
+- **Hold gates in the level shifter's output slowed the modulus path.** A first hold made OUTP a
+  NAND and OUTN a NOR; toggle A's delay grew from 119.6 to 144.6 ps at ss_hot and from 138.6 to
+  168.6 ps at ss_cold (div8_delay, schematic), against a modulus path with 0.05 ns to spare. The
+  hold moved to AN, AP (2 um: with the pair's 200 uA on one side, AN stays within 0.4 V of VDD at
+  ss 1.62 V -40 C, so M8 to M11 stay off) and to YN and YP (0.42 um switches against leakage only),
+  with the inverters as before: toggle A 119.8 ps at ss_hot, the level shifter's fall 4 ps slower
+  (193.6 against 189.3 ps).
+
+The bench's figures per corner, from the clean-clone run of fbc2bf1 (`signoff run
+signoff/husdiv.toml`, div45 extracted) at the five corners and from `make crossings` (same circuit,
+div45 extracted) at the crossings; the hold margin is how long after div45's first 0.2 V of Q2 the
+hold falls (figure hold_margin_ns, no row):
+
+| corner | ipd, uA | wake, ns | hold margin, ns | n33 after waking | OUT edges in PD | shortest OUT pulse, ns | runts |
+|---|---|---|---|---|---|---|---|
+| tt | 0.127 | 81.4 | 25.4 | 33 | 0 | 6.20 | 0 |
+| ss_hot | 0.653 | 87.3 | 22.3 | 33 | 0 | 6.21 | 0 |
+| ss_cold | 0.145 | 95.8 | 34.0 | 33 | 0 | 6.20 | 0 |
+| ff_cold | 0.088 | 74.4 | 32.1 | 33 | 0 | 6.19 | 0 |
+| ss_cold_rclow | 0.103 | 76.5 | 28.1 | 33 | 0 | 6.20 | 0 |
+| ff_hot_low (ff 1.62 V 85 C) | 1.339 | 62.2 | 13.0 | 33 | 0 | 6.20 | 0 |
+| ff_cold_rchigh | 0.100 | 93.3 | 41.5 | 33 | 0 | 6.19 | 0 |
+| ff_hot_high (ff 1.98 V 85 C) | 2.704 | 71.3 | 24.4 | 33 | 0 | 6.19 | 0 |
+| sf_tt | 0.114 | 79.1 | 25.8 | 33 | 0 | 6.19 | 0 |
+| fs_tt | 0.164 | 80.7 | 26.3 | 33 | 0 | 6.20 | 0 |
+
+The leakage crossing, ff 1.98 V 85 C, draws 2.70 uA in power-down, 27% of the 10 uA bound. The
+thinnest hold margin is at ff 1.62 V 85 C, where div45 starts last: 13.0 ns.
+
 ## noise estimate (stretch_phase_noise)
 
 The floor is an estimate: ngspice has no periodic noise analysis, so each stage on OUT's path is
