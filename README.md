@@ -137,7 +137,11 @@ model's curve from 0.5 to 4 GHz at the five corners beside the block bench's div
 the transistors' least inputs of `doc/sensitivity-min.md` (`doc/sensitivity.csv`,
 `doc/sensitivity.png`), and `make edge-shift` writes the model's edge shift beside the ripple
 bench's worst phase (`doc/edge-shift.md`). `tests/faults/inbuf_load_length.patch` draws the buffer's
-loads ten times too long (the model's a0 collapses) and the typical 150 mVppd row catches it.
+loads ten times too long (the model's a0 collapses) and the typical 150 mVppd row catches it. The
+records `doc/sensitivity.csv`, `doc/sensitivity.png`, `doc/sensitivity-min.md` and
+`doc/edge-shift.md` were made on the circuit before the bias's repair and the power-down mode
+(commit 1251db5) and were not run again on this one; `model_agreement` above is from this
+circuit's run.
 
 ## Running it
 

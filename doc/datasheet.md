@@ -95,7 +95,8 @@ the clock swing grows, and hardly with frequency.
 ![Supply current against frequency and input amplitude](curves/supply_current.png)
 
 The points are `doc/curves/supply_current.csv`, recorded by `make curves-record` (divide bench at
-tt, 1.5 to 2.8 GHz, 150, 400 and 800 mVppd; transistors, div45 extracted) and drawn by `make curves`.
+tt, 1.5 to 2.8 GHz, 150, 400 and 800 mVppd; transistors, div45 extracted; the circuit of fbc2bf1) and
+drawn by `make curves`.
 
 ## Supply ripple
 
@@ -104,7 +105,8 @@ tt, 1.5 to 2.8 GHz, 150, 400 and 800 mVppd; transistors, div45 extracted) and dr
 The rail steps by 50 mV at twelve phases across one output period; each point is the peak-to-peak
 shift of the OUT edges over one ripple period against the ripple-free run. The points are
 `doc/curves/ripple_shift.csv` (ripple bench at tt and ss_cold_rclow, 2.6 GHz, 400 mVppd;
-transistors, div45 extracted), recorded by `make curves-record` and drawn by `make curves`.
+transistors, div45 extracted; the circuit of fbc2bf1), recorded by `make curves-record` and drawn by
+`make curves`.
 
 The input buffer's loads hang from their own rail, VDDI, fed through a PMOS in triode beside
 300 ohm and held by 32 pF of gate decap, so a step of the shared rail reaches the clock bias
