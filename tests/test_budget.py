@@ -104,21 +104,7 @@ def test_collector_missing_run_fails(tmp_path):
 
 
 def test_collector_scales_and_names_the_run(tmp_path):
-    def log(bench, corner, text):
-        folder = tmp_path / "spec" / bench / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.log").write_text(text)
-
-    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
-        log("div8_delay", corner, "lshift_fall_ps = 175\ntoggle_a_ps = 140\ntoggle_b_ps = 220\n"
-            "toggle_c_ps = 225\nor_assert_ps = 420\nretime_ps_per_v = -684\n")
-        log("div45_divide", corner, "clk_to_q_ps_div4_2600mhz_ck300 = 110\n")
-        log("bias_op", corner, "idd_ma = 0.114\nerr_m2_pct = 1.5\nerr_vbck_pct = -3.25\n"
-            "err_vcmi_pct = 2.0\n")
-        log("inbuf_supply", corner, "vddi_tau_ns = 4.4\n")
-    log("inbuf_gain", "tt", "idd_ma = 1.25\ngain_vv = 2.8\n")
-    log("div45_sens", "tt", "idd_ma_ck800 = 1.4\nck_min_mvppd_2g6 = 125\n")
-    log("div8_func", "tt", "idd_lshift_ma = 0.37\nidd_div8_ma = 0.21\n")
+    write_block_logs(tmp_path, "err_m2_pct = 1.5\nerr_vbck_pct = -3.25\nerr_vcmi_pct = 2.0\n")
     values = collect.measured(tmp_path)
     assert values["mod_q2_ns_ss_cold"][0] == pytest.approx(0.110)
     assert values["mod_or_ns_ss_hot"][0] == pytest.approx(0.420)
