@@ -154,12 +154,17 @@ def measured_periods(wave, settle):
     return periods, in_edges, period
 
 
+def trapezoid_mean(time, value):
+    """The mean of value over time's whole span, by trapezoids."""
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
+
 def average_current_ma(wave, start, end):
     window = (wave["time"] >= start) & (wave["time"] <= end)
     time, current = wave["time"][window], wave["idd"][window]
     if len(time) < 2:
         raise BenchError("no samples to average the supply current over")
-    mean = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+    mean = trapezoid_mean(time, current)
     if mean <= 0.0:
         raise BenchError(f"the supply current averages {mean * 1e3:.3f} mA: check its sign")
     return mean * 1e3
@@ -395,8 +400,7 @@ def mean_between(time, value, start, end):
     """Trapezoid mean from start to end, the ends interpolated."""
     inside = (time > start) & (time < end)
     points = np.concatenate([[start], time[inside], [end]])
-    values = np.interp(points, time, value)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (end - start))
+    return trapezoid_mean(points, np.interp(points, time, value))
 
 
 def powerdown_current_ua(wave, rise, fall):
@@ -418,8 +422,8 @@ def wake_time(wave, fall, second_rise, half, modulus=33):
     rises = rises[(rises > fall) & (rises < second_rise)]
     if rises.size < 4:
         raise BenchError(f"{rises.size} OUT rising edges between PD's fall and second rise, 4 needed")
-    start, counts = first_right_edge(wave, rises, modulus)
-    return start - fall, counts
+    start, _counts = first_right_edge(wave, rises, modulus)
+    return start - fall
 
 
 def out_edges_powered_down(toggles, falls, downs, out_period):
@@ -460,7 +464,7 @@ def powerdown_figures(wave, bound):
     half = 0.5 * rail
     rise, fall, second_rise = pd_edges(wave, rail)
     current = powerdown_current_ua(wave, rise, fall)
-    wake, _counts = wake_time(wave, fall, second_rise, half)
+    wake = wake_time(wave, fall, second_rise, half)
     awake = {name: column[time < second_rise] for name, column in wave.items()}
     counts = modulus_33_figures(awake, fall + bound)
     rises = crossings(time, wave["out"], half, 0.2 * half, rising=True)

@@ -9,6 +9,8 @@
 .param t_bound=125n
 .param t_pd_again={t_wake + t_bound + 4.5*33/fin}
 .param t_stop={t_pd_again + 20n}
+* PD's fall, for the measures in .control
+.csparam t_wake={t_wake}
 
 .include "$ROOT/spice/div45.spice"
 .include "$ROOT/spice/div8.spice"
@@ -69,13 +71,13 @@ let mc5n = v(xdut.mc5n)
 let idd = -i(vdd)
 let pd = v(pd)
 wrdata powerdown.dat vin vsupply out mc q2 mc5p mc5n idd pd
-* the wake hold's release after div45's first Q2 swing of 0.2 V once PD has fallen (t_wake, 100 ns):
+* the wake hold's release after div45's first Q2 swing of 0.2 V once PD has fallen (t_wake):
 * the timer's margin; a measure that finds nothing leaves a large negative margin
 let t_q2_start = 1
 let t_hold_release = 0
-meas tran t_q2_start when q2=0.2 rise=1 td=100n
+meas tran t_q2_start when q2=0.2 rise=1 td=$&t_wake
 let vhalf = vsupply[0]/2
-meas tran t_hold_release when v(xdut.hold)=$&vhalf fall=1 td=100n
+meas tran t_hold_release when v(xdut.hold)=$&vhalf fall=1 td=$&t_wake
 let hold_margin_ns = (t_hold_release - t_q2_start)*1e9
 echo "hold_margin_ns = $&hold_margin_ns"
 .endc

@@ -5,7 +5,7 @@
 * PD is taken on the fall of OUT, so the IP stops with OUT low and its period whole; its fall
 * (waking) passes at once through the flop's reset. pdq clamps the bias, turns off the buffer's
 * VDDI source and holds OUT low; the bias's HOLD holds the level shifter's outputs (the counters'
-* clock) still in power-down and for about 40 ns after waking, until div45 is running again
+* clock) still in power-down and for about 45 ns after waking, until div45 is running again
 xpdsync OUT PD PD VSS VSS VDD VDD pdq sky130_fd_sc_hd__dfrtn_1
 
 * BIAS AND INPUT

@@ -33,7 +33,8 @@ C {sky130_fd_pr/res_high_po.sym} -300 130 0 0 {name=R1 W=0.35 L=2 model=res_high
 C {devices/lab_pin.sym} -320 130 0 0 {name=l1 lab=VSS}
 T {VBN filter, 2.9 kohm,
 no DC current: 4 ns
-with the tail gates} -190 100 0 0 0.2 0.2 {}
+with the tail gates;
+in PD it carries IREF} -190 100 0 0 0.2 0.2 {}
 N -540 100 -300 100 {lab=IREF}
 N -300 160 -300 200 {lab=VBN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 250 0 0 {name=C1 W=20 L=20 MF=1 spiceprefix=X model=cap_mim_m3_1}
@@ -277,6 +278,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1230 0 0 {name=CT W=15 L=15 MF=1 spicepref
 C {devices/lab_pin.sym} 700 1200 0 1 {name=l154 lab=T}
 C {devices/lab_pin.sym} 700 1260 0 1 {name=l155 lab=VSS}
 T {0.45 pF timer (15 x 15 um)} 740 1220 0 0 0.2 0.2 {}
+T {MK3, MK4: minimum NOR pull-downs,
+K drives one gate} 440 860 0 0 0.2 0.2 {}
+T {MT1: 1 um, a few ns to fill
+0.45 pF once PD rises} 140 1080 0 0 0.2 0.2 {}
+T {MT3, MT4: minimum inverter,
+one gate of load} 960 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=MT3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1070 0 1 {name=l156 lab=VDD}
 C {devices/lab_pin.sym} 880 1100 0 0 {name=l157 lab=T}
