@@ -74,12 +74,16 @@ to spare), pd_count_after_wake (33), pd_out_still (no OUT edge in power-down), p
 (no OUT pulse under 1 ns around either PD edge: 6.19 ns) and pd_out_runts (none); at the crossings,
 ff 1.98 V 85 C among them, `doc/crossings.md`. The bias's branches are within 3.3% of their design
 at every corner and crossing, and the buffer's VDDI is fed through a PMOS in triode beside R13 with
-a 4.4 to 6.4 ns pole (`bias_op`, `inbuf_supply`; tables in `doc/design-notes.md`). The planted fault
+a 4.4 to 6.4 ns pole (`bias_op` and `inbuf_supply` by `signoff sim` at every corner and crossing,
+schematic; tables in `doc/design-notes.md`). The planted fault
 `tests/faults/bias_vbn_clamp_floating.patch` draws the VBN clamp's drain onto a mistyped net, so
 VBN floats in power-down and the tails run; pd_current_tt catches it (the run's faults check: five
 of five caught).
 
-CI ran 31.7 min wall on 8 cores, over its 30-minute aim: the sign-off's simulations add up to
+`.ci/run` on a clone of 9c2e9b7 beside the project (so that `signoff run` compared the locked
+limits: lock passed), with an empty HOME, ended SIGNOFF PASS on both configurations with every
+figure equal to the run of fbc2bf1 (same `values.csv`), in 32.6 min. CI ran 31.7 and 32.6 min wall on
+8 cores, over its 30-minute aim: the sign-off's simulations add up to
 about 197 core-minutes by the times of its run folders (ripple 52, sensmodel 48, the divide runs 62, noise 19, powerdown 9), and the
 eight cores stay busy to the end (the spec check took 1527 s against 1478 s of work per core).
 
