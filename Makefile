@@ -144,6 +144,26 @@ sensitivity-min: deps netlists
 	python3 benches/least_input.py table build/sensitivity-min/record.json doc/sensitivity-min.md \
 	    --command "$(SENSITIVITY_COMMAND)"
 
+# DR-24 (outside CI): the divide bench over the input range, 150, 400 and 800 mVppd at 2.0, 2.3 and
+# 2.6 GHz at the five corners, MC from the register clocked by OUT; every count and the supply
+# current into doc/input-range.md (a failed run is a FAILED cell, and the target fails)
+.PHONY: input-range
+INPUT_RANGE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_cold_rclow
+INPUT_RANGE_FINS := 2.0e9,2.3e9,2.6e9
+INPUT_RANGE_AINS := 0.15,0.4,0.8
+INPUT_RANGE_JOBS := 3
+INPUT_RANGE_OUT := build/input-range
+input-range: deps netlists layout
+	rm -rf $(INPUT_RANGE_OUT)
+	mkdir -p $(dir $(INPUT_RANGE_OUT))
+	-start=$$(date +%s); \
+	signoff sim signoff/husdiv.toml divide --corner $(INPUT_RANGE_CORNERS) --at fin=$(INPUT_RANGE_FINS) \
+	    --at ain=$(INPUT_RANGE_AINS) --at mc_phase=0 --samples 0 -j $(INPUT_RANGE_JOBS) \
+	    --out $(INPUT_RANGE_OUT) > $(INPUT_RANGE_OUT).log 2>&1; status=$$?; \
+	tail -3 $(INPUT_RANGE_OUT).log; echo "signoff sim divide: $$(( $$(date +%s) - start )) s wall"; exit $$status
+	python3 benches/input_range.py $(INPUT_RANGE_OUT) doc/input-range.md --corners $(INPUT_RANGE_CORNERS) \
+	    --fins $(INPUT_RANGE_FINS) --ains $(INPUT_RANGE_AINS) --command "make input-range"
+
 # DATASHEET CURVES
 # supply current against frequency and input amplitude (tt), and the ripple's edge shift against the
 # step's phase (tt and ss_cold_rclow): the runs are recorded in doc/curves/*.csv, the plots drawn from
@@ -188,11 +208,22 @@ clean:
 
 # NOISE ESTIMATE (outside CI, where `signoff run` judges the stretch row at every corner): the
 # additive phase-noise floor, an estimate from .noise through model/jitter.py, at tt and ss_hot
-.PHONY: noise
+.PHONY: noise noise-calibrate
 noise: deps netlists layout
 	start=$$(date +%s); \
 	signoff sim signoff/husdiv.toml noise --corner tt,ss_hot --samples 0 -j 2 --out build/noise; status=$$?; \
 	echo "signoff sim noise: $$(( $$(date +%s) - start )) s wall"; exit $$status
+
+# the rule's calibration, once on transistors (outside CI): the noise bench at tt with the rule
+# alone, then benches/noise/calibrate.py, the chain's transient twice over 48 OUT rises (a seeded
+# source at the level shifter's input, then none), into benches/noise/calibration.toml, the record
+# that the noise bench reads; about 1.5 hours on one core
+NOISE_CALIBRATE_OUT := build/noise-calibrate
+noise-calibrate: deps netlists layout
+	rm -rf $(NOISE_CALIBRATE_OUT)
+	signoff sim signoff/husdiv.toml noise --corner tt --at uncalibrated=1 --samples 0 -j 1 --out $(NOISE_CALIBRATE_OUT)
+	python3 benches/noise/calibrate.py $(NOISE_CALIBRATE_OUT)/spec/noise/tt_uncalibrated_1.0 benches/noise/calibration.toml \
+	    --command "make noise-calibrate"
 
 # MODULUS REGISTER
 # the RTL's self-checking bench and reset test in Icarus; the stock OpenROAD flow (flow/flow.sh,
@@ -223,26 +254,31 @@ build/husdiv_mc.spice: $(FLOW_NETLIST) flow/netlist_spice.py
 
 # THE DIVIDER MODEL (outside CI; sensmodel, its check against the transistors, runs in signoff)
 # make sensitivity: the model's block benches at the five corners, the model's least input from 0.5
-# to 4 GHz beside the block bench's own points and the transistors' least inputs of
-# doc/sensitivity-min.md, into doc/sensitivity.csv and doc/sensitivity.png
-# make edge-shift: the model's OUT edge shift under the ripple (div45_step, div8_delay) beside the
-# ripple bench's worst phase, into doc/edge-shift.md
+# to 4 GHz beside its fit points and the transistors' least inputs of doc/sensitivity-min.md, into
+# doc/sensitivity.csv and doc/sensitivity.png
+# make edge-shift: the model's OUT edge shift under the ripple (div45_step, cmos_step) beside the
+# ripple bench's worst phase and the same bench with the front end or the CMOS stages rippled alone
+# (ripple_split), into doc/edge-shift.md
 .PHONY: sensitivity edge-shift
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_cold_rclow
 MODEL_JOBS := 3
 EDGE_CORNERS := tt,ss_cold_rclow
 sensitivity: deps netlists layout
 	rm -rf build/sensitivity
-	signoff sim signoff/husdiv.toml inbuf_gain div45_ckmin --corner $(MODEL_CORNERS) --samples 0 \
+	signoff sim signoff/husdiv.toml inbuf_gain div45_ckmin lshift_q2min --corner $(MODEL_CORNERS) --samples 0 \
 	    -j $(MODEL_JOBS) --out build/sensitivity
 	python3 model/sensitivity.py build/sensitivity --corners $(MODEL_CORNERS) --least doc/sensitivity-min.md \
 	    --csv doc/sensitivity.csv --png doc/sensitivity.png --command "make sensitivity"
 
 edge-shift: deps netlists layout
 	rm -rf build/edge-shift
-	signoff sim signoff/husdiv.toml div45_step div8_delay --corner $(EDGE_CORNERS) --samples 0 \
+	signoff sim signoff/husdiv.toml div45_step cmos_step --corner $(EDGE_CORNERS) --samples 0 \
 	    -j $(MODEL_JOBS) --out build/edge-shift/blocks
 	signoff sim signoff/husdiv.toml ripple --corner $(EDGE_CORNERS) --at fin=2.6e9 --at ain=0.4 --samples 0 \
 	    -j $(MODEL_JOBS) --out build/edge-shift/ripple
+	signoff sim signoff/husdiv.toml ripple_split --corner $(EDGE_CORNERS) --at fin=2.6e9 --at ain=0.4 \
+	    --at ripple_front=1 --at ripple_back=0 --samples 0 -j $(MODEL_JOBS) --out build/edge-shift/split_front
+	signoff sim signoff/husdiv.toml ripple_split --corner $(EDGE_CORNERS) --at fin=2.6e9 --at ain=0.4 \
+	    --at ripple_front=0 --at ripple_back=1 --samples 0 -j $(MODEL_JOBS) --out build/edge-shift/split_back
 	python3 model/edge_shift.py build/edge-shift --corners $(EDGE_CORNERS) --command "make edge-shift" \
 	    > doc/edge-shift.md

@@ -32,7 +32,11 @@ class BenchError(Exception):
 
 # WAVEFORMS
 def read_waveforms(path, columns=COLUMNS):
-    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into named columns."""
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into named columns.
+
+    Rows whose time equals the row before are dropped (steps shorter than the printed digits); a
+    time that decreases, a missing file, a wrong header and an unreadable or non-finite value fail.
+    """
     path = Path(path)
     if not path.exists():
         raise BenchError(f"{path}: no waveform file")
@@ -49,9 +53,13 @@ def read_waveforms(path, columns=COLUMNS):
         raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: a value is not a number")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise BenchError(f"{path}: time decreases")
+    # ngspice's steps shorter than the printed digits (under 1e-17 s at 9 digits, at a sharp edge of
+    # a source) print as equal times: keep the first row of each such run
+    data = data[np.concatenate([[True], step > 0])]
     wave = {name: data[:, index] for index, name in enumerate(columns)}
-    if np.any(np.diff(wave["time"]) <= 0):
-        raise BenchError(f"{path}: time does not increase")
     return wave
 
 
@@ -259,13 +267,16 @@ def divide_figures(wave, settle, polarity, need=3):
     """Counts, current, first periods after a change, modulus settling and the OUT delay.
 
     Too few periods fail the run only while every count is right: a wrong count is printed, so
-    its row fails, and the figures that need a working divider are then left out.
+    its row fails, and the figures that need a working divider are then left out (a modulus with
+    no period at all among wrong counts prints nothing, and its rows have no figure).
     """
     periods, _in_edges, in_period = measured_periods(wave, settle)
     wrong = any(p[2] != 32 + p[3] for p in periods)
     lines = []
     for modulus, label in ((32, 0), (33, 1)):
         chosen = [p for p in periods if p[3] == label]
+        if not chosen and wrong:
+            continue
         if not chosen or (len(chosen) < need and not wrong):
             raise BenchError(f"{len(chosen)} periods with MC = {label}, {need} needed")
         lines += [f"n{modulus} = {p[2]}" for p in chosen]

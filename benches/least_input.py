@@ -2,7 +2,8 @@
 """Least input amplitude that divides correctly, by bisection over ain with the divide bench.
 
 A run divides when every counted period is right for both moduli: each n32 is 32 and each n33
-is 33, and both are printed. The search runs on a grid of ain from --low to --high in --step,
+is 33, and both are printed. A run whose count stops because OUT stayed still (no toggle before
+the counting window, or fewer than two rises in it) miscounts. The search runs on a grid of ain from --low to --high in --step,
 assumes that whatever divides at one amplitude divides at every higher one, and takes a fixed
 count of steps: one run at --high, then ceil(log2(grid points)) runs at most. Its answer is the
 least grid amplitude found to divide, with the next lower one found to miscount; a threshold
@@ -28,6 +29,10 @@ BENCH = "divide"
 # MC from the swallow counter's register clocked by OUT; the other phases are the own rows' business
 MC_TIMING = "mc_phase=0"
 MODULI = {"n32": 32, "n33": 33}
+# what benches/count.py says when a whole run ends with OUT still: the input did not clock the
+# divider, which is a miscount (as sensmodel judges it), not a run that failed
+OUT_SILENT = ("OUT did not toggle before the counting window",
+              "fewer than two OUT rising edges in the counting window")
 
 
 class RunFailed(Exception):
@@ -90,7 +95,10 @@ def bisect(judge, points):
 
 # THE DIVIDE BENCH THROUGH SIGNOFF SIM
 def verdict_of(figures):
-    """True when every counted period is right for both moduli; False on any wrong count."""
+    """True when every counted period is right for both moduli; False on any wrong count, even
+    where the other modulus was not printed."""
+    if any(value != modulus for name, modulus in MODULI.items() for value in figures.get(name) or []):
+        return False
     for name in MODULI:
         if not figures.get(name):
             raise RunFailed(f"{name} not printed")
@@ -105,6 +113,8 @@ def judge_run(folder, corner, fin, ain):
         raise RunFailed(f"unreadable run: {error}") from None
     run = group["results"][(BENCH, 0, corner)]
     if run["figures"] is None:
+        if any(f"count: {words}" in run["reason"] for words in OUT_SILENT):
+            return False
         raise RunFailed(run["reason"])
     return verdict_of(run["figures"])
 
@@ -211,7 +221,8 @@ def render(record, cells, command, note=None):
              "(the configuration's netlists: div45 extracted from its layout, the other leaves "
              "from their schematics; nominal devices). A cell gives the least "
              "amplitude that divided and, in brackets, the next grid amplitude below it, which "
-             "miscounted; the search assumes that a larger input never divides worse.", "",
+             "miscounted (a run in which OUT stayed still counts as a miscount); the search assumes "
+             "that a larger input never divides worse.", "",
              f"Command: `{command}`" + (f", {note}" if note else ""), "",
              "| corner | " + " | ".join(f"{fin / 1e9:g} GHz" for fin in fins) + " |",
              "|---|" + "---|" * len(fins)]

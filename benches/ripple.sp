@@ -28,9 +28,14 @@ rsn sn inn 50
 iref vdd iref 50u
 
 * MODULUS HIGH, RESET RELEASED AFTER 1 NS
-vmcb mcb 0 0
+* each ideal source reaches its driver's gate through 1 kohm (2 ps with the gate): straight onto
+* the gate, the rail's falling edge at 2.0 GHz left ngspice no step at the source's branch at
+* ss_cold and ff_cold (timestep too small)
+vmcb mcbs 0 0
+rmcb mcbs mcb 1k
 xmcdrv mcb 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
-vrstb rstb 0 pwl(0 {v_centre} 1n {v_centre} 1.1n 0)
+vrstb rstbs 0 pwl(0 {v_centre} 1n {v_centre} 1.1n 0)
+rrstb rstbs rstb 1k
 xrstdrv rstb 0 0 vdd vdd rstn sky130_fd_sc_hd__inv_1
 
 * PRESCALER

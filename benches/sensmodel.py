@@ -4,7 +4,10 @@
 A command bench of signoff (run once for each corner, in the project's root). It
 
 1. simulates the model's block benches through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: inbuf_gain
-   (the buffer's ratios and gain), div45_ckmin (div45's least CK swing around its self-oscillation);
+   (the buffer's ratios and gain), div45_ckmin (div45 alone from a source with the buffer's output
+   network: its least CK swing around its self-oscillation, and its Q2 swing against CK),
+   lshift_q2min (the level shifter's least Q2 swing for rail-to-rail outputs); no fit point of any
+   of them lies within 0.1 GHz of 2.5 GHz (model/husdiv.py refuses one);
 2. fits the model (model/husdiv.py) and predicts the least input at 2.5 GHz, vmin_model_mv;
 3. bisects the transistors' least input with the divide deck's circuit (the whole prescaler, div45
    extracted) on a 5 mVppd grid, from a bracket around the prediction whose two ends it checks
@@ -33,16 +36,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 import husdiv  # noqa: E402
 import count  # noqa: E402
 
-FIN_HZ = 2.5e9
+FIN_HZ = husdiv.FIGURE_HZ       # the model's own figure: the least input at 2.5 GHz
 GRID_MV = 5.0
 FLOOR_MV = 5.0
 CEILING_MV = 400.0
 SETTLE_S = 12e-9
 CHECK_CYCLES = 16               # the bisection deck checks its counts every 16 input cycles
-# the floor's frequencies, each with div45's own least swing beside it, and the six that
-# div45_ckmin places around f_lock
-MODEL_FINS = (2.0e9, 2.5e9, 3.0e9)
+# the level shifter's floor is found at these input frequencies (lshift_q2min, and div45_ckmin's Q2
+# sweep), each with div45's own least swing beside it; div45_ckmin adds six around f_lock
+MODEL_FINS = (2.0e9, 2.3e9, 2.7e9, 3.0e9)
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 NGSPICE_ERROR = re.compile(r"^\s*(error|Error|ERROR)\b")
 # measures that a block deck guards itself (its may_fail in signoff/husdiv.toml)
 BLOCK_MAY_FAIL = {"div45_ckmin": ("tq",)}
@@ -58,6 +62,18 @@ def subckts(text):
             if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
+def kit_cell_names(texts):
+    """The kit's standard cells that the texts instantiate and do not define themselves."""
+    used, defined = set(), set()
+    for text in texts:
+        for line in text.splitlines():
+            if line.lower().startswith(".subckt") and len(line.split()) > 1:
+                defined.add(line.split()[1].lower())
+            elif line[:1] in "xX+":
+                used.update(name.lower() for name in KIT_CELL.findall(line))
+    return used - defined
+
+
 def kit_cells(names, out):
     """The kit's sky130_fd_sc_hd subcircuits named, copied from its SPICE library into out."""
     text = KIT_CELLS.read_text()
@@ -68,6 +84,22 @@ def kit_cells(names, out):
             raise SimulationFailed(f"{name}: not in {KIT_CELLS}")
         blocks.append(match.group(0))
     out.write_text("* kit cells used by the decks, copied from the kit's library\n" + "\n".join(blocks) + "\n")
+
+
+BLOCK_DECKS = ("inbuf_gain", "div45_ckmin", "lshift_q2min")
+
+
+def deck_texts(netlist):
+    """The text of every deck that sensmodel runs, of the levels they include and of the corner's
+    cells: what the kit-cell list is taken from."""
+    decks = [ROOT / "benches" / "blocks" / f"{name}.sp" for name in BLOCK_DECKS] + [ROOT / "benches" / "divide.sp"]
+    texts = [Path(netlist).read_text()]
+    for deck in decks:
+        text = deck.read_text()
+        texts.append(text)
+        for match in re.finditer(r'^\.include\s+"?\$ROOT/([^"\s]+)"?\s*$', text, re.M | re.I):
+            texts.append((ROOT / match.group(1)).read_text())
+    return texts
 
 
 def assemble(deck_text, folder, header, netlist, kit):
@@ -107,21 +139,32 @@ def run_ngspice(deck, folder, tolerated=()):
 
 
 # BLOCK BENCHES
+def set_line(text, pattern, line, name):
+    """The deck with its one line that matches pattern replaced by line."""
+    text, found = re.subn(pattern, line, text, flags=re.M)
+    if found != 1:
+        raise SimulationFailed(f"{name}: {found} lines match {pattern!r}, one needed")
+    return text
+
+
 def block_bench(name, folder, env, fins=None):
+    """A block bench run through the corner's cells; its frequency list set where fins are given,
+    with the model's own figure's frequency and guard, which the deck never runs within."""
     text = (ROOT / "benches" / "blocks" / f"{name}.sp").read_text()
     if fins is not None:
-        line = "set fins = ( " + " ".join(f"{f:.4e}" for f in fins) + " )"
-        text, found = re.subn(r"^set fins = \(.*\)$", line, text, flags=re.M)
-        if found != 1:
-            raise SimulationFailed(f"{name}: no single 'set fins' line to set")
+        text = set_line(text, r"^set fins = \(.*\)$", "set fins = ( " + " ".join(f"{f:.4e}" for f in fins) + " )",
+                        name)
+        text = set_line(text, r"^let f_held = \S+$", f"let f_held = {husdiv.FIGURE_HZ:.4e}", name)
+        text = set_line(text, r"^let guard = \S+$", f"let guard = {husdiv.HELD_GUARD_HZ:.4e}", name)
     deck = assemble(text, folder, env["header"], env["netlist"], env["kit"])
     return husdiv.read_figures(run_ngspice(deck, folder / name, BLOCK_MAY_FAIL.get(name, ())))
 
 
 def fit(folder, env, fins=MODEL_FINS):
-    buffer_figures = block_bench("inbuf_gain", folder, env)
-    clock_figures = block_bench("div45_ckmin", folder, env, fins)
-    return husdiv.fit_buffer(buffer_figures), husdiv.fit_clock(clock_figures)
+    """The model from its three block benches at the corner."""
+    return husdiv.fit_sensitivity(block_bench("inbuf_gain", folder, env),
+                                  block_bench("div45_ckmin", folder, env, fins),
+                                  block_bench("lshift_q2min", folder, env, fins))
 
 
 # THE TRANSISTORS: THE DIVIDE DECK'S CIRCUIT, STOPPED AT ITS FIRST WRONG COUNT
@@ -297,9 +340,8 @@ def main():
         return 2
     try:
         kit = folder / "kitcells.spice"
-        # the bench's drivers and loads, the register's flip-flop and the power-down flip-flop
-        kit_cells({"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_1",
-                   "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__dfrtn_1"}, kit)
+        # the kit cells that the decks, their levels and the corner's cells instantiate
+        kit_cells(kit_cell_names(deck_texts(env["netlist"])), kit)
         env["kit"] = str(kit)
         buffer, clock = fit(folder / "blocks", env)
         predicted = husdiv.ain_min(buffer, clock, FIN_HZ)

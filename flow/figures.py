@@ -8,6 +8,7 @@ from pathlib import Path
 CORNERS = ("ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95")
 REPORTS = Path("reports/sky130hd/husdiv_mc/base")
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
+MC_PIN = re.compile(r"^mc_pin (\S+) arrival (\S+) slack (\S+) period (\S+)\s*$", re.MULTILINE)
 
 
 class FlowError(Exception):
@@ -39,6 +40,34 @@ def corner_slacks(text, name):
     return found["max"], found["min"]
 
 
+def mc_window(text, name):
+    """(setup, hold) in ns that the register needs at the MC pin against OUT rising, from the
+    MC path's arrival at the pin and its slack (flow.sh's mc_pin lines): MC may arrive as late as
+    arrival + slack after the launching edge, which is period - (arrival + slack) before the next
+    edge; it may change as early as arrival - slack after an edge, so its hold is that (negative:
+    MC may change that long before OUT rises)."""
+    found = {}
+    for kind, *numbers in MC_PIN.findall(text):
+        if kind not in ("max", "min"):
+            raise FlowError(f"{name}: mc_pin {kind!r}, neither max nor min")
+        if kind in found:
+            raise FlowError(f"{name}: mc_pin {kind} printed twice")
+        try:
+            arrival, slack, period = (float(number) for number in numbers)
+        except ValueError:
+            raise FlowError(f"{name}: mc_pin {kind} unreadable: {' '.join(numbers)!r}") from None
+        if not all(math.isfinite(v) for v in (arrival, slack, period)) or period <= 0:
+            raise FlowError(f"{name}: mc_pin {kind}: {' '.join(numbers)}: no path was timed")
+        found[kind] = (arrival, slack, period)
+    for kind in ("max", "min"):
+        if kind not in found:
+            raise FlowError(f"{name}: no mc_pin {kind}")
+    arrival, slack, period = found["max"]
+    setup = period - (arrival + slack)
+    arrival, slack, _ = found["min"]
+    return setup, arrival - slack
+
+
 def route_violations(text):
     """The detailed router reports each violation in three lines (violation type, srcs, bbox);
     an empty report has none."""
@@ -61,7 +90,9 @@ def drc_count(text):
 
 def figures(run):
     run = Path(run)
-    slacks = {corner: corner_slacks(read(run / f"sta-{corner}.log"), corner) for corner in CORNERS}
+    logs = {corner: read(run / f"sta-{corner}.log") for corner in CORNERS}
+    slacks = {corner: corner_slacks(logs[corner], corner) for corner in CORNERS}
+    windows = {corner: mc_window(logs[corner], corner) for corner in CORNERS}
     route = route_violations(read(run / REPORTS / "5_route_drc.rpt"))
     drc = drc_count(read(run / REPORTS / "6_drc_count.rpt"))
     return {
@@ -69,6 +100,9 @@ def figures(run):
         "setup_slack_ns": min(setup for setup, _ in slacks.values()),
         "hold_slack_ns": min(hold for _, hold in slacks.values()),
         "route_violations": route + drc,
+        "mc_windows": windows,
+        "mc_setup": max(((setup, corner) for corner, (setup, _) in windows.items())),
+        "mc_hold": max(((hold, corner) for corner, (_, hold) in windows.items())),
     }
 
 
@@ -83,6 +117,11 @@ def main(argv):
         return 1
     for corner, (setup, hold) in result["corners"].items():
         print(f"{corner}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
+    for corner, (setup, hold) in result["mc_windows"].items():
+        print(f"{corner}: MC pin setup {setup:.3f} ns, hold {hold:.3f} ns against OUT rising")
+    (setup, setup_corner), (hold, hold_corner) = result["mc_setup"], result["mc_hold"]
+    print(f"MC stable from {setup:.2f} ns before to {hold:.2f} ns after OUT rises "
+          f"(setup at {setup_corner}, hold at {hold_corner})")
     print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
     print(f"route_violations = {result['route_violations']}")

@@ -35,6 +35,16 @@ set_timing_derate -late -net_delay 1.05
 report_checks -path_delay min_max -group_path_count 4
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+# the MC pin's own window: its arrival on the path to the flip-flop and that path's slack, read by
+# flow/figures.py as the setup and hold that the register needs at the pin against OUT rising
+foreach kind {max min} {
+    set ends [find_timing_paths -from [get_ports MC] -path_delay \$kind]
+    if {[llength \$ends] != 1} { error "MC: [llength \$ends] \$kind paths" }
+    set end [lindex \$ends 0]
+    set pin [lindex [get_property \$end points] 0]
+    puts [format "mc_pin %s arrival %.4f slack %.4f period %.4f" \$kind [get_property \$pin arrival] \
+        [get_property \$end slack] [get_property [get_clocks out] period]]
+}
 TCL
 
 for corner in ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95; do

@@ -2,23 +2,38 @@
 """Husdiv additive jitter and phase-noise floor: an estimate from .noise and a short transient.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so each stage on
-OUT's path is linearised at its crossing: its output noise, integrated over the band, moves the
-crossing by that noise over the slope the edge has there.
+OUT's path is linearised at its crossing (.noise there, with its real load), and its noise moves the
+crossing by that noise over the slope of the edge it times.
 
-    v_n,i^2   = integral from F_MIN to F_MAX of e_n,i(f)^2 df          (.noise at the crossing)
-    s_i       = s_out,i                       (a linear stage: buffer, MCML latch)
-              = max(s_out,i, A_0,i * s_in,i)  (a limiting stage: its gain at the crossing A_0 is
-                                               larger than its edge's s_out/s_in, so its noise is
-                                               taken to its input and over the input's slope)
-    sigma_i   = v_n,i / s_i
-    sigma_t   = sqrt(sum of sigma_i^2)        (the stages' noises are independent)
-    L         = 4 pi^2 f_out sigma_t^2        (white floor of edges with rms jitter sigma_t)
+A linear stage (the input buffer, div45's MCML latch): its output noise over the whole band, over its
+output's slope,
+
+    v_n,i^2   = integral from F_MIN to F_MAX of e_out,i(f)^2 df
+    sigma_i   = v_n,i / s_out,i
+
+A limiting stage (the level shifter, the retime flip-flop, the output driver): its output noise
+referred to its input frequency by frequency, through its gain A_i(f) from its input to its output
+at the crossing (onoise over inoise), over the band its input edge has, over its input's slope,
+
+    t_r,i     = the 10-90% time of its input edge in the chain (between the levels before and
+                after that edge)
+    f_bw,i    = 0.35 / t_r,i                   (a one-pole edge's bandwidth)
+    v_in,i^2  = integral from F_MIN to f_bw,i of (e_out,i(f) / |A_i(f)|)^2 df
+    sigma_i   = c * v_in,i / s_in,i
+
+c, the calibration ratio, is measured once on transistors (benches/noise/calibrate.py: a seeded
+source at the level shifter's input in the chain's transient, OUT's spread over the rule's
+prediction for that source; the noise bench takes the upper end of that ratio's 95% interval);
+c = 1 is the rule uncalibrated. Then
+
+    sigma_t   = sqrt(sum of sigma_i^2)         (the stages' noises are independent)
+    L         = 4 pi^2 f_out sigma_t^2         (white floor of edges with rms jitter sigma_t)
 
 The band starts at F_MIN = 1 MHz: slower noise moves OUT's edges together over many periods and is
-close-in phase noise, not the floor. Noise from 1 MHz up to f_out/2 is counted as if it were white,
-which overstates the floor.
+close-in phase noise, not the floor. Noise from 1 MHz up to f_out/2 is counted as if it were white.
 """
 
+import bisect
 import math
 from pathlib import Path
 
@@ -57,20 +72,38 @@ def integrated_noise(freq, density, f_min=F_MIN_HZ, f_max=F_MAX_HZ):
     return math.sqrt(total)
 
 
-def edge_slope(slope_out, gain0=0.0, slope_in=0.0):
-    """The slope the stage's noise is divided by: its output's, or its gain times its input's."""
-    if not (slope_out > 0 and math.isfinite(slope_out)):
-        raise ValueError("the output slope must be positive and finite")
-    if gain0 < 0 or slope_in < 0:
-        raise ValueError("gain and input slope are magnitudes")
-    return max(slope_out, gain0 * slope_in)
+def edge_bandwidth(t_rise):
+    """f_bw = 0.35 / t_r: the bandwidth of a one-pole edge with 10-90% time t_r, Hz."""
+    if not (t_rise > 0 and math.isfinite(t_rise)):
+        raise ValueError("a 10-90% time must be positive and finite")
+    return 0.35 / t_rise
 
 
-def sigma_t(v_n, slope_out, gain0=0.0, slope_in=0.0):
-    """sigma_i = v_n / s: seconds for volts over volts per second."""
+def input_noise(freq, density, gain, f_max, f_min=F_MIN_HZ):
+    """v_in = sqrt(integral from f_min to f_max of (e_out(f) / |A(f)|)^2 df): a limiting stage's
+    output noise referred to its input point by point, then integrated as integrated_noise does."""
+    if gain is None or len(gain) != len(freq):
+        raise ValueError("referring noise to the input needs the gain at every frequency")
+    if any(not (g > 0 and math.isfinite(g)) for g in gain):
+        raise ValueError("gains are positive magnitudes")
+    return integrated_noise(freq, [e / g for e, g in zip(density, gain)], f_min, f_max)
+
+
+def sigma_t(v_n, slope):
+    """sigma_i = v_n / s: seconds for volts over volts per second (a linear stage: its output noise
+    over its output slope; a limiting stage: its input-referred noise over its input slope)."""
     if v_n < 0 or not math.isfinite(v_n):
         raise ValueError("noise must be a finite magnitude")
-    return v_n / edge_slope(slope_out, gain0, slope_in)
+    if not (slope > 0 and math.isfinite(slope)):
+        raise ValueError("the slope must be positive and finite")
+    return v_n / slope
+
+
+def sigma_limiting(freq, density, gain, t_rise_in, slope_in, ratio=1.0):
+    """A limiting stage: sigma_i = c * v_in(F_MIN to 0.35 / t_r,in) / s_in."""
+    if not (ratio > 0 and math.isfinite(ratio)):
+        raise ValueError("the calibration ratio must be positive")
+    return ratio * sigma_t(input_noise(freq, density, gain, edge_bandwidth(t_rise_in)), slope_in)
 
 
 def total_sigma(stage_sigmas):
@@ -157,18 +190,52 @@ def read_waveform(path, columns):
 
 def last_crossing(time, value, level, edge, before):
     """(time, slope) of the last crossing of level, rising (edge > 0) or falling (edge < 0), at or
-    before `before`; the slope is taken between the two points around it, in V/s."""
+    before `before` (a crossing at `before` itself counts: the segment that holds it is searched
+    too); the slope is taken between the two points around it, in V/s."""
     if edge not in (1, -1):
         raise ValueError("edge is +1 (rising) or -1 (falling)")
-    for k in range(len(time) - 2, -1, -1):
-        if time[k + 1] > before:
-            continue
+    for k in range(min(len(time) - 2, bisect.bisect_right(time, before) - 1), -1, -1):
         v0, v1 = value[k] - level, value[k + 1] - level
         if (edge > 0 and v0 < 0 <= v1) or (edge < 0 and v0 > 0 >= v1):
             t0, t1 = time[k], time[k + 1]
             slope = (value[k + 1] - value[k]) / (t1 - t0)
-            return t0 + (level - value[k]) / slope, slope
+            t = t0 + (level - value[k]) / slope
+            if t <= before + 1e-6 * (t1 - t0):
+                return t, slope
     raise ValueError(f"no {'rising' if edge > 0 else 'falling'} crossing of {level} before {before:.4g} s")
+
+
+def first_crossing(time, value, level, edge, after):
+    """Time of the first crossing of level in the given direction at or after `after`."""
+    if edge not in (1, -1):
+        raise ValueError("edge is +1 (rising) or -1 (falling)")
+    for k in range(max(0, bisect.bisect_left(time, after) - 1), len(time) - 1):
+        v0, v1 = value[k] - level, value[k + 1] - level
+        if (edge > 0 and v0 < 0 <= v1) or (edge < 0 and v0 > 0 >= v1):
+            t = time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+            if t >= after:
+                return t
+    raise ValueError(f"no {'rising' if edge > 0 else 'falling'} crossing of {level} after {after:.4g} s")
+
+
+def edge_10_90(time, value, t_mid, level, edge):
+    """The 10-90% time of the edge that crosses level at t_mid (rising, edge > 0, or falling).
+    Its levels are the extremes of the waveform between it and the crossings of the opposite
+    direction before and after it (the edges on either side); both must be in the waveform."""
+    t_before, _ = last_crossing(time, value, level, -edge, t_mid)
+    t_after = first_crossing(time, value, level, -edge, t_mid)
+    k0, k1 = bisect.bisect_left(time, t_before), bisect.bisect_right(time, t_mid)
+    k2 = bisect.bisect_right(time, t_after)
+    before, after = value[k0:k1], value[k1 - 1:k2]
+    start, end = (min(before), max(after)) if edge > 0 else (max(before), min(after))
+    if (end - start) * edge <= 0:
+        raise ValueError(f"the edge at {t_mid:.4g} s does not move from one level to the other")
+    v10, v90 = start + 0.1 * (end - start), start + 0.9 * (end - start)
+    t10, _ = last_crossing(time, value, v10, edge, t_mid)
+    t90 = first_crossing(time, value, v90, edge, t_mid)
+    if not t_before <= t10 <= t_mid <= t90 <= t_after:
+        raise ValueError(f"the edge at {t_mid:.4g} s leaves its levels' window")
+    return t90 - t10
 
 
 def crossings(time, value, level, edge, after):

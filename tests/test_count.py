@@ -417,6 +417,32 @@ def test_truncated_line_fails(tmp_path, monkeypatch):
     assert count.main(["divide", "--settle-ns", "10", "--launch", "rising"]) == 1
 
 
+def test_equal_printed_times_are_dropped(tmp_path):
+    # ngspice's steps under 1e-17 s print as equal times at 9 digits: the first row of each run is kept
+    wave = synthetic(LABELS)
+    write(tmp_path / "divide.dat", wave)
+    lines = (tmp_path / "divide.dat").read_text().splitlines()
+    repeat = lines[501].split()
+    repeat[3] = "0.777"
+    lines[502:502] = [" ".join(repeat)] * 3
+    (tmp_path / "divide.dat").write_text("\n".join(lines) + "\n")
+    read = count.read_waveforms(tmp_path / "divide.dat")
+    assert len(read["time"]) == len(wave["time"])
+    assert read["time"][500] == pytest.approx(wave["time"][500], abs=1e-18)
+    assert read["out"][500] == pytest.approx(wave["out"][500])
+    assert np.all(np.diff(read["time"]) > 0)
+    assert figures(count.divide_figures(read, SETTLE, "rising"))["n33"] == [33] * 4
+
+
+def test_decreasing_time_fails(tmp_path):
+    wave = synthetic(LABELS)
+    wave["time"] = wave["time"].copy()
+    wave["time"][500] = wave["time"][498]
+    write(tmp_path / "divide.dat", wave)
+    with pytest.raises(count.BenchError, match="time decreases"):
+        count.read_waveforms(tmp_path / "divide.dat")
+
+
 def test_not_a_number_fails(tmp_path):
     wave = synthetic(LABELS)
     wave["out"][500] = np.nan
@@ -446,6 +472,15 @@ def test_a_divider_that_counts_wrong_prints_its_counts():
     got = figures(count.divide_figures(wave, SETTLE, "rising"))
     assert got["n32"] and set(got["n32"]) == {40}
     assert min(got["n33"]) >= 41
+
+
+def test_wrong_counts_with_one_modulus_absent_are_printed():
+    # every period wrong and none with MC high: the wrong counts are printed, nothing for n33
+    wave = synthetic([0, 0, 0, 0, 0, 0])
+    wave["vin"] = 0.2 * np.sin(2 * np.pi * 1.25 * FIN * wave["time"])
+    got = figures(count.divide_figures(wave, SETTLE, "rising"))
+    assert got["n32"] and set(got["n32"]) == {40}
+    assert "n33" not in got
 
 
 def test_too_few_periods_of_a_modulus_fail():

@@ -18,7 +18,9 @@ def run(tmp_path):
 
 
 def set_slacks(folder, corner, setup, hold):
-    (folder / f"sta-{corner}.log").write_text(f"worst slack max {setup}\nworst slack min {hold}\n")
+    path = folder / f"sta-{corner}.log"
+    kept = [line for line in path.read_text().splitlines() if line.startswith("mc_pin")]
+    path.write_text("\n".join([f"worst slack max {setup}", f"worst slack min {hold}"] + kept) + "\n")
 
 
 def test_known_run():
@@ -95,3 +97,65 @@ def test_command_line(run, capsys):
     (run / "sta-ss_100C_1v60.log").unlink()
     assert figures.main(["figures.py", str(run)]) == 1
     assert "_ns =" not in capsys.readouterr().out
+
+
+def set_mc_pin(folder, corner, setup_slack, hold_slack, arrival_max=2.0, arrival_min=0.1, period=11.4286):
+    path = folder / f"sta-{corner}.log"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("mc_pin")]
+    kept += [f"mc_pin max arrival {arrival_max} slack {setup_slack} period {period}",
+             f"mc_pin min arrival {arrival_min} slack {hold_slack} period {period}"]
+    path.write_text("\n".join(kept) + "\n")
+
+
+def test_mc_window_known_run():
+    result = figures.figures(CASES / "run")
+    # ss_n40C_1v60: 11.4286 - (2.0 + 8.5615); ff_n40C_1v95: 0.1 - 0.1415
+    assert result["mc_windows"]["ss_n40C_1v60"] == pytest.approx((0.8671, -0.3214))
+    assert result["mc_setup"] == (pytest.approx(0.8671), "ss_n40C_1v60")
+    assert result["mc_hold"] == (pytest.approx(-0.0415), "ff_n40C_1v95")
+
+
+def test_mc_window_period_and_signs(run):
+    # a slack twice as large, a period twice as long: setup 20 - (2 + 16) = 2, hold 0.5 - 0.2 = 0.3
+    set_mc_pin(run, "ss_n40C_1v60", 16.0, 0.2, arrival_min=0.5, period=20.0)
+    setup, hold = figures.figures(run)["mc_windows"]["ss_n40C_1v60"]
+    assert setup == pytest.approx(2.0) and hold == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("first, last", [((1.2, 0.3), (0.4, 0.9)), ((0.4, 0.9), (1.2, 0.3))])
+def test_mc_window_worst_in_either_order(run, first, last):
+    # the required setup and hold: setup = 11.4286 - 2 - slack, hold = 0.1 - slack
+    for corner, (setup, hold) in (("ss_100C_1v60", first), ("ff_n40C_1v95", last)):
+        set_mc_pin(run, corner, 11.4286 - 2.0 - setup, 0.1 - hold)
+    set_mc_pin(run, "ss_n40C_1v60", 11.4286 - 2.0 - 0.1, 0.1 + 0.5)
+    result = figures.figures(run)
+    assert result["mc_setup"][0] == pytest.approx(1.2)
+    assert result["mc_hold"][0] == pytest.approx(0.9)
+    assert result["mc_setup"][1] == ("ss_100C_1v60" if first[0] == 1.2 else "ff_n40C_1v95")
+    assert result["mc_hold"][1] == ("ff_n40C_1v95" if last[1] == 0.9 else "ss_100C_1v60")
+
+
+@pytest.mark.parametrize("lines", [
+    ["mc_pin max arrival 2.0 slack 8.5 period 11.4"],
+    ["mc_pin min arrival 0.1 slack 0.4 period 11.4"],
+    ["mc_pin max arrival 2.0 slack abc period 11.4", "mc_pin min arrival 0.1 slack 0.4 period 11.4"],
+    ["mc_pin max arrival 2.0 slack INF period 11.4", "mc_pin min arrival 0.1 slack 0.4 period 11.4"],
+    ["mc_pin max arrival 2.0 slack 8.5 period 0", "mc_pin min arrival 0.1 slack 0.4 period 11.4"],
+    ["mc_pin max arrival 2.0 slack 8.5 period 11.4", "mc_pin min arrival 0.1 slack 0.4 period 11.4",
+     "mc_pin min arrival 0.1 slack 0.3 period 11.4"],
+    ["mc_pin typ arrival 2.0 slack 8.5 period 11.4", "mc_pin max arrival 2.0 slack 8.5 period 11.4",
+     "mc_pin min arrival 0.1 slack 0.4 period 11.4"],
+])
+def test_garbled_mc_pin_fails(run, lines):
+    path = run / "sta-ss_100C_1v60.log"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("mc_pin")]
+    path.write_text("\n".join(kept + lines) + "\n")
+    with pytest.raises(figures.FlowError):
+        figures.figures(run)
+
+
+def test_main_prints_the_mc_window(capsys):
+    assert figures.main(["figures.py", str(CASES / "run")]) == 0
+    out = capsys.readouterr().out
+    assert "MC stable from 0.87 ns before to -0.04 ns after OUT rises" in out
+    assert "setup at ss_n40C_1v60, hold at ff_n40C_1v95" in out

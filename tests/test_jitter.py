@@ -58,16 +58,53 @@ def test_a_factor_two_in_a_slope_is_caught():
         assert jitter.sigma_t(v_n, wrong * math.pi * 1e9) * 1e15 != pytest.approx(20.45, rel=0.02)
 
 
-def test_limiting_stage_takes_its_input_slope_times_gain():
-    # gain 80 on a 4 V/ns input beats a 16 V/ns output: 320 V/ns
-    assert jitter.edge_slope(16e9, 80, 4e9) == pytest.approx(320e9)
-    # a linear stage (gain below the edge's) keeps its output slope
-    assert jitter.edge_slope(16e9, 2, 4e9) == pytest.approx(16e9)
-    assert jitter.sigma_t(32e-3, 16e9, 80, 4e9) * 1e15 == pytest.approx(100.0)
+def rc_limiter(a0, e_in=10e-9, pole=100e6):
+    """A one-pole limiting stage on the 1 MHz to 100 GHz grid of the .noise decks: gain
+    A0 / sqrt(1 + (f / pole)^2), white input-referred density e_in."""
+    freq = [10 ** (5 + k / 20) for k in range(121)]
+    gain = [a0 / math.sqrt(1 + (f / pole) ** 2) for f in freq]
+    return freq, [e_in * g for g in gain], gain
+
+
+def test_limiting_stage_refers_its_noise_to_the_input_up_to_the_edge_bandwidth():
+    freq, density, gain = rc_limiter(80)
+    # input edge 350 ps: f_bw 1 GHz; 10 nV/sqrt(Hz) over 1 MHz to 1 GHz: 316.1 uV; over 4 V/ns: 79.03 fs
+    assert jitter.edge_bandwidth(350e-12) == pytest.approx(1e9)
+    assert jitter.input_noise(freq, density, gain, 1e9) == pytest.approx(10e-9 * math.sqrt(1e9 - 1e6), rel=1e-9)
+    sigma = jitter.sigma_limiting(freq, density, gain, 350e-12, 4e9)
+    assert sigma * 1e15 == pytest.approx(79.03, rel=1e-3)
+    # the old rule (output noise over gain at 1 MHz times input slope) would give far less: the gain
+    # falls above its pole, so the noise near the edge's band is referred through a smaller gain
+    old = jitter.integrated_noise(freq, density) / (jitter.gain_at(freq, gain, 1e6) * 4e9)
+    assert old < sigma / 2
+
+
+def test_a_factor_two_in_a_gain_a_slope_or_a_rise_time_moves_the_rule_as_expected():
+    freq, density, gain = rc_limiter(80)
+    base = jitter.sigma_limiting(freq, density, gain, 350e-12, 4e9)
+    # the same output noise through twice the gain: half the input-referred noise
+    assert jitter.sigma_limiting(freq, density, [2 * g for g in gain], 350e-12, 4e9) == pytest.approx(base / 2)
+    # twice the input slope: half
+    assert jitter.sigma_limiting(freq, density, gain, 350e-12, 8e9) == pytest.approx(base / 2)
+    # half the rise time: twice the band of white noise, sqrt(2) (less the 1 MHz start)
+    assert jitter.sigma_limiting(freq, density, gain, 175e-12, 4e9) == pytest.approx(
+        base * math.sqrt((2e9 - 1e6) / (1e9 - 1e6)), rel=1e-6)
+    # the calibration ratio multiplies
+    assert jitter.sigma_limiting(freq, density, gain, 350e-12, 4e9, 2.0) == pytest.approx(2 * base)
+    for bad in ((freq, density, gain, 0.0, 4e9), (freq, density, gain, 350e-12, 0.0),
+                (freq, density, gain, 350e-12, 4e9, 0.0), (freq, density, None, 350e-12, 4e9),
+                (freq, density, [0.0] * len(freq), 350e-12, 4e9)):
+        with pytest.raises(ValueError):
+            jitter.sigma_limiting(*bad)
+
+
+def test_linear_stage_divides_by_its_output_slope():
+    assert jitter.sigma_t(32e-3, 16e9) * 1e15 == pytest.approx(2000.0)
+    assert jitter.sigma_t(32e-3, 32e9) * 1e15 == pytest.approx(1000.0)
     with pytest.raises(ValueError):
-        jitter.edge_slope(0.0)
+        jitter.sigma_t(1e-3, 0.0)
     with pytest.raises(ValueError):
-        jitter.edge_slope(1e9, -3, 1e9)
+        jitter.sigma_t(-1e-3, 1e9)
 
 
 def test_floor_known_answer_agrees_with_the_budget():

@@ -90,6 +90,19 @@ def test_run_verdicts():
     assert judge("miscounts33") is False
 
 
+def test_a_wrong_count_is_a_miscount_with_one_modulus_printed():
+    assert li.verdict_of({"n32": [32, 88]}) is False
+    assert li.verdict_of({"n33": [33, 34]}) is False
+    with pytest.raises(li.RunFailed, match="n33 not printed"):
+        li.verdict_of({"n32": [32, 32]})
+    assert li.verdict_of({"n32": [32], "n33": [33]}) is True
+
+
+def test_a_still_out_is_a_miscount():
+    assert judge("silent") is False
+    assert judge("fewer") is False
+
+
 def test_a_run_without_counts_fails():
     with pytest.raises(li.RunFailed, match="post of bench"):
         judge("failed")

@@ -62,8 +62,9 @@ echo "ac_gain_db = $&ac_gain_db"
 echo "f3db_ghz = $&f3db_ghz"
 echo "rin_ohm = $&rin_ohm"
 * the model's stages at b, each a ratio of differential magnitudes: termination (pins against the
-* matched load's 0.5), input coupling (pins to the pair's gates, xschem nets net2/net3), the pair
-* (gates to drains, nets net6/net7) at 0.5 to 4 GHz, output coupling (drains to CK, div45's load)
+* matched load's 0.5), input coupling (pins to the pair's gates GP/GN), the pair (gates to drains
+* DP/DN) at 0.5 to 4 GHz, output coupling (drains to CK, div45's load); the ratios at 2.0 and
+* 3.0 GHz. The model's own figure is at 2.5 GHz: no frequency here lies within 0.1 GHz of it
 let vpins = v(inpb) - v(innb)
 let vgate = v(xbb.gp) - v(xbb.gn)
 let vdrain = v(xbb.dp) - v(xbb.dn)
@@ -72,13 +73,16 @@ let kterm = mag(vpins)/0.5
 let kin = mag(vgate)/mag(vpins)
 let apair = mag(vdrain)/mag(vgate)
 let kout = mag(vck)/mag(vdrain)
-meas ac k_term find kterm at=2.5e9
-meas ac k_in find kin at=2.5e9
-meas ac k_out find kout at=2.5e9
-echo "k_term = $&k_term"
-echo "k_in = $&k_in"
-echo "k_out = $&k_out"
-foreach fa 0.5e9 1.0e9 1.5e9 2.0e9 2.5e9 3.0e9 3.5e9 4.0e9
+foreach fk 2.0e9 3.0e9
+ let tag = floor($fk/1e6 + 0.5)
+ meas ac kt find kterm at=$fk
+ meas ac ki find kin at=$fk
+ meas ac ko find kout at=$fk
+ echo "k_term_f$&tag = $&kt"
+ echo "k_in_f$&tag = $&ki"
+ echo "k_out_f$&tag = $&ko"
+end
+foreach fa 0.5e9 1.0e9 1.5e9 2.0e9 2.3e9 2.7e9 3.0e9 3.5e9 4.0e9
  meas ac ab find apair at=$fa
  let tag = floor($fa/1e6 + 0.5)
  echo "buf_gain_vv_f$&tag = $&ab"
