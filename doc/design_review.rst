@@ -189,21 +189,53 @@ ss_cold, ff_cold and ss_cold_rclow).
    * - DR-18
      - ``model_agreement`` compares the transistors with a re-expression of their own bisection at
        2.5 GHz (the model's fits take the 2.5 GHz point).
-     - Not yet built: the next step (the model's repairs).
-     - none yet
-     - Open.
+     - Each parameter from its own block and no fit point within 0.1 GHz of 2.5 GHz: the buffer's
+       pair gain and ratios (``inbuf_gain`` at 0.5 to 4 GHz without 2.5, ratios at 2.0 and
+       3.0 GHz); div45's least clock swing from div45 alone behind the buffer's own output devices
+       (``div45_ckmin`` rewritten), with its Q2 swing against CK; the level shifter's least Q2
+       swing for rail-to-rail outputs from its own bench (``lshift_q2min``), mapped through that
+       sweep. ``sensmodel`` predicts and bisects the transistors as before.
+     - ``tests/test_model.py``: a factor of 2 in the pair's gain halves the prediction, a halved
+       input coupling doubles it, div45's slope doubled moves it as 105 to 55, the level shifter's
+       need 5% up moves the floor along the sweeps to its known points and doubled beyond them
+       fails; a fit point at 2.5, 2.45 or 2.59 GHz in any of the three benches fails; missing or
+       garbled sweeps fail. ``model_agreement`` at every corner (``signoff run``).
+     - Held-out prediction against the transistors at 2.5 GHz (``signoff sim ... sensmodel``,
+       this tree, div45 extracted): tt 11.7 against 15 mVppd (agree 0.33), ss_hot 56.5 against 55
+       (0.15), ss_cold 22.8 against 25 (0.22), ff_cold 12.0 against 15 (0.30), ss_cold_rclow 103.5
+       against 95 (0.59, the level shifter's floor): met at every corner; the earlier in-sample
+       model gave 0.18 to 0.34. Table in ``doc/design-notes.md``.
    * - DR-19
      - The phase-noise rule divides a limiting stage's noise by its gain at 1 MHz, the most
        optimistic of the defensible rules.
-     - Not yet built: the next step.
-     - none yet
-     - Open.
+     - A limiting stage's noise referred to its input frequency by frequency, up to 0.35 over its
+       input edge's 10-90% time, over its input slope (``model/jitter.py``); the rule calibrated
+       once on transistors (a seeded PWL source with the level shifter's own input-referred noise
+       at its input in the chain's transient, OUT's spread against a noiseless run); the bench
+       applies the upper end of the ratio's 95% interval to the limiting stages and prints the
+       rule alone beside it.
+     - ``make noise-calibrate`` (tt, 48 OUT rises, record ``benches/noise/calibration.toml``);
+       ``signoff sim signoff/husdiv.toml noise`` at the five corners; ``tests/test_jitter.py`` (a
+       factor of 2 in a gain, a slope or a rise time).
+     - Measured over predicted 2.09 (95% 1.74 to 2.61; 2.04 over 379 LCKN rises): the rule alone
+       understates, and no "overstates" is left in the documents. Calibrated estimate -152.7 (tt),
+       -149.2 (ss_hot), -148.0 dBc/Hz at ss_cold_rclow, the worst corner (703 fs, just over the
+       0.7 ps allocation), against -145 (this tree, div45 extracted): met, an estimate.
    * - DR-20
      - The edge-shift model gives half the ripple bench's figure (25.6 against 57.4 ps at
        ss_cold_rclow).
-     - Not yet built: the next step.
-     - none yet
-     - Open.
+     - The ripple bench's figure attributed on two rails (``benches/ripple_split.sp``); the CMOS
+       stages' bench steps the rail as div45_step does, with Q2 riding on it and OUT read at the
+       centre's half rail (the fixed-threshold term), beside the front end's answer through steady
+       CMOS stages (``benches/blocks/cmos_step.sp``); the model adds the two worst phases where they
+       move OUT the same way.
+     - ``make edge-shift`` (its steps one by one, this tree): cmos_step, div45_step, ripple and
+       ripple_split at tt and ss_cold_rclow; ``tests/test_edge_shift.py``.
+     - Model 18.3 against the bench's 17.9 ps at tt (1.02), 54.9 against 55.1 at ss_cold_rclow
+       (1.00): within 20% at both. Attribution at ss_cold_rclow: front end rippled alone 12.7 ps,
+       CMOS stages alone 41.7, whole 55.1 (tt: 5.7, 14.6, 17.9). The model's two parts come from one
+       deck: a superposition of measured answers, not a held-out prediction (README); at 2.6 GHz
+       only.
    * - DR-21
      - The buffer loads' supply is not a current source: MS at Vsd 0.13 V against Vdsat 0.23 V at
        ss_cold_rclow, R13 carrying half, VDD to VDDI a 36.5 MHz pole, not the notes' 10 ns filter.
@@ -241,15 +273,36 @@ ss_cold, ff_cold and ss_cold_rclow).
        assembly step.
    * - DR-24
      - The datasheet claims what no run shows (input range, least input, worst current, MC hold).
-     - Not yet built: the next step.
-     - none yet
-     - Open.
+     - ``make input-range`` runs the divide bench at the five corners, 150, 400 and 800 mVppd,
+       2.0, 2.3 and 2.6 GHz, MC from the register clocked by OUT, its counts and currents kept in
+       ``doc/input-range.md`` (``benches/input_range.py``); ``make sensitivity-min`` run again on
+       this circuit; ``flow/flow.sh`` and ``flow/figures.py`` give the MC pin's setup and hold
+       from the flow's timing; every cell of ``doc/datasheet.md`` names its run.
+     - ``make input-range`` (45 runs, 716 s), ``make sensitivity-min`` (the five corners and the
+       crossings at 2.0, 2.5 and 2.6 GHz, 57 min on three cores, no FAILED cell), ``make flow``; ``tests/test_input_range.py``,
+       ``tests/test_least_input.py``, ``tests/test_flow_figures.py``.
+     - Every period right in all 45 runs (225 with MC low, 135 with MC high); worst supply
+       current 4.57 mA (ff_cold, 800 mVppd, 2.0 GHz); least input worst 105 mVppd (ss_cold_rclow,
+       2.6 GHz), 70 at the specification's four corners (ss_hot, 2.6 GHz); MC stable from
+       0.87 ns before to -0.04 ns after OUT rises; the power-down and every other datasheet
+       figure named to its run (this tree, div45 extracted).
    * - DR-25
      - Measurement code behind published figures has no tests (the noise chain, ``sensmodel``,
        the edge-shift model).
-     - Not yet built: the next step.
-     - none yet
-     - Open.
+     - Known-answer tests from small hand-made waveforms, spectra and logs, both orders where a
+       worst is picked, garbled and missing inputs that fail.
+     - ``tests/test_noise_run.py`` (the edge chain on synthetic ramps with known crossings, slopes
+       and 10-90% times, LCKN or RB reversed and Q2 out of order failing; a two-pole spectrum's gain,
+       80 at 1 MHz and 7.805 at 1 GHz; the worst of two edges in both orders; garbled chain tables
+       and calibration records), ``tests/test_jitter.py``; ``tests/test_model.py`` for
+       ``sensmodel.divides()`` (a hand-made run in the divide deck's columns that counts right, one
+       with 33 under MC low, one with 32 under MC high, OUT still, OUT stopping, a run stopped on a
+       right count, a garbled and a missing file) and for the kit cells taken from the decks' text;
+       ``tests/test_edge_shift.py`` (the sum and the opposed case in both orders, a factor of 2 in
+       each part, the worst phase in three orders, garbled, missing, unpaired and lost-pairing
+       inputs).
+     - All pass (``make unit``). The noise chain's tests found that the bench followed the OUT rise
+       before the one it was given (``doc/design-notes.md``), mended.
    * - DR-26
      - div45's pairs carry 2.7 to 4.7 fF between their halves and long holding tails;
        div45_ck_min_2g6 on its limit at ss_hot.
@@ -268,9 +321,17 @@ ss_cold, ff_cold and ss_cold_rclow).
    * - DR-28
      - The ripple bench cannot be read at 2.0 GHz (ngspice's steps under 1e-17 s print as equal
        times).
-     - Not yet built: the next step.
-     - none yet
-     - Open.
+     - ``read_waveforms`` drops a row whose time equals the one before and still fails on a time
+       that decreases; the ripple bench's ideal sources reach their kit drivers' gates through
+       1 kohm, since with the reader mended the transient itself aborted at ss_cold and ff_cold
+       (timestep too small at the RSTN source at the rail's falling edge).
+     - ``tests/test_count.py`` (``test_equal_printed_times_are_dropped``,
+       ``test_decreasing_time_fails``); ``ripple`` at 2.0 GHz at the five corners and at sf_tt and
+       ff_hot_low (``signoff sim``, this tree).
+     - Read at every corner, every count 33: worst 66.9 ps at ss_cold_rclow (16% under 80 ps, a
+       finding: under the 20% aim, beyond the row's 2.6 GHz), 42.3 at ss_cold, 31.4 at sf_tt, 28.8
+       at ss_hot, 19.7 at ff_hot_low, 17.7 at tt, 13.0 at ff_cold (table in
+       ``doc/design-notes.md``).
    * - PD
      - A synthesizer's prescaler must be off whenever the radio is: a power-down pin, its current,
        its wake time, OUT still and the counters' state kept.

@@ -100,13 +100,25 @@ The phase-noise floor is an estimate: ngspice has no periodic noise analysis. Th
 follows each OUT rise back through the retime flip-flop's RB, the level shifter's LCKN, Q2 and CK,
 and linearises each stage there in its own .noise deck with its real load (input buffer with its
 termination and bias, div45's Q2 slave, level shifter, retime flip-flop, output driver).
-`model/jitter.py` divides each stage's output noise, 1 MHz to 100 GHz, by its slope (a limiting
-stage's by its gain times its input's slope), sums the stages in power and gives L = 4 pi^2 f_out
-sigma_t^2. At tt sigma_t is 255 fs (div45 213, buffer 101, level shifter 95, retime 26, driver
-13 fs), -156.8 dBc/Hz; at ss_hot 374 fs (div45 338), -153.5 dBc/Hz, against the 0.7 ps allocation
-and the -145 dBc/Hz row (`signoff sim signoff/husdiv.toml noise --corner tt` and `--corner ss_hot`,
-extracted core, 2 and 2.1 minutes a corner on one core). The bench also prints that the kit's
-res_high_po makes its 4kTR noise in .noise (termination and latch load, ratio 1.000).
+`model/jitter.py` divides a linear stage's output noise, 1 MHz to 100 GHz, by its output slope (the
+buffer, div45). A limiting stage's output noise (level shifter, retime flip-flop, driver) is
+referred to its input frequency by frequency, through its gain at the crossing, integrated from
+1 MHz up to 0.35 over its input edge's 10-90% time in the chain, and divided by the input's slope.
+The stages add in power, and L = 4 pi^2 f_out sigma_t^2. The rule was calibrated once on
+transistors (`make noise-calibrate`, tt, record `benches/noise/calibration.toml`): a seeded white
+source with the level shifter's own input-referred noise (15.4 nV/sqrt(Hz), a PWL of normal samples
+every 10 ps from a fixed seed) in series with Q2 at the level shifter's input, in the chain's
+transient, moved 48 OUT rises by 257 fs rms against a noiseless run, where the rule predicts 123 fs:
+measured over predicted 2.09, 95% 1.74 to 2.61 (2.04 over the 379 LCKN rises). The rule alone
+understates, so the bench multiplies the limiting stages' sigma by 2.61, the interval's upper end,
+at every corner (measured on the level shifter at tt, carried over to the retime flip-flop, the
+driver and the other corners), and prints the rule alone beside it. At tt sigma_t is 409 fs (level
+shifter 324, div45 212, buffer 101, retime 65, driver 59 fs), -152.7 dBc/Hz; at ss_hot 609 fs,
+-149.2 dBc/Hz; the worst corner is ss_cold_rclow, 703 fs (level shifter 656), -148.0 dBc/Hz, just
+over the 0.7 ps allocation, against the -145 dBc/Hz row (the rule alone: -156.4 at tt, -152.9 at
+ss_hot, -154.4 at ss_cold_rclow; `signoff sim signoff/husdiv.toml noise` at the five corners, this
+tree, extracted core). The bench also prints that the kit's res_high_po makes its 4kTR noise in
+.noise (termination and latch load, ratio 1.000).
 
 The specification's crossings are run by `make crossings` into `doc/crossings.md`, and the least
 input that divides by `make sensitivity-min` into `doc/sensitivity-min.md`. Every part of the
@@ -120,32 +132,48 @@ its supply-current and ripple curves.
 `model/husdiv.py` holds the model as its equations, every parameter fitted from block benches at
 the corner:
 
-- least input: ain_min(f) = ck_min(f) / gain(f), with gain(f) = k_term k_in a0 / sqrt(1 + (f/f_pole)^2) k_out
-  (termination, input coupling, the pair with its real load, output coupling: `inbuf_gain`), and
-  div45's least CK swing a V around f_lock = 4 x its self-oscillation, ck_min = ck_notch + slope x
-  |f - f_lock| with a slope each side (`div45_ckmin`: div45 clocked from the bias block and the
-  buffer, Q2 on the level shifter, a bisection at each frequency), and not below the least swing
-  at which the level shifter's outputs also reach the rails (the same bench at 2.0, 2.5 and
-  3.0 GHz), which sets the least input at ss_cold_rclow;
-- OUT's edge shift under the ripple: the pins-to-Q2 path's answer to the rail's 50 mV step
-  (`div45_step`) plus the level shifter's, the retime flop's and the driver's delay slopes against
-  vdd (`div8_delay`) times 50 mV;
+- least input: ain_min(f) = ck_need(f) / gain(f), with gain(f) = k_term k_in a0 / sqrt(1 + (f/f_pole)^2) k_out
+  (termination, input coupling, the pair with its real load, output coupling: `inbuf_gain`, the
+  pair's gain at 0.5 to 4 GHz, the ratios at 2.0 and 3.0 GHz), and ck_need = max(ck_min, ck_floor):
+  div45's least CK swing, a V around f_lock = 4 x its self-oscillation with a slope each side
+  (`div45_ckmin`: div45 alone, each CK side a sine behind the buffer's own output devices, Q2 on
+  the level shifter, a bisection at each frequency), and the level shifter's floor, the CK swing at
+  which div45's Q2 swing (the same bench's sweep at 2.0, 2.3, 2.7 and 3.0 GHz) reaches the least Q2
+  swing for rail-to-rail outputs (`lshift_q2min`, the level shifter alone), which sets the least
+  input at ss_cold_rclow. No fit point of any of the three benches lies within 0.1 GHz of 2.5 GHz,
+  the model's own figure (the model refuses one), so model_agreement judges a prediction;
+- OUT's edge shift under the ripple: the front end's answer to the rail's 50 mV step at OUT (bias,
+  buffer and div45 on the stepping rail, the CMOS stages steady and fed Q2 less its ride on the
+  rail: Q2's crossing, its levels and the level shifter's bias) plus the CMOS stages' own answer
+  (level shifter, div8, retime flop and driver on the stepping rail with Q2 riding on it, OUT read at
+  the centre's half rail as the ripple bench reads it), each the worst of twelve phases of the step
+  (`cmos_step`); the two add where they move OUT the same way. Both parts are transistor answers of
+  one deck, the front end measured through the real CMOS stages and the CMOS stages fed the real
+  Q2: a superposition of two measured answers, not a prediction from separately fitted blocks, and
+  nothing in it is held out;
 - the additive jitter has its place in `model/jitter.py`, apart.
 
-The command bench `sensmodel` (`benches/sensmodel.py`, the row model_agreement) runs those block
-benches at the corner, fits the model, predicts the least input at 2.5 GHz and bisects the
-transistors' own on a 5 mVppd grid with the divide deck's circuit (div45 extracted), from a bracket
-of the prediction +- max(15%, 10 mV) whose two ends it runs first; each run stops at its first wrong
-count. It prints vmin_model_mv, vmin_tr_mv and agree. Outside CI, `make sensitivity` draws the
-model's curve from 0.5 to 4 GHz at the five corners beside the block bench's divide-by-4 points and
-the transistors' least inputs of `doc/sensitivity-min.md` (`doc/sensitivity.csv`,
-`doc/sensitivity.png`), and `make edge-shift` writes the model's edge shift beside the ripple
-bench's worst phase (`doc/edge-shift.md`). `tests/faults/inbuf_load_length.patch` draws the buffer's
-loads ten times too long (the model's a0 collapses) and the typical 150 mVppd row catches it. The
-records `doc/sensitivity.csv`, `doc/sensitivity.png`, `doc/sensitivity-min.md` and
-`doc/edge-shift.md` were made on the circuit before the bias's repair and the power-down mode
-(commit 1251db5) and were not run again on this one; `model_agreement` above is from this
-circuit's run.
+The command bench `sensmodel` (`benches/sensmodel.py`, the row model_agreement) runs the three
+sensitivity benches at the corner, fits the model, predicts the least input at 2.5 GHz and bisects
+the transistors' own on a 5 mVppd grid with the divide deck's circuit (div45 extracted), from a
+bracket of the prediction +- max(15%, 10 mV) whose two ends it runs first; each run stops at its
+first wrong count. It prints vmin_model_mv, vmin_tr_mv and agree. The held-out prediction against
+the transistors at 2.5 GHz (`signoff sim signoff/husdiv.toml sensmodel` at the five corners, this
+tree, div45 extracted): 11.7 against 15 mVppd at tt (agree 0.33), 56.5 against 55 at ss_hot (0.15),
+22.8 against 25 at ss_cold (0.22), 12.0 against 15 at ff_cold (0.30), 103.5 against 95 at
+ss_cold_rclow (0.59, the level shifter's floor); the table with the earlier in-sample model's
+figures is in `doc/design-notes.md`.
+
+Outside CI, `make sensitivity` draws the model's curve from 0.5 to 4 GHz at the five corners
+beside its fit points and the transistors' least inputs of `doc/sensitivity-min.md`
+(`doc/sensitivity.csv`, `doc/sensitivity.png`), and `make edge-shift` writes the model's edge shift
+beside the ripple bench's worst phase and the bench with the front end or the CMOS stages rippled
+alone (`doc/edge-shift.md`): 18.3 ps against 17.9 at tt (1.02), 54.9 against 55.1 at ss_cold_rclow
+(1.00); with the front end rippled alone the bench moves OUT by 12.7 ps and with the CMOS stages
+alone by 41.7 (5.7 and 14.6 at tt). `tests/faults/inbuf_load_length.patch` draws the buffer's
+loads ten times too long (the model's a0 collapses) and the typical 150 mVppd row catches it.
+`make sensitivity`, `make sensitivity-min` and `make edge-shift` were run on this circuit (their
+steps one by one, this tree; the records name their commands).
 
 ## Running it
 
@@ -164,8 +192,13 @@ make test     # packages, the project's tests, then signoff run on every configu
 the error budget, `make budget-measure` refreshes its measured column from the block benches,
 `make sweep-fine` runs the fine frequency sweep into `doc/sweep-fine.csv`, `make crossings` runs the
 block benches, the divide, the ripple and the power-down bench at the specification's crossings
-(and at ff, 1.98 V, 85 C, the leakage crossing) into `doc/crossings.md`, `make sensitivity-min` searches the least input that divides into
-`doc/sensitivity-min.md`, and `make picture` draws `doc/div45-layout.png` from the built GDS.
+(and at ff, 1.98 V, 85 C, the leakage crossing) into `doc/crossings.md`, `make sensitivity-min`
+searches the least input that divides into `doc/sensitivity-min.md`, `make input-range` runs the
+divide bench at the five corners, 150, 400 and 800 mVppd, 2.0, 2.3 and 2.6 GHz into
+`doc/input-range.md` (every count and the supply current), `make sensitivity` and `make edge-shift`
+draw the model's records, `make noise-calibrate` calibrates the noise rule on transistors into
+`benches/noise/calibration.toml`, and `make picture` draws `doc/div45-layout.png` from the built
+GDS.
 
 The modulus register is `rtl/husdiv_mc.sv`, one flip-flop. `make logic` runs its self-checking
 bench, which closes the register around a model of the divider (`tb/husdiv_model.sv`) and drives MC
@@ -176,7 +209,8 @@ ff_n40C_1v95, with a 5% derate on cells and nets). The kit has no Liberty at 1.6
 slow corners are taken at 1.60 V and the fast one at 1.95 V. `make netlists` turns the flow's final
 netlist into the subcircuit `husdiv_mc` of kit cells (`build/husdiv_mc.spice`), which every
 whole-circuit bench simulates. The flow adds a buffer on each port, so at the MC pin the register
-needs MC stable from 0.8 ns before OUT rises (ss_n40C_1v60), and needs no hold after it.
+needs MC stable from 0.87 ns before OUT rises (ss_n40C_1v60) and no hold (its hold is -0.04 ns at
+ff_n40C_1v95); `flow/figures.py` prints that window from the STA of `make flow`.
 
 ```
 make logic    # the register's bench and reset test: failures and unknown outputs

@@ -420,6 +420,42 @@ leaves from their schematics.
   its input-referred value over the input's slope, not by the amplified value over the output's. A
   limiting stage's noise is now divided by max(s_out, A0 s_in): 95 fs for the shifter at tt. The
   buffer and the MCML latch keep their output slope.
+- **The noise bench followed the OUT rise before the one it was given.** `jitter.last_crossing`
+  skipped the segment that held the crossing at `before` itself, and `edge_chain` is called with
+  OUT's rise time from `crossings`, so it walked back to the previous OUT rise: its "edge 1" was
+  OUT's rise at 3.4 ns, inside the 12 ns settling time, and its "edge 2" the first rise after it
+  (15.7 ns) instead of the second (28.0 ns). The published -156.8 (tt) and -153.5 dBc/Hz (ss_hot)
+  came partly from an edge inside the settling time. Fix: the segment that holds `before` is
+  searched too, a crossing at or before it counts (test `test_edge_chain_from_the_rise_itself`);
+  on the repaired chain the two judged edges agree within 1%.
+- **The limiting stages' rule was the most optimistic one (DR-19).** A limiting stage's output
+  noise over 1 MHz to 100 GHz was divided by its gain at 1 MHz times its input slope; the level
+  shifter's gain is 79 at 1 MHz and 4.5 at 3 GHz. Fix: the noise referred to the input frequency by
+  frequency, e_out(f) / |A(f)|, integrated from 1 MHz up to f_bw = 0.35 over the input edge's 10-90%
+  time in the chain (Q2's fall 293.5 ps at tt, so 1.19 GHz; LCKN 112 ps, RB 133 ps), over the input
+  slope. The rule alone: level shifter 124 fs at tt (93 before), in all 267 fs, -156.4 dBc/Hz.
+- **The rule calibrated once on transistors: it understates by 2.1 (`make noise-calibrate`, tt).**
+  A seeded white source at the level shifter's own input-referred noise (15.4 nV/sqrt(Hz), a PWL of
+  normal samples every 10 ps from a fixed seed, within 1% of white to 5 GHz) in series with Q2 at
+  the level shifter's input, in the chain's transient, run once at zero and once sized (the same
+  PWL points, so the same step control): over 48 OUT rises after settling it moved them by 257 fs
+  rms, where the rule predicts 123 fs for that source. Measured over predicted 2.09, 95% 1.74 to
+  2.61 (chi-square, 47 degrees of freedom); 2.04 (1.90 to 2.20) over the 379 LCKN rises; the
+  simulator's floor 0.27 fs on CK's falls upstream of the source. A white source's spread matches
+  the rule for f_bw of about 5.5 GHz (0.35 / 64 ps): Q2's fall has a shoulder that stretches its
+  10-90% time, so the band the review's rule takes is too narrow. The band was not retuned to fit
+  (that would tune the rule on its own calibration); the bench multiplies the three limiting
+  stages' sigma by 2.61, the upper end of the interval, and prints the rule alone beside it. The
+  factor was measured at tt on the level shifter and is carried over to the retime flip-flop, the
+  driver and the other corners without a run of its own. The record, `benches/noise/calibration.toml`,
+  names `make noise-calibrate`; its two steps ran one by one with the target's command lines
+  (78.7 min on one core for the two transients).
+- **Calibrated estimate** (`signoff sim signoff/husdiv.toml noise` at the five corners, this tree,
+  div45 extracted): tt -152.7 dBc/Hz (409 fs: level shifter 324, div45 212, buffer 101, retime 65,
+  driver 59), ss_hot -149.2 (609 fs), ss_cold -153.4, ff_cold -155.0, ss_cold_rclow -148.0
+  (703 fs, level shifter 656): the stretch row is met by 3.0 dB at its worst corner, and at
+  ss_cold_rclow sigma_t is just over the 0.7 ps allocation of the budget (which holds it at tt:
+  409 fs). A finding; the level shifter, not div45, is now the largest stage at every corner.
 
 ## Modulus register
 
@@ -478,11 +514,156 @@ leaves from their schematics.
   Q2 path's answer to the step (2.7 ps) and the CMOS stages' slopes (458 ps/V x 50 mV) give 25.6 ps
   against the bench's worst phase of 57.4 ps (tt: 12.1 against 17.8). The slopes are taken at a
   steady rail from a block bench's clean Q2 and with OUT's load on a steady rail; the bench's rail
-  steps in 100 ps while an edge is on its way, and its MC register and OUT load share the rail. Not
-  found yet which of these carries the rest; the record stands as it is and no row is added.
+  steps in 100 ps while an edge is on its way, and its MC register and OUT load share the rail.
+  Found and mended below (DR-20).
 - **The divide bench's MC guard is the bare flip-flop's.** `benches/count.py` refuses an MC edge
   from 0.45 ns before to 0.10 ns after OUT rises, the kit's dfrtp_1 at the slow corners. The routed
   register puts a port buffer before its flip-flop, so at the MC pin it needs about 0.8 ns of setup
   at ss_n40C_1v60 (0.33 ns setup and 0.44 ns buffer, the flow's timing). No bench moves MC between
   0.45 and 0.8 ns before OUT (MC comes a clock-to-Q after OUT, or half a period away), so no count
   depends on it; the guard is left at the flip-flop's figures and the datasheet gives the pin's.
+
+### The model's least input as a prediction (DR-18)
+
+- **The model's figure was its own fit point (DR-18).** model_agreement compared the transistors'
+  least input at 2.5 GHz with a model whose V fit and level-shifter floor both took div45_ckmin's
+  2.5 GHz point, and that bench drove div45 from the pins through the bias and the buffer: the
+  "prediction" was the block bench's own bisected input at 2.5 GHz, within 1.5 mV of it at four
+  corners. Fix: each parameter from its own block, and no fit point of any block within 0.1 GHz of
+  2.5 GHz (`model/husdiv.py` refuses one: `held_out`). The buffer's pair gain is fitted at 0.5 to
+  4 GHz without 2.5 (`inbuf_gain`, 2.3 and 2.7 in its place) and its three ratios are read at 2.0
+  and 3.0 GHz, linear between. div45's least clock swing comes from div45 alone (`div45_ckmin`
+  rewritten): each CK side a sine behind the buffer's own output devices (its load resistor with
+  the drain's wire, its coupling MIM, its bias resistor to an ideal VBCK of 55.6 uA into the
+  replica diode), Q2 loaded by the level shifter; the bench never runs within 0.1 GHz of 2.5 GHz
+  (at ss_cold_rclow it drops f_lock - 0.3 = 2.52 GHz). The level shifter's least Q2 swing for
+  rail-to-rail outputs comes from its own bench (`lshift_q2min`: Q2 from the latch's load resistors
+  pulled down by a sine current, so its levels hang from the rail), at 2.0, 2.3, 2.7 and 3.0 GHz;
+  div45_ckmin sweeps its EMF at those four frequencies from its least dividing swing to 1.2 V and
+  prints Q2's swing against CK's, and the floor is the CK swing at which Q2 reaches the level
+  shifter's need, linear between the four. `benches/sensmodel.py` runs the three benches, predicts,
+  and bisects the transistors as before.
+- **Where the sweep's first point already gives the level shifter enough.** At tt Q2 swings 681 to
+  722 mVppd already at div45's least clock swing, against the level shifter's need of 183 to 210,
+  so the floor lies under div45's own swing; the model extends the sweep's first segment down (Q2 grows
+  with CK there) and takes 0 where that line does not rise or reaches the need at no positive
+  swing. At ss_cold_rclow the level shifter needs 521 to 567 mVppd of Q2 and div45 gives 465 to
+  541 at its least swing, so the floor is 90, 186, 310 and 360 mVppd of CK at 2.0, 2.3, 2.7 and
+  3.0 GHz, 248 at 2.5 GHz against the V's 59. A first sweep of eight 1.25x steps from the least
+  swing stopped at 6 x it, under the level shifter's need at 2.7 and 3.0 GHz near the notch
+  (Q2 flat at 473 to 483 mVppd up to 147 mVppd of CK); the sweep now runs to a fixed 1.2 V of EMF. Q2's peak to peak passes 1 V at the largest
+  clocks, where the clock's feedthrough adds to it; every floor point is read under 700 mVppd.
+- **The held-out prediction against the transistors** (`signoff sim signoff/husdiv.toml sensmodel
+  --corner ...`, this tree, div45 extracted; the transistors' figure is the least 5 mVppd grid point
+  that divides, the earlier model's from the clean-clone run of 9c2e9b7, same circuit):
+
+  | corner | model (mVppd) | transistors | error | agree | earlier model, agree |
+  |---|---|---|---|---|---|
+  | tt | 11.7 | 15 (10 miscounts) | -22% | 0.33 | 11.6, 0.34 |
+  | ss_hot | 56.5 | 55 (50 miscounts) | +3% | 0.15 | 53.2, 0.18 |
+  | ss_cold | 22.8 | 25 (20 miscounts) | -9% | 0.22 | 22.3, 0.27 |
+  | ff_cold | 12.0 | 15 (10 miscounts) | -20% | 0.30 | 11.6, 0.34 |
+  | ss_cold_rclow | 103.5 (the floor) | 95 (90 miscounts) | +9% | 0.59 | 98.6, 0.25 |
+
+  At tt and ff_cold the model lies inside the transistors' last grid step (10 to 15 mVppd). The
+  V's notch fits at 0 at every corner: the least swing falls to a few mVppd near 4 x the
+  self-oscillation, and the straight arms meet under it. The three block benches take 6.2 to
+  6.8 minutes a corner on one core, the transistors' bisection 2 to 3.
+
+### Every datasheet claim from a run (DR-24)
+
+- **A still OUT failed the least-input search instead of counting as a miscount
+  (`make sensitivity-min`, ss_cold_rclow).** In the earlier `doc/sensitivity-min.md` both
+  ss_cold_rclow searches at 2.0 and 2.5 GHz stopped as FAILED at 50 mVppd: the divide bench's
+  count said "OUT did not toggle before the counting window", and `benches/least_input.py` took
+  every run without counts as a failed run. A run in which the input does not clock the divider
+  ends with OUT still, a result of the circuit and not a failed simulation. Fix: `least_input`
+  reads that complaint, and "fewer than two OUT rising edges in the counting window", as a
+  miscount, as `sensmodel.divides` already did; every other failure still stops the search as
+  FAILED (tests in `tests/test_least_input.py`). 60 mVppd at ss_cold_rclow, 2.0 GHz, now.
+- **A wrong count with no period of the other modulus gave no counts (`make sensitivity-min`,
+  ss_cold_rclow, 2.5 GHz, 85 mVppd).** The divide run counted two 88-cycle periods, all with MC
+  low, and `benches/count.py` raised "0 periods with MC = 1, 3 needed" before printing them, so the
+  search stopped as FAILED (100 divided, 75 miscounted). Fix: count.py prints the wrong counts of
+  the modulus that has periods and nothing for the other (test
+  `test_wrong_counts_with_one_modulus_absent_are_printed`), and `least_input` reads a printed wrong
+  count as a miscount even where the other modulus was not printed. `make sensitivity-min` run
+  again with both (this tree, 57 min on three cores) closes the cell: 95 mVppd (90 miscounts), as
+  two single runs of the divide bench there had shown (90 mVppd: 44 to 48 input cycles with MC
+  low); no cell of the table is FAILED now.
+- **The modulus settles late near the least input (finding).** At ss_cold_rclow, 2.5 GHz, 95 mVppd
+  the modulus feedback settles in up to 3.71 input periods (the same run), over the project's own
+  3.2-period bound of mc_settle_margin (which is judged at 400 mVppd, 2.6 GHz: 2.95 at this corner
+  in the sign-off run) and under the specification's 4. No row asks for it at that amplitude.
+- **The input range from runs (`make input-range`).** The divide bench at the five corners, 150,
+  400 and 800 mVppd, 2.0, 2.3 and 2.6 GHz, MC from the register clocked by OUT, 45 runs on three
+  cores in 716 s (`doc/input-range.md`, this tree, div45 extracted): every period right, 225 of
+  225 with MC low and 135 of 135 with MC high; the largest supply current 4.57 mA at ff_cold,
+  800 mVppd, 2.0 GHz (35% under 7 mA).
+- **The MC pin's window from the flow's timing (`make flow`).** `flow/flow.sh` prints the MC pin's
+  latest and earliest arrival and slack at each Liberty corner and `flow/figures.py` turns them
+  into a window: MC stable from 0.87 ns before OUT rises (ss_n40C_1v60: 0.44 ns of port buffer,
+  0.33 of the flip-flop's setup, 0.1 of clock uncertainty) to -0.04 ns after it (ff_n40C_1v95): no
+  hold at the pin.
+
+### The edge-shift model found (DR-20), the ripple bench read at 2.0 GHz (DR-28)
+
+- **Where the ripple bench's 55 ps comes from.** The ripple bench on two rails
+  (`benches/ripple_split.sp`: the top's blocks wired as `spice/husdiv.spice` wires them, bias,
+  buffer and div45 on one rail, the power-down flop, level shifter, div8, modulus register, the
+  bench's drivers and OUT's load on the other; not the product), 2.6 GHz, 400 mVppd, twelve phases,
+  div45 extracted: at ss_cold_rclow the front end rippled alone moves OUT by 12.7 ps, the CMOS
+  stages rippled alone by 41.7, the whole bench 55.1; at tt 5.7, 14.6 and 17.9; every count 33.
+  With one rail quiet Q2 leaves div45 at the quiet rail's levels while the level shifter's rail
+  moves, so "CMOS stages alone" also holds Q2 25 mV off the level shifter's rail: worth about 14 ps
+  at ss_cold_rclow (41.7 here against 28 in `cmos_step` with Q2 riding).
+- **The edge-shift model gave half the ripple bench's figure (DR-20).** It added Q2's crossing
+  under the step (div45_step, 2.4 ps at ss_cold_rclow) to the CMOS stages' delay slopes between two
+  DC points times 50 mV (div8_delay, 23 ps): 25.6 against 57.4 ps. Cause: the front end's step
+  moves Q2's levels more than its crossing, and the level shifter's delay follows Q2's level
+  against its own rail; and the front end's answer is a transient (the clock bias and VDDI settle
+  over nanoseconds) whose peak only some phases of the step catch (15 to 27 ps over the twelve
+  phases at ss_cold_rclow). The two DC points saw neither. Fix: `benches/blocks/cmos_step.sp` steps
+  the rail for the CMOS stages with Q2 riding on it, OUT read at the centre's half rail (28.1 ps at
+  ss_cold_rclow, 2.4 of it the fixed threshold; 14.0 and 1.5 at tt), and feeds steady CMOS stages
+  the stepped front end's Q2 less its ride (26.8 and 4.3 ps); the model adds the two worst phases
+  where they move OUT the same way: 54.9 against the bench's 55.1 ps at ss_cold_rclow (1.00), 18.3
+  against 17.9 at tt (1.02) (`make edge-shift`, its steps one by one, this tree, `doc/edge-shift.md`).
+  The deck's own copy of the whole path reads 55.2 and 17.7 ps. The two parts come from one deck,
+  so the model is a superposition of two measured answers and not a held-out prediction; it is
+  made at 2.6 GHz only.
+- **A block bench stopped by its time-out (cmos_step, ss_cold_rclow).** Its twelve phases of two
+  front ends and four copies of the CMOS stages take about 40 minutes on one core; signoff's
+  30 minutes stopped the first run after nine. Its entry says `minutes = 90`; it runs outside CI.
+- **The ripple bench could not be read at 2.0 GHz (DR-28).** At the rail's falling edge of phase 1
+  ngspice takes 10 to 29 steps under 1e-17 s, which print as equal times at 9 digits, and the
+  counting code stopped with "time does not increase". `read_waveforms` now drops a row whose time
+  equals the one before and still fails on a time that decreases (tests
+  `test_equal_printed_times_are_dropped`, `test_decreasing_time_fails`).
+- **The ripple bench's transient aborted at 2.0 GHz at ss_cold and ff_cold (DR-28).** With the
+  reader mended, phase 1 still stopped at 63.375 ns, the rail's falling edge: "Timestep too small ...
+  trouble with node vrstb#branch", the ideal source that drives the RSTN driver's gate; the truncated
+  run then failed its count ("2 periods, 3 needed"), as a run that cannot be read must. Fix: each of
+  the bench's ideal sources reaches its kit driver's gate through 1 kohm (2 ps with the gate), in
+  `benches/ripple.sp` and `benches/ripple_split.sp` (the attribution runs above were made before it;
+  the sources are at DC from 1.1 ns on).
+- **The ripple bench at 2.0 GHz at every corner (DR-28), read.** `signoff sim signoff/husdiv.toml
+  ripple --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_rclow --at fin=2.0e9 --at ain=0.4 --samples 0`
+  and `signoff sim crossings/husdiv-crossings.toml ripple --corner sf_tt,ff_hot_low` with the same
+  `--at` (this tree, the bench with its 1 kohm gate resistors, div45 extracted); every count 33 (104
+  periods a run: the free run and twelve phases, eight each):
+
+  | corner | worst shift (ps) | its phase (rail's step after OUT, ns) | best phase (ps) |
+  |---|---|---|---|
+  | tt | 17.70 | 6 (16.01) | 14.51 |
+  | ss_hot | 28.75 | 2 (10.38) | 25.94 |
+  | ss_cold | 42.26 | 2 (10.40) | 36.41 |
+  | ff_cold | 13.04 | 6 (16.11) | 9.66 |
+  | ss_cold_rclow | 66.92 | 3 (11.76) | 44.18 |
+  | sf_tt (crossing) | 31.41 | 2 (10.51) | 23.69 |
+  | ff_hot_low (crossing) | 19.73 | 5 (14.65) | 16.38 |
+
+  A finding: at ss_cold_rclow the shift at 2.0 GHz, 66.9 ps, keeps 16% of the 80 ps limit, less
+  than the 31% of the ripple_shift row at 2.6 GHz (55.1 ps) and under the project's 20% aim; the
+  row is judged at 2.6 GHz, and the edge-shift model is made at 2.6 GHz only. The crossings'
+  figures equal those of the same runs without the gate resistors (31.41 and 19.73 ps).

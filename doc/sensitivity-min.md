@@ -2,26 +2,26 @@
 
 # Least input amplitude
 
-The least ain (mVppd, at a matched 100-ohm load) at which the divide bench divides correctly: every counted period 32 with MC low and 33 with MC high. Found by bisection over ain from 10 to 400 mVppd on a 5 mVppd grid, one `signoff sim` run of the divide bench per step (the configuration's netlists: div45 extracted from its layout, the other leaves from their schematics; nominal devices). A cell gives the least amplitude that divided and, in brackets, the next grid amplitude below it, which miscounted; the search assumes that a larger input never divides worse.
+The least ain (mVppd, at a matched 100-ohm load) at which the divide bench divides correctly: every counted period 32 with MC low and 33 with MC high. Found by bisection over ain from 10 to 400 mVppd on a 5 mVppd grid, one `signoff sim` run of the divide bench per step (the configuration's netlists: div45 extracted from its layout, the other leaves from their schematics; nominal devices). A cell gives the least amplitude that divided and, in brackets, the next grid amplitude below it, which miscounted (a run in which OUT stayed still counts as a miscount); the search assumes that a larger input never divides worse.
 
 Command: `make sensitivity-min`
 
 | corner | 2 GHz | 2.5 GHz | 2.6 GHz |
 |---|---|---|---|
-| tt | 25 (20 miscounts) | BELOW RANGE (divides at 10, the lowest point) | 20 (15 miscounts) |
+| tt | 25 (20 miscounts) | 15 (10 miscounts) | 20 (15 miscounts) |
 | ss_hot | BELOW RANGE (divides at 10, the lowest point) | 55 (50 miscounts) | 70 (65 miscounts) |
 | ss_cold | BELOW RANGE (divides at 10, the lowest point) | 25 (20 miscounts) | 30 (25 miscounts) |
-| ff_cold | 35 (30 miscounts) | 15 (10 miscounts) | BELOW RANGE (divides at 10, the lowest point) |
-| ss_cold_rclow | FAILED at 50 (divides at 100) [1] | FAILED at 50 (divides at 100) [2] | 105 (100 miscounts) |
+| ff_cold | 30 (25 miscounts) | 15 (10 miscounts) | BELOW RANGE (divides at 10, the lowest point) |
+| ss_cold_rclow | 60 (55 miscounts) | 95 (90 miscounts) | 105 (100 miscounts) |
 | ff_hot_low | 75 (70 miscounts) | 30 (25 miscounts) | 15 (10 miscounts) |
 | ff_cold_rchigh | BELOW RANGE (divides at 10, the lowest point) | 25 (20 miscounts) | 30 (25 miscounts) |
-| sf_tt | 30 (25 miscounts) | BELOW RANGE (divides at 10, the lowest point) | 15 (10 miscounts) |
+| sf_tt | 25 (20 miscounts) | BELOW RANGE (divides at 10, the lowest point) | 20 (15 miscounts) |
 | fs_tt | 25 (20 miscounts) | 15 (10 miscounts) | 25 (20 miscounts) |
 
 Runs of each search, in order (mVppd: d divides, m miscounts, F failed):
 
 - tt, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
-- tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
+- tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
 - tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 d
 - ss_hot, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
 - ss_hot, 2.5 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 d
@@ -29,11 +29,11 @@ Runs of each search, in order (mVppd: d divides, m miscounts, F failed):
 - ss_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
 - ss_cold, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
 - ss_cold, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
-- ff_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 m
+- ff_cold, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
 - ff_cold, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
 - ff_cold, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
-- ss_cold_rclow, 2 GHz: 400 d, 200 d, 100 d, 50 F
-- ss_cold_rclow, 2.5 GHz: 400 d, 200 d, 100 d, 50 F
+- ss_cold_rclow, 2 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 d, 55 m
+- ss_cold_rclow, 2.5 GHz: 400 d, 200 d, 100 d, 50 m, 75 m, 85 m, 90 m, 95 d
 - ss_cold_rclow, 2.6 GHz: 400 d, 200 d, 100 m, 150 d, 125 d, 110 d, 105 d
 - ff_hot_low, 2 GHz: 400 d, 200 d, 100 d, 50 m, 75 d, 60 m, 65 m, 70 m
 - ff_hot_low, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
@@ -41,14 +41,9 @@ Runs of each search, in order (mVppd: d divides, m miscounts, F failed):
 - ff_cold_rchigh, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
 - ff_cold_rchigh, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
 - ff_cold_rchigh, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
-- sf_tt, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 m, 35 d, 30 d
+- sf_tt, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
 - sf_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 d
-- sf_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
+- sf_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 d
 - fs_tt, 2 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
 - fs_tt, 2.5 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 d, 10 m
 - fs_tt, 2.6 GHz: 400 d, 200 d, 100 d, 50 d, 25 d, 15 m, 20 m
-
-## FAILED cells
-
-1. ss_cold_rclow at 2 GHz, 50 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2G/ain_50m/spec/divide/ss_cold_rclow_ain_0.05_fin_2000000000.0_mc_phase_0.0/post.log
-2. ss_cold_rclow at 2.5 GHz, 50 mVppd: the post of bench divide exited with 1: count: OUT did not toggle before the counting window; see build/sensitivity-min/ss_cold_rclow_fin2.5G/ain_50m/spec/divide/ss_cold_rclow_ain_0.05_fin_2500000000.0_mc_phase_0.0/post.log
