@@ -201,7 +201,7 @@ ss_cold, ff_cold and ss_cold_rclow).
        fails; a fit point at 2.5, 2.45 or 2.59 GHz in any of the three benches fails; missing or
        garbled sweeps fail. ``model_agreement`` at every corner (``signoff run``).
      - Held-out prediction against the transistors at 2.5 GHz (``signoff sim ... sensmodel``,
-       this tree, div45 extracted): tt 11.7 against 15 mVppd (agree 0.33), ss_hot 56.5 against 55
+       this tree, and the same in the clean-clone run of 96b695f, div45 extracted): tt 11.7 against 15 mVppd (agree 0.33), ss_hot 56.5 against 55
        (0.15), ss_cold 22.8 against 25 (0.22), ff_cold 12.0 against 15 (0.30), ss_cold_rclow 103.5
        against 95 (0.59, the level shifter's floor): met at every corner; the earlier in-sample
        model gave 0.18 to 0.34. Table in ``doc/design-notes.md``.
@@ -220,7 +220,8 @@ ss_cold, ff_cold and ss_cold_rclow).
      - Measured over predicted 2.09 (95% 1.74 to 2.61; 2.04 over 379 LCKN rises): the rule alone
        understates, and no "overstates" is left in the documents. Calibrated estimate -152.7 (tt),
        -149.2 (ss_hot), -148.0 dBc/Hz at ss_cold_rclow, the worst corner (703 fs, just over the
-       0.7 ps allocation), against -145 (this tree, div45 extracted): met, an estimate.
+       0.7 ps allocation), against -145 (this tree and the clean-clone run of 96b695f, div45
+       extracted): met, an estimate.
    * - DR-20
      - The edge-shift model gives half the ripple bench's figure (25.6 against 57.4 ps at
        ss_cold_rclow).

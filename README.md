@@ -32,10 +32,10 @@ holds the counters' state.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/husdiv.toml` (in `.ci/run` on a clean clone of
-commit fbc2bf1 with an empty HOME, which ended SIGNOFF PASS on both configurations in 31.7 min on
-8 cores; `doc/electrical.md` has every row
-at every corner from the same run), at the specification's corners
+Every figure below is from one `signoff run signoff/husdiv.toml` (in `.ci/run` on a clone of
+commit 96b695f beside the project, so that `signoff run` compared the locked limits, with an empty
+HOME; it ended SIGNOFF PASS on both configurations in 25.4 min on 8 cores; `doc/electrical.md` has
+every row at every corner from the same run), at the specification's corners
 tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and at
 a fifth corner of the project's, ss_cold_rclow (ss, 1.62 V, -40 C, resistors and capacitors low),
 the crossing where the supply ripple moves OUT most. The MCML divide-by-4/5 core is simulated from
@@ -54,11 +54,11 @@ labels the rows "schematic". CI runs the same command on every landing and print
 | ripple_count | 33 under the ripple | 33 | every corner and phase | met, extracted core |
 | mismatch_div32, mismatch_div33 | 32 and 33 in every sample, 2.6 GHz | 32, 33 (10 samples) | ss_hot, ss_cold | met, extracted core |
 | startup | 33 from the start-up bound on | 33 | every corner | met, extracted core |
-| model_agreement | at most 1 | 0.34 (0.34 ff_cold, 0.27 ss_cold, 0.25 ss_cold_rclow, 0.18 ss_hot) | tt | met, model against transistors, div45 extracted |
+| model_agreement | at most 1 | 0.59 (0.33 tt, 0.30 ff_cold, 0.22 ss_cold, 0.15 ss_hot) | ss_cold_rclow | met, held-out model against transistors, div45 extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met, RTL |
 | flow_setup_slack, flow_hold_slack, flow_violations | slack at least 0, slow and fast Liberty, 5% derate; no violation | 2.34 ns, 0.14 ns, 0 | setup ss_n40C_1v60, hold ff_n40C_1v95 | met, routed netlist |
 | stretch_2g8_div32, stretch_2g8_div33 | 32 and 33 at 2.8 GHz | 32, 33 | every corner | met, extracted core (stretch) |
-| stretch_phase_noise | at most -145 dBc/Hz | -153.6 dBc/Hz (-156.8 tt, -158.6 ss_cold), estimate from .noise | ss_hot | met, estimate (stretch) |
+| stretch_phase_noise | at most -145 dBc/Hz | -148.0 dBc/Hz (-149.2 ss_hot, -152.7 tt), estimate from .noise, calibrated | ss_cold_rclow | met, estimate (stretch) |
 
 The project adds rows of its own, all met at every corner in the same run: mc_first_div33 and
 mc_first_div32 (the first output period after each change of MC counts for the new modulus, with MC
@@ -80,19 +80,36 @@ schematic; tables in `doc/design-notes.md`). The planted fault
 VBN floats in power-down and the tails run; pd_current_tt catches it (the run's faults check: five
 of five caught).
 
-`.ci/run` on a clone of 9c2e9b7 beside the project (so that `signoff run` compared the locked
-limits: lock passed), with an empty HOME, ended SIGNOFF PASS on both configurations with every
-figure equal to the run of fbc2bf1 (same `values.csv`), in 32.6 min. CI ran 31.7 and 32.6 min wall on
-8 cores, over its 30-minute aim: the sign-off's simulations add up to
-about 197 core-minutes by the times of its run folders (ripple 52, sensmodel 48, the divide runs 62, noise 19, powerdown 9), and the
-eight cores stay busy to the end (the spec check took 1527 s against 1478 s of work per core).
+Beyond the rows, each from its own run on this circuit (div45 extracted, the other leaves from
+their schematics): the input range, `make input-range` (`doc/input-range.md`): every period right
+at 150, 400 and 800 mVppd, 2.0, 2.3 and 2.6 GHz at the five corners (225 of 225 with MC low, 135 of
+135 with MC high), the largest supply current 4.57 mA (ff_cold, 800 mVppd, 2.0 GHz); the least
+input, `make sensitivity-min` (`doc/sensitivity-min.md`): 105 mVppd at worst (ss_cold_rclow,
+2.6 GHz; 70 at the specification's four corners, 15 at tt and 2.5 GHz); the ripple bench at
+2.0 GHz at every corner: 66.9 ps at worst (ss_cold_rclow, 16% under 80 ps, a finding: the row is
+judged at 2.6 GHz, where it reads 55.1); the MC pin's window from the flow's timing: stable from
+0.87 ns before OUT rises, no hold.
+
+Findings of this circuit that no row fails, written down and not passes: mc_settle_margin keeps 4%
+of its 3.2 input periods (above); at ss_cold_rclow, 2.5 GHz and the least input (95 mVppd) the
+modulus settles in 3.71 input periods; the calibrated phase-noise estimate's jitter at
+ss_cold_rclow, 703 fs, is just over the 0.7 ps allocation (the row keeps 3 dB); the ripple shift
+at 2.0 GHz above; div45_ck_min_2g6 on its limit (below); at ss_cold_rclow and 150 mVppd, 4 of 10
+mismatch samples do not divide at 2.6 GHz (`doc/design-notes.md`).
+
+CI (`.ci/run` on the clone of 96b695f): 25.4 min wall on 8 cores (the husdiv configuration's spec
+check 1201 s), within its 30-minute aim; the runs of fbc2bf1 and 9c2e9b7 took 31.7 and 32.6 min
+(1527 s of spec check) with the same benches but sensmodel's and the noise bench's new code; what
+made the difference was not looked into. Every figure but model_agreement's and
+stretch_phase_noise's equals those runs' (`doc/electrical.md` regenerated by `make electrical`).
 
 `signoff run signoff/div45.toml` judges the drawn core alone: Magic DRC (full rules) and LVS
 against the leaf schematics clean, extraction (215.9 fF of wiring), the planted layout fault
 (`tests/faults/crossed_clock_s1.patch`, one slave's clock gates crossed) caught by LVS, and the row
 div45_ck_min_2g6 (least clock swing at which the extracted core divides by 4 at 2.6 GHz, at most
 250 mVppd): 250 at ss_hot, on the limit at the bench's 50 mVppd step (its ideal VBCK now as the
-repaired bias makes it, 55.6 uA into a 2 um diode; the clean-clone run of fbc2bf1). The core is 54.8 x 39.1 um
+repaired bias makes it, 55.6 uA into a 2 um diode; the clean-clone run of 96b695f, as in those of
+fbc2bf1 and 9c2e9b7). The core is 54.8 x 39.1 um
 (`doc/div45-layout.png`, generated from the built GDS by `make picture`).
 
 The phase-noise floor is an estimate: ngspice has no periodic noise analysis. The `noise` bench
@@ -158,8 +175,8 @@ sensitivity benches at the corner, fits the model, predicts the least input at 2
 the transistors' own on a 5 mVppd grid with the divide deck's circuit (div45 extracted), from a
 bracket of the prediction +- max(15%, 10 mV) whose two ends it runs first; each run stops at its
 first wrong count. It prints vmin_model_mv, vmin_tr_mv and agree. The held-out prediction against
-the transistors at 2.5 GHz (`signoff sim signoff/husdiv.toml sensmodel` at the five corners, this
-tree, div45 extracted): 11.7 against 15 mVppd at tt (agree 0.33), 56.5 against 55 at ss_hot (0.15),
+the transistors at 2.5 GHz (row model_agreement in the clean-clone run of 96b695f, the same figures
+as `signoff sim signoff/husdiv.toml sensmodel` at the five corners on this tree, div45 extracted): 11.7 against 15 mVppd at tt (agree 0.33), 56.5 against 55 at ss_hot (0.15),
 22.8 against 25 at ss_cold (0.22), 12.0 against 15 at ff_cold (0.30), 103.5 against 95 at
 ss_cold_rclow (0.59, the level shifter's floor); the table with the earlier in-sample model's
 figures is in `doc/design-notes.md`.

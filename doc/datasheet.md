@@ -6,7 +6,7 @@ gives the synthesizer's counters a CMOS clock at fin/32 or fin/33, chosen by the
 output period. It runs from one 1.62 to 1.98 V rail, shared with those counters, over -40 to 85 C,
 and draws 3.75 mA at 2.5 GHz and 400 mVppd at the typical corner, at most 4.57 mA over the corners
 and the input range. A power-down pin takes it to 0.13 uA at the typical corner. (Figures: the
-clean-clone sign-off run of fbc2bf1 and `make input-range`; each table below names its run.)
+clean-clone sign-off run of 96b695f and `make input-range`; each table below names its run.)
 
 We built it in the classic split: a synchronous divide-by-4/5 in MOS current-mode logic (MCML) with
 its modulus gates merged into the flip-flops and no latch tail sources, a level shifter, an
@@ -45,7 +45,7 @@ latch's quiescent current is a mirror ratio of the reference current.
 |---|---|
 | supply | 1.62 to 1.98 V, including a 50 mVpp, 10 MHz ripple with fast edges |
 | temperature | -40 to 85 C |
-| input frequency | 2.0 to 2.6 GHz (divides at 2.8 GHz, 400 mVppd, at every corner: the clean-clone run of fbc2bf1, rows stretch_2g8_div32 and stretch_2g8_div33) |
+| input frequency | 2.0 to 2.6 GHz (divides at 2.8 GHz, 400 mVppd, at every corner: the clean-clone run of 96b695f, rows stretch_2g8_div32 and stretch_2g8_div33) |
 | input amplitude | 150 to 800 mVppd at a matched 100-ohm load (every count right at 150, 400 and 800 mVppd, 2.0, 2.3 and 2.6 GHz, every corner: `make input-range`, `doc/input-range.md`) |
 | reference current | 50 uA into IREF |
 | OUT load | three sky130_fd_sc_hd flip-flop clock pins and 20 fF of wire (the benches' load) |
@@ -83,8 +83,9 @@ project at every corner with its limit, worst figure, margin and source, is `doc
 
 The runs:
 
-- [S] `signoff run signoff/husdiv.toml`, the clean-clone run of fbc2bf1 (SIGNOFF PASS; the run of
-  9c2e9b7 gave the same `values.csv`), named by its row; every corner of each row is in
+- [S] `signoff run signoff/husdiv.toml`, the clean-clone run of 96b695f (SIGNOFF PASS; every
+  figure but model_agreement's and stretch_phase_noise's equal to those of the runs of fbc2bf1 and
+  9c2e9b7, the same circuit), named by its row; every corner of each row is in
   `doc/electrical.md`.
 - [R] `make input-range` on this tree (the circuit of fbc2bf1): the divide bench at every corner,
   150, 400 and 800 mVppd, 2.0, 2.3 and 2.6 GHz, MC from the register clocked by OUT, nominal
@@ -112,8 +113,9 @@ sensitivity-min` (filled; `doc/sensitivity.csv`). No fit point lies within 0.1 G
 at 2.5 GHz the model predicts; against a bisection of the whole prescaler there (`sensmodel`, div45
 extracted) it gives 11.7 against 15 mVppd at tt, 56.5 against 55 at ss_hot, 22.8 against 25 at
 ss_cold, 12.0 against 15 at ff_cold and 103.5 against 95 at ss_cold_rclow, within the
-specification's 15% or 10 mV at every corner (agree 0.15 to 0.59; `signoff sim
-signoff/husdiv.toml sensmodel`, this tree; row model_agreement). The 150 mVppd rows keep at least
+specification's 15% or 10 mV at every corner (agree 0.15 to 0.59; row model_agreement in the
+clean-clone run of 96b695f, the same figures as `signoff sim signoff/husdiv.toml sensmodel` on this
+tree). The 150 mVppd rows keep at least
 30% of the input to spare at every corner and crossing.
 
 The transistors' least input, in mVppd at a matched 100-ohm load: the least amplitude on a
@@ -188,14 +190,14 @@ MC is sampled by the modulus register on OUT rising, and the new modulus applies
 period that this edge opens. A swallow counter clocked by OUT therefore moves MC a clock-to-Q after
 OUT rises, and the first period after each change already counts for the new modulus (own rows
 mc_first_div33 and mc_first_div32, met at every corner with MC from a flip-flop clocked by OUT and at
-three other phases of the output period, in the clean-clone run of fbc2bf1).
+three other phases of the output period, in the clean-clone run of 96b695f).
 
 The modulus register is `rtl/husdiv_mc.sv`, taken through the kit's stock OpenROAD flow
 (sky130hd) by `flow/flow.sh`; the whole-circuit benches simulate the flow's routed netlist (its
 dfrtp_1, a hold buffer on RSTN and port buffers). Its timing, with OUT at 2.8 GHz / 32 as the
 clock and a 5% derate, leaves 2.34 ns of setup slack (ss_n40C_1v60) and 0.14 ns of hold slack
 (ff_n40C_1v95), with no routing violation (`signoff sim signoff/husdiv.toml flow`, routed netlist
-in OpenSTA, this tree; the same figures as the clean-clone run of fbc2bf1).
+in OpenSTA, this tree; the same figures as the clean-clone run of 96b695f).
 
 **MC stable from 0.87 ns before to -0.04 ns after OUT rises**, that is, from 0.87 ns before OUT
 rises until 0.04 ns before it: the register needs no hold at the MC pin, and a counter clocked by
@@ -216,14 +218,14 @@ setup, the flip-flop's own setup 0.33 ns and the clock uncertainty 0.1 ns; its e
 (0.37 ns) is what leaves the hold negative. The
 register's self-checking bench (a pulse-swallow counter and random MC against a model of the
 divider, 441 periods) and its reset test pass in Icarus (`signoff run signoff/husdiv.toml`, the
-clean-clone run of fbc2bf1, rows logic_bench and logic_reset).
+clean-clone run of 96b695f, rows logic_bench and logic_reset).
 
 ## Start-up
 
 The dividers need no reset: from a supply ramp with IREF rising with the rail, every output period
 divides correctly from 64.4 ns after the ramp's start at ss_cold, the slowest corner (32.3 ns at
 tt, 61.7 at ss_hot, 23.4 at ff_cold, 61.6 at ss_cold_rclow; startup bench at 2.6 GHz in the
-clean-clone run of fbc2bf1, row startup_time, div45 extracted). Before that the divide-by-4/5
+clean-clone run of 96b695f, row startup_time, div45 extracted). Before that the divide-by-4/5
 runs at its own oscillation while the bias nodes charge, and OUT may give periods of any length.
 
 ## Power-down
@@ -246,7 +248,7 @@ the modulus register keep their state. On waking, the level shifter's outputs ar
 | shortest OUT pulse | over the run, both PD edges | 6.19 ns (ff_cold; 6.20 to 6.21 at the others) | at least 1 ns | [S] pd_out_least_pulse |
 | OUT runts | pulses that leave one rail's 10% band and return without reaching the other's | none at every corner | none | [S] pd_out_runts |
 
-[S] is the clean-clone run of fbc2bf1 (`signoff run signoff/husdiv.toml`, SIGNOFF PASS; powerdown
+[S] is the clean-clone run of 96b695f (`signoff run signoff/husdiv.toml`, SIGNOFF PASS; powerdown
 bench at the five corners, 2.6 GHz, 400 mVppd; transistors, div45 extracted, the other leaves from
 their schematics; every figure at every corner in `doc/electrical.md`); [X] is `make crossings` on
 the same circuit (`doc/crossings.md`, the same bench and netlists at the crossings).
@@ -270,8 +272,8 @@ power and L = 4 pi^2 f_out sigma_t^2. At 2.6 GHz and 400 mVppd the estimate is -
 tt (409 fs rms per edge, 324 fs of it from the level shifter) and -149.2 dBc/Hz at ss_hot
 (609 fs); the worst corner is ss_cold_rclow, -148.0 dBc/Hz (703 fs, 656 of it from the level
 shifter, just over the design's 0.7 ps allocation); ss_cold -153.4, ff_cold -155.0; against the
--145 dBc/Hz stretch row (`signoff sim signoff/husdiv.toml noise` at the five corners, this tree,
-div45 extracted). Noise from 1 MHz to f_out/2 is counted as white.
+-145 dBc/Hz stretch row (row stretch_phase_noise in the clean-clone run of 96b695f, div45
+extracted; the same figures as `signoff sim signoff/husdiv.toml noise` at the five corners). Noise from 1 MHz to f_out/2 is counted as white.
 
 ## Layout
 
@@ -280,7 +282,7 @@ div45 extracted). Noise from 1 MHz to f_out/2 is counted as white.
 The divide-by-4/5 core is drawn in Magic by `layout/div45.tcl` from the kit's device generators:
 six latch columns, clock devices in common centroid, matched data and latch pairs with dummies,
 res_high_po loads side by side, a guard ring. It is 54.8 x 39.1 um and carries 215.9 fF of wiring
-(Magic's extraction in `signoff run signoff/div45.toml`, the clean-clone run of fbc2bf1, DRC and LVS
+(Magic's extraction in `signoff run signoff/div45.toml`, the clean-clone run of 96b695f, DRC and LVS
 clean). The picture is generated from the built GDS by `make picture`.
 
 ## Known limits
@@ -299,4 +301,4 @@ clean). The picture is generated from the built GDS by `make picture`.
   for mismatch at 150 mVppd.
 - The modulus feedback keeps 4% of the project's own 3.2-period bound in mismatch (3.07 input
   periods at ss_hot, row mc_settle_margin) and 25% of the specification's 4 periods (3.01 at
-  ss_hot, row mc_settle), both in the clean-clone run of fbc2bf1.
+  ss_hot, row mc_settle), both in the clean-clone run of 96b695f.
