@@ -24,6 +24,12 @@ IPD_GAP_S = 2e-9           # window end before PD falls
 PD_TAIL_S = 10e-9          # run after PD's second rise
 STOP_PERIODS = 1.2         # OUT stops within this many periods
 RUNT_SHARE = 0.1           # rail bands of a runt
+# what the count says of a run that ends with OUT still (the input did not clock the divider): a
+# result of the circuit, which the least-input searches read as a miscount
+OUT_STILL = ("OUT did not toggle before the counting window",
+             "fewer than two OUT rising edges in the counting window")
+# its note beside printed wrong counts, which are the run's result
+WRONG_COUNTS_NOTE = "wrong counts, so no settling or delay figure"
 
 
 class BenchError(Exception):
@@ -149,13 +155,13 @@ def measured_periods(wave, settle):
     falls = crossings(time, wave["out"], half, 0.2 * half, rising=False)
     toggles = np.concatenate([rises, falls])
     if not np.any(toggles < settle):
-        raise BenchError("OUT did not toggle before the counting window")
+        raise BenchError(OUT_STILL[0])
     if settle >= time[-1]:
         raise BenchError("the run ends before its settling time")
     in_edges, period = input_edges(wave)
     out_edges = rises[rises >= settle]
     if len(out_edges) < 2:
-        raise BenchError("fewer than two OUT rising edges in the counting window")
+        raise BenchError(OUT_STILL[1])
     counts = cycle_counts(in_edges, period, out_edges)
     labels = modulus_labels(wave, out_edges[:-1], half)
     periods = [(out_edges[k], out_edges[k + 1], int(counts[k]), labels[k]) for k in range(len(counts))]
@@ -296,7 +302,7 @@ def divide_figures(wave, settle, polarity, need=3):
     except BenchError as error:
         if not wrong:
             raise
-        print(f"count: wrong counts, so no settling or delay figure: {error}", file=sys.stderr)
+        print(f"count: {WRONG_COUNTS_NOTE}: {error}", file=sys.stderr)
     return lines
 
 

@@ -18,13 +18,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from count import WRONG_COUNTS_NOTE  # noqa: E402
 from curves import CurveError, supply_current  # noqa: E402
 from sweep_table import counts, runs  # noqa: E402
 
 MODULI = {"n32": 32, "n33": 33}
 # MC from the swallow counter's register clocked by OUT
 MC_PHASE = 0.0
-WRONG_COUNTS_NOTE = "wrong counts, so no settling or delay figure"
 # what count.py prints: whole counts, a current in mA
 READABLE = {"n32": re.compile(r"^-?[0-9]+$"), "n33": re.compile(r"^-?[0-9]+$"),
             "idd_ma": re.compile(r"^-?[0-9]+(\.[0-9]*)?(e[+-]?[0-9]+)?$")}

@@ -23,16 +23,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from count import OUT_STILL  # noqa: E402
 from crossings_table import TableError, read_group  # noqa: E402
 
 BENCH = "divide"
 # MC from the swallow counter's register clocked by OUT; the other phases are the own rows' business
 MC_TIMING = "mc_phase=0"
 MODULI = {"n32": 32, "n33": 33}
-# what benches/count.py says when a whole run ends with OUT still: the input did not clock the
-# divider, which is a miscount (as sensmodel judges it), not a run that failed
-OUT_SILENT = ("OUT did not toggle before the counting window",
-              "fewer than two OUT rising edges in the counting window")
 
 
 class RunFailed(Exception):
@@ -113,7 +110,8 @@ def judge_run(folder, corner, fin, ain):
         raise RunFailed(f"unreadable run: {error}") from None
     run = group["results"][(BENCH, 0, corner)]
     if run["figures"] is None:
-        if any(f"count: {words}" in run["reason"] for words in OUT_SILENT):
+        # OUT still (benches/count.py's OUT_STILL): a miscount, as sensmodel judges it
+        if any(f"count: {words}" in run["reason"] for words in OUT_STILL):
             return False
         raise RunFailed(run["reason"])
     return verdict_of(run["figures"])

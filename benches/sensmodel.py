@@ -248,7 +248,7 @@ def divides(wave_path, stopped):
     try:
         periods, _edges, period = count.measured_periods(wave, SETTLE_S)
     except count.BenchError as error:
-        if "did not toggle" in str(error) or "fewer than two OUT rising edges" in str(error):
+        if any(words in str(error) for words in count.OUT_STILL):
             return False, str(error)
         raise
     wrong = [p for p in periods if p[2] != 32 + p[3]]

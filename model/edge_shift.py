@@ -23,7 +23,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import husdiv  # noqa: E402
 
-LINE = re.compile(r"^(?P<name>step_after_out_ns|shift_ps) = (?P<value>\S+)$")
 # the parameters that signoff sim --at adds to a run folder's name
 RUN_PARAMETERS = ("ain", "fin", "ripple_front", "ripple_back")
 NUMBER = r"-?[0-9.]+(e[-+]?[0-9]+)?"
@@ -44,16 +43,8 @@ def bench_phases(folder):
     log = Path(folder) / "post.log"
     if not log.is_file():
         raise husdiv.ModelError(f"{log}: no ripple figures")
-    steps, shifts = [], []
-    for line in log.read_text(errors="replace").splitlines():
-        match = LINE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise husdiv.ModelError(f"{log}: {match['name']} = {match['value']!r}") from None
-        (steps if match["name"] == "step_after_out_ns" else shifts).append(value)
+    figures = husdiv.read_phase_figures(log)
+    steps, shifts = figures.get("step_after_out_ns", []), figures.get("shift_ps", [])
     if not shifts:
         raise husdiv.ModelError(f"{log}: no shift_ps")
     if len(steps) != len(shifts):

@@ -148,12 +148,8 @@ def read_wave(path):
     return {name: np.asarray(values) for name, values in table.items()}
 
 
-def rises(wave, column, level, edge, after):
-    return jitter.crossings(list(wave["time"]), list(wave[column]), level, edge, after)
-
-
 # THE CALIBRATION
-def lshift_input_noise(run_folder, chain, vdd, fin):
+def lshift_input_noise(run_folder, chain, vdd):
     """The bench's first OUT rise: Q2's edge there, f_bw and the level shifter's v_in up to f_bw."""
     out_rises = jitter.crossings(chain["time"], chain["outv"], vdd / 2, +1, SETTLE_S)
     if not out_rises:
@@ -186,7 +182,7 @@ def main(argv=None):
 
     # sizing from .noise: the level shifter's own input-referred noise over the rule's band
     chain = jitter.read_waveform(folder / "chain.dat", bench.CHAIN_COLUMNS)
-    edge, f_bw, v_in = lshift_input_noise(folder, chain, vdd, fin)
+    edge, f_bw, v_in = lshift_input_noise(folder, chain, vdd)
     e_src = K_SOURCE * v_in / math.sqrt(f_bw - jitter.F_MIN_HZ)
     kcal = e_src / math.sqrt(2.0 * T_SAMPLE)
     print(f"{corner}: level shifter v_in {v_in * 1e6:.1f} uV up to f_bw {f_bw / 1e9:.3g} GHz "

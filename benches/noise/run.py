@@ -112,8 +112,8 @@ def stage_sigmas(noise, edge, ratio):
             raise BenchError(f"{stage}: its spectrum has no input-referred column")
         _, slope, t_rise = edge[into]
         f_bw = jitter.edge_bandwidth(t_rise)
-        v_in = jitter.input_noise(freq, density, gain, f_bw)
-        result[stage] = (ratio * jitter.sigma_t(v_in, slope), v_in, slope, f_bw)
+        result[stage] = (jitter.sigma_limiting(freq, density, gain, t_rise, slope, ratio),
+                         jitter.input_noise(freq, density, gain, f_bw), slope, f_bw)
     return result
 
 

@@ -543,6 +543,10 @@ leaves from their schematics.
   prints Q2's swing against CK's, and the floor is the CK swing at which Q2 reaches the level
   shifter's need, linear between the four. `benches/sensmodel.py` runs the three benches, predicts,
   and bisects the transistors as before.
+- **sensmodel listed its kit cells by hand.** Adding the power-down flip-flop to the top level broke
+  sensmodel until CI showed it (the previous step): its decks got a list of kit cells typed into the
+  script. It now takes the list from the text of its decks, the levels they include and the
+  corner's cells (`kit_cell_names`, tests in `tests/test_model.py`).
 - **Where the sweep's first point already gives the level shifter enough.** At tt Q2 swings 681 to
   722 mVppd already at div45's least clock swing, against the level shifter's need of 183 to 210,
   so the floor lies under div45's own swing; the model extends the sweep's first segment down (Q2 grows
