@@ -55,16 +55,19 @@ budget-measure: deps netlists
 
 netlists: $(NETLISTS) build/div45.spice
 
-# THE DRAWN CORE
-# div45's layout from its Magic script, and its schematic: the level with its three latches, the
-# netlist that LVS compares the layout with
+# THE DRAWN BLOCKS
+# each drawn block's layout from its Magic script (layout/BLOCK.tcl, with the shared primitives of
+# layout/prims.tcl); div45's schematic is the level with its three latches, the netlist that LVS
+# compares the layout with
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/div45.gds
+DRAWN := $(filter-out prims,$(basename $(notdir $(wildcard layout/*.tcl))))
+GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+layout: $(GDS)
 
-build/layout/div45.gds: layout/div45.tcl
+build/layout/%.gds: layout/%.tcl layout/prims.tcl
 	@mkdir -p build
-	$(MAGIC) layout/div45.tcl </dev/null >build/layout-div45.log 2>&1 || { tail -20 build/layout-div45.log; exit 1; }
-	@tail -1 build/layout-div45.log
+	$(MAGIC) $< </dev/null >build/layout-$*.log 2>&1 || { tail -20 build/layout-$*.log; exit 1; }
+	@tail -1 build/layout-$*.log
 	@test -s $@
 
 # the layout's picture for the documents, a generated file (KLayout in the Python that carries it)

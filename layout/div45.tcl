@@ -23,6 +23,7 @@
 # against the latch's swing; the first drawing, with the halves 0.2 um apart, put 10 fF between
 # them and the core stopped dividing at 2.6 GHz (doc/design-notes.md).
 
+set root [pwd]          ;# run from the repository's top, as make does
 set out build/layout
 file mkdir $out
 cd $out
@@ -32,53 +33,21 @@ load div45
 select top cell
 
 # ---------------------------------------------------------------------------------------------------
-# drawing primitives
+# drawing primitives: rect, via1, via2, tie, gendev and pin from layout/prims.tcl
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# via1 and via2 centred at (x, y). A via1 lands on vertical metal1 (a stripe, a gate stub, a strap),
-# which it overlaps by 0.03 above and below; its metal2 is the horizontal track it joins
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-# a strip of substrate ties: p+ tap, contacts, local interconnect, metal1
-proc tie {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-}
+source [file join $root layout prims.tcl]
 
 # one finger of nfet_01v8 with its lower left corner at (x, y); the generator draws the drain and source
 # as metal1 stripes over the diffusion (left x+0.03..0.26, right x+0.47..0.70) and the gate contact
 # above it (x+0.22..0.51, from 0.16 to 0.39 over the diffusion)
-set ndev 0
 proc nfet {x y w {l 0.15}} {
-    global ndev
-    incr ndev
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 m$ndev {*}[dict replace \
-        [sky130::sky130_fd_pr__nfet_01v8_defaults] w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
+    gendev sky130_fd_pr__nfet_01v8 m $x $y [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
 }
 
 # a res_high_po of 0.69 um with its lower left corner at (x, y); heads of metal1 at x+0.05..0.64,
 # y+0.03..2.13 and y+5.53..7.63 (for l = 3.5)
 proc rhigh {x y l} {
-    global ndev
-    incr ndev
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 r$ndev {*}[dict replace \
-        [sky130::sky130_fd_pr__res_high_po_0p69_defaults] l $l nx 1 m 1 guard 0]
+    gendev sky130_fd_pr__res_high_po_0p69 r $x $y [list l $l nx 1 m 1 guard 0]
 }
 
 # ---------------------------------------------------------------------------------------------------
@@ -398,11 +367,6 @@ for {set k 0} {$k < $NCOL - 1} {incr k} {
 link T2 [expr {$SX(in1P) - 0.25}] $WIDTH
 
 # PORTS, labelled on metal in the top cell, in the schematic's order
-proc pin {name layer x1 y1 x2 y2 n} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $n
-}
 set QX [expr {$WIDTH - 0.3}]
 pin VDD  m1 1.0 $VDD_LO 2.0 $VDD_HI 1
 pin VSS  m1 1.0 0 2.0 0.5 2
