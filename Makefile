@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout picture curves curves-record electrical main test unit signoff budget budget-measure sweep-fine crossings sensitivity-min \
+.PHONY: all deps netlists layout picture pair-caps curves curves-record electrical main test unit signoff budget budget-measure sweep-fine crossings sensitivity-min \
         clean
 
 # MAIN JOB
@@ -70,11 +70,17 @@ build/layout/%.gds: layout/%.tcl layout/prims.tcl
 	@tail -1 build/layout-$*.log
 	@test -s $@
 
-# the layout's picture for the documents, a generated file (KLayout in the Python that carries it)
+# the drawn blocks' picture for the documents, a generated file (KLayout in the Python that carries it)
 PYTHON_EXE ?= python3
-picture: doc/div45-layout.png
-doc/div45-layout.png: build/layout/div45.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py build/layout/div45.gds div45 $@
+picture: doc/blocks-layout.png
+doc/blocks-layout.png: $(GDS) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $@ $(GDS)
+
+# each differential pair's extracted loads and the coupling between its halves in the drawn core
+DIV45_PAIRS := m3p/m3n q3p/q3n m1p/m1n q1p/q1n m2p/m2n Q2P/Q2N CKP/CKN MC5P/MC5N
+pair-caps: netlists layout
+	signoff extract signoff/div45.toml div45
+	python3 layout/pair_caps.py build/extracted/div45.spice $(DIV45_PAIRS)
 
 build/div45.spice: spice/div45.spice build/mcml_latch.spice build/mcml_latch_nor.spice build/mcml_latch_and.spice
 	cat $^ > $@

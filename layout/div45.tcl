@@ -4,24 +4,27 @@
 #
 # writes build/layout/div45.gds. Six latch columns side by side, in the order of the ring
 #   M3 (and)  S3  M1 (nor)  S1  M2  S2
-# so that each latch feeds the next one to its right on one differential track pair (T1), and Q2,
-# which S2 sends back to M1 and M3 and out, runs on its own pair (T2). CKP and CKN run the whole
-# width just above the clock devices, each between the other and a VSS shield.
+# so that each latch feeds the next one to its right on one differential track pair (T1); Q2, which
+# S2 sends back to M1 and M3 and out, runs on its own pair (T2), MC5 from the port to M3 on a third (T3).
 #
-# Each column, from the bottom: the clock row (the sensing and holding clock devices, common
-# centroid), the lower data row (the merged gates' lower pair), the upper data row (their upper pair,
-# or a plain latch's one pair), the latch pair, the link channel between the columns, the two
-# res_high_po loads, the VDD rail. Every device is drawn as one-finger nfet_01v8 cells from the
-# generator, each finger of the width that the schematic gives a finger (W/nf), so that the
-# extracted devices fall in the schematic's model bins: the clock devices H S H, the latch pair
-# A B B A, the data pairs A B. Under each row a channel of metal2 tracks collects its sources and
-# drains, above it the gate tracks. Metal3 straps join the tracks of one column; metal1 is the
-# devices' own, the ties and the rails. Units are um.
+# EACH HALF ON ITS OWN SIDE. A column is mirror-symmetric about its centre line: every device, track
+# and strap of QN on one side, its twin of QP at the mirrored place on the other, so that the halves
+# carry equal wires and meet only where the circuit joins them (the latch pair's cross-coupling, one
+# crossing a link). A column's orientation s puts QP on the right (s = +1) or on the left (s = -1);
+# the orientations alternate along the ring so that each link pair runs straight across one column
+# pitch, both halves of one length. Where P and N tracks of one pair must run side by side (the latch
+# pair's gate tracks, the link and Q2 pairs, CK) a VSS shield runs between them: capacitance between
+# the halves counts about twice against the swing, to ground once (doc/design-notes.md).
 #
-# The two halves of a differential net never run side by side: between a P and an N track or strap
-# there is a tail net, another signal or 0.7 um of space. Coupling between the halves counts twice
-# against the latch's swing; the first drawing, with the halves 0.2 um apart, put 10 fF between
-# them and the core stopped dividing at 2.6 GHz (doc/design-notes.md).
+# Each column, from the bottom: the clock row (the sensing and holding clock devices, H S H in common
+# centroid about the centre line, sources on the VSS rail), CKP and CKN with VSS shields, the latch
+# pair right above them (so that the holding tail is 5 um of metal3, not 20), the data row(s), the
+# link channel, the two res_high_po loads, the VDD rail. The latch pair is two nf = 2 devices with
+# shared drains (one drain junction a half, as the schematic's ad and pd count it), mirrored; the
+# data devices and the clock devices are one-finger cells at the schematic's finger width, so that the
+# extracted devices fall in the schematic's model bins. Under each row a channel of metal2 tracks
+# collects its sources and drains, above it the gate tracks. Metal3 straps join the tracks of one
+# column; metal1 is the devices' own, the ties and the rails. Units are um.
 
 set root [pwd]          ;# run from the repository's top, as make does
 set out build/layout
@@ -44,6 +47,16 @@ proc nfet {x y w {l 0.15}} {
     gendev sky130_fd_pr__nfet_01v8 m $x $y [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
 }
 
+# two fingers of 2 um (the generator's w is a finger's) with a shared drain (S D S), both gate contacts on top: the generator would
+# alternate them at L = 0.15 (min_allc), so the contact columns are drawn 0.06 wider (gate_to_diffcont
+# 0.175) to give the two poly contacts their spacing. Lower left at (x, y); diffusion x..x+1.37,
+# y+0.13..y+2.13; stripes S x+0.03..0.26, D x+0.57..0.80, S x+1.11..1.34; gate contacts x+0.27..0.56
+# and x+0.81..1.10, from 0.16 to 0.39 over the diffusion
+proc nfet2 {x y} {
+    gendev sky130_fd_pr__nfet_01v8 m $x $y [list w 2 l 0.15 nf 2 m 1 guard 0 topc 1 botc 0 \
+        min_allc 0 gate_to_diffcont 0.175]
+}
+
 # a res_high_po of 0.69 um with its lower left corner at (x, y); heads of metal1 at x+0.05..0.64,
 # y+0.03..2.13 and y+5.53..7.63 (for l = 3.5)
 proc rhigh {x y l} {
@@ -51,23 +64,26 @@ proc rhigh {x y l} {
 }
 
 # ---------------------------------------------------------------------------------------------------
-# the floor plan: column width, finger pitch and the heights of rows and tracks
+# the floor plan: column width, the heights of rows and tracks, the places of straps
 
 set COLW 9.0            ;# a latch column; a VSS tie strap on its left edge, 0 .. 0.5
-set SLOT0 0.8           ;# first finger slot; fingers at a 1 um pitch (0.73 device, 0.27 diffusion gap)
+set XC 4.665            ;# the column's centre line, from its left edge
 set NCOL 6
 set WIDTH [expr {$NCOL * $COLW + 0.5}]
 
-# metal2 tracks are 0.3 high; y of their lower edges. Tracks of one channel are 0.2 apart where they
-# carry a tail net between the halves of a pair, 0.7 apart where two halves would meet; the two
-# pairs that run the whole width, CK and Q2, 1.7 apart
+# metal2 tracks are 0.3 high; y of their lower edges. A name ending in N or P is the QN or QP side's
+# segment of a split track: the two halves share the height, each on its own side of the centre line
 array set TR {
     A_t1 0.7   A_t2 1.2
-    shield1 4.4  CKP 4.9  CKN 6.9  shield2 7.4
-    B_t1 8.0   B_t2 8.5   B_t3 9.0   B_g1 12.15  B_g2 13.15
-    B2_t1 13.75 B2_t2 14.25 B2_t3 14.75 B2_g1 17.9  B2_g2 18.9
-    C_t1 19.5  C_t2 20.0  C_t3 20.5  C_g1 23.6  C_g2 24.6
-    T1a 25.2  T1b 26.2  T2a 27.2  T2b 29.2
+    shield1 4.4  CKP 4.9  shieldm 5.65  CKN 6.4  shield2 7.15
+    L_t1 7.9   L_qN 8.4   L_qP 8.4
+    L_g1 11.75 L_sh 12.25 L_g2 12.75
+    D_t1 13.5  D_dN 14.0  D_dP 14.0  D_gN 17.2  D_gP 17.2
+    E_t1 17.95 E_dN 18.45 E_dP 18.45 E_gN 21.65 E_gP 21.65
+    T1a 22.45  T1s 22.95  T1b 23.45
+    T4a 23.95  T4s 24.45  T4b 24.95
+    T2a 25.45  T2s 25.95  T2b 26.45
+    T3a 26.95  T3b 27.45
 }
 proc ylo {name} { global TR; return $TR($name) }
 proc yhi {name} { global TR; expr {$TR($name) + 0.3} }
@@ -75,15 +91,20 @@ proc ymid {name} { global TR; expr {$TR($name) + 0.15} }
 
 # base of the diffusion of each row
 set YB_A 1.8            ;# clock row, fingers of 2 um
-set YB_B 9.55           ;# lower data row of the merged gates, fingers of 2 um
-set YB_B2 15.3          ;# upper data row: merged gates 2 um, a plain latch's pair 1.5 um
-set YB_C 21.05          ;# latch pair, fingers of 2 um
-set Y_RES 29.9          ;# the loads, above the link channel
-set Y_MK 32.5           ;# the AND latch's keeper, beside the loads
-set VDD_LO 37.1         ;# the VDD rail over the loads' upper heads
-set VDD_HI 37.9
-set TOP_LO 38.3         ;# top row of the guard ring
-set TOP_HI 38.8
+set YB_L 8.95           ;# latch pair, two nf = 2 devices of 2 um fingers
+set YB_D 14.55          ;# data row: a plain latch's pair (1.5 um), a merged gate's lower pair (2 um)
+set YB_E 19.0           ;# upper data row of the merged gates (2 um)
+set Y_RES 28.2          ;# the loads, above the link channel
+set Y_MK 28.89          ;# the AND latch's keeper, between the loads (its via on the loads' via stack)
+set VDD_LO 35.5         ;# the VDD rail over the loads' upper heads
+set VDD_HI 36.3
+set TOP_LO 36.7         ;# top row of the guard ring
+set TOP_HI 37.2
+
+# distances of the metal3 straps from the centre line: the sensing tail on it, the holding tail at
+# 0.78 either side (over the holding fingers' drains), n2 at 0.8 on the QN side, the upper data row's
+# inputs at 1.5, the lower's at 2.2, the outputs at 2.9 (under their loads)
+array set SD { net1 0 net2 0.78 n2 0.8 in2 1.5 in1 2.2 Q 2.9 }
 
 # each column's metal2 tracks span just the vias on them (0.2 beyond), drawn when the column is done
 proc use {track x} { global SPAN; lappend SPAN($track) $x }
@@ -101,22 +122,33 @@ proc track {name x1 x2} { rect m2 $x1 [ylo $name] $x2 [yhi $name] }
 # one finger and its wiring: the left and right stripes go down to a track of the channel under the
 # row ("rail" for the VSS rail at the bottom, 0 .. 0.5), the gate contact goes up to a gate track
 
+proc stripe {xs yb to} {
+    if {$to eq "rail"} {
+        rect m1 $xs 0.3 [expr {$xs + 0.23}] [expr {$yb + 0.05}]
+    } else {
+        rect m1 $xs [expr {[ylo $to] - 0.03}] [expr {$xs + 0.23}] [expr {$yb + 0.05}]
+        via1 [expr {$xs + 0.115}] [ymid $to]
+        use $to [expr {$xs + 0.115}]
+    }
+}
+
 proc finger {x yb w left right gate {l 0.15}} {
     nfet $x [expr {$yb - 0.13}] $w $l
-    foreach side {left right} xs [list [expr {$x + 0.03}] [expr {$x + 0.47}]] {
-        set to [set $side]
-        if {$to eq "rail"} {
-            rect m1 $xs 0.3 [expr {$xs + 0.23}] [expr {$yb + 0.05}]
-        } else {
-            rect m1 $xs [expr {[ylo $to] - 0.03}] [expr {$xs + 0.23}] [expr {$yb + 0.05}]
-            via1 [expr {$xs + 0.115}] [ymid $to]
-            use $to [expr {$xs + 0.115}]
-        }
-    }
+    stripe [expr {$x + 0.03}] $yb $left
+    stripe [expr {$x + 0.47}] $yb $right
     set pad [expr {$yb + $w + 0.16}]
     rect m1 [expr {$x + 0.22}] $pad [expr {$x + 0.51}] [expr {[yhi $gate] + 0.03}]
     via1 [expr {$x + 0.365}] [ymid $gate]
     if {![string match CK? $gate]} { use $gate [expr {$x + 0.365}] }
+}
+
+# a finger centred at the column's offset u (xc + s u) with its inner stripe (the one nearer the centre
+# line) to track inner and its outer one to track outer; u = 0 puts the inner stripe on the left
+proc mfinger {xc s u yb w inner outer gate} {
+    set xm [expr {$xc + $s * $u}]
+    if {$xm >= $xc} { set left $inner; set right $outer } else { set left $outer; set right $inner }
+    if {$u == 0} { set left $inner; set right $outer }
+    finger [expr {$xm - 0.365}] $yb $w $left $right $gate
 }
 
 # a dummy finger: gate, drain and source joined on metal1 and tied to the VSS strap at xtie
@@ -132,211 +164,271 @@ proc dummy {x yb w xtie} {
     }
 }
 
-# a matched pair in one row: dummy, A, B, B, A, dummy in slots 1 to 6; the right half is the left half
-# mirrored (sources outward), so that both devices have one finger on each side of the centre line
-# and the same orientation against it (common centroid in one row)
-proc pair {x0 yb w src drainA drainB gateA gateB} {
-    global SLOT0 COLW
-    dummy [expr {$x0 + $SLOT0 + 1}] $yb $w [expr {$x0 + 0.45}]
-    finger [expr {$x0 + $SLOT0 + 2}] $yb $w $src $drainA $gateA
-    finger [expr {$x0 + $SLOT0 + 3}] $yb $w $src $drainB $gateB
-    finger [expr {$x0 + $SLOT0 + 4}] $yb $w $drainB $src $gateB
-    finger [expr {$x0 + $SLOT0 + 5}] $yb $w $drainA $src $gateA
-    dummy [expr {$x0 + $SLOT0 + 6}] $yb $w [expr {$x0 + $COLW + 0.05}]
+# dummies centred at xc - u and xc + u, tied to the column's strap on the left and the next one's on
+# the right
+proc dummies {x0 xc u yb w} {
+    global COLW
+    dummy [expr {$xc - $u - 0.365}] $yb $w [expr {$x0 + 0.45}]
+    dummy [expr {$xc + $u - 0.365}] $yb $w [expr {$x0 + $COLW + 0.05}]
 }
 
-# a matched pair of one finger each: dummy, A, B, dummy in slots 2 to 5, B the mirror of A about the
-# column's centre line (sources inward). The data devices are one finger of the schematic's width: two
-# fingers of half the width would fall into the kit's narrower model bin and carry a quarter less
-# current at the same gate voltage (doc/design-notes.md)
-proc pair1 {x0 yb w src drainA drainB gateA gateB} {
-    global SLOT0 COLW
-    dummy [expr {$x0 + $SLOT0 + 2}] $yb $w [expr {$x0 + 0.45}]
-    finger [expr {$x0 + $SLOT0 + 3}] $yb $w $drainA $src $gateA
-    finger [expr {$x0 + $SLOT0 + 4}] $yb $w $src $drainB $gateB
-    dummy [expr {$x0 + $SLOT0 + 5}] $yb $w [expr {$x0 + $COLW + 0.05}]
+# a data row: the QN side's device (drain dN, gate track gN) and the QP side's (drain dP, gate gP),
+# one finger each centred 0.5 either side of the centre line, sources inward on the source track src,
+# drains outward; dummies at 1.5
+proc datarow {x0 xc s yb w src dN dP gN gP} {
+    mfinger $xc [expr {-$s}] 0.5 $yb $w $src $dN $gN
+    mfinger $xc $s 0.5 $yb $w $src $dP $gP
+    dummies $x0 $xc 1.5 $yb $w
 }
 
 # ---------------------------------------------------------------------------------------------------
-# metal3 straps, x from the column's edge. Inputs left of outputs, so that the link from one column's
-# outputs to the next column's inputs runs on one track pair without overlap; the P and N straps of a
-# pair have another strap or 0.7 um of space between them
-array set SX { net2 1.2  net1 2.0  in1P 2.8  in2P 3.5  in1N 4.2  in2N 4.9  QP 6.3  n2 7.0  QN 7.7 }
-proc strap {x0 name y1 y2} {
-    global SX
-    set x [expr {$x0 + $SX($name)}]
-    rect m3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+# metal3 straps at xc + side * SD(name), side +1 or -1
+proc sx {xc side name} { global SD; expr {$xc + $side * $SD($name)} }
+proc strap {x y1 y2} { rect m3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2 }
+proc strapvia {x track} {
+    via2 $x [ymid $track]
+    use $track $x
 }
-proc strapvia {x0 name track} {
-    global SX
-    via2 [expr {$x0 + $SX($name)}] [ymid $track]
-    if {![string match T?? $track]} { use $track [expr {$x0 + $SX($name)}] }
-}
-
-# an input pair: straps inP and inN from the gate tracks gP and gN up to the link pair t, one length
-proc inputs {x0 in gP gN t} {
-    set top [expr {[yhi ${t}b] + 0.05}]
-    strap $x0 ${in}P [expr {[ylo $gP] - 0.05}] $top
-    strap $x0 ${in}N [expr {[ylo $gP] - 0.05}] $top
-    strapvia $x0 ${in}P $gP
-    strapvia $x0 ${in}N $gN
-    strapvia $x0 ${in}P ${t}a
-    strapvia $x0 ${in}N ${t}b
+# a strap from track t1 up to track t2, with its vias
+proc riser {x t1 t2} {
+    strap $x [expr {[ylo $t1] - 0.05}] [expr {[yhi $t2] + 0.05}]
+    strapvia $x $t1
+    strapvia $x $t2
 }
 
-# one latch column at x0. kind: plain, nor or and. ckS and ckH: the CK tracks of the sensing and the
-# holding clock devices (CKP and CKN in a master, the other way round in a slave). inT: the link pairs
-# of the inputs {in1 in2}; outT: the link pair of the output
-proc latch {x0 kind ckS ckH inT outT} {
-    global SLOT0 COLW YB_A YB_B YB_B2 YB_C Y_RES VDD_LO
+# ---------------------------------------------------------------------------------------------------
+# one latch column at x0, orientation s (+1: QP on the right). kind: plain, nor or and. ckS and ckH:
+# the CK tracks of the sensing and holding clock devices (CKP and CKN in a master, the other way round
+# in a slave). The links are drawn by the core below; each column records where its straps meet them
+proc latch {x0 s kind ckS ckH} {
+    global XC COLW YB_A YB_L YB_D YB_E Y_RES VDD_LO SD
+    set xc [expr {$x0 + $XC}]
 
     # VSS strap with ties on the column's left edge, from the bottom rail up to below the VDD rail
     tie $x0 0 [expr {$x0 + 0.5}] [expr {$VDD_LO - 0.3}]
 
-    # CLOCK ROW: the holding device (2 fingers of 2 um, H) and the sensing device (1 finger of 2 um, S)
-    # in the order H S H, common centroid, sources on the VSS rail, with a dummy at each end; the
-    # fingers are the schematic's 2 um, not split further (a 1 um finger is in a narrower model bin and
-    # carries a quarter less current). Under it, net2 (holding drains) on A_t1 and net1 (sensing
-    # drain) on A_t2
-    set x [expr {$x0 + $SLOT0}]
-    dummy [expr {$x + 2}] $YB_A 2 [expr {$x0 + 0.45}]
-    finger [expr {$x + 3}] $YB_A 2 rail A_t1 $ckH
-    finger [expr {$x + 4}] $YB_A 2 A_t2 rail $ckS
-    finger [expr {$x + 5}] $YB_A 2 A_t1 rail $ckH
-    dummy [expr {$x + 6}] $YB_A 2 [expr {$x0 + $COLW + 0.05}]
+    # CLOCK ROW: the holding device's two fingers of 2 um either side of the sensing device's one (H S H,
+    # common centroid about the centre line), fingers at the schematic's 2 um (a 1 um finger is in a
+    # narrower model bin and carries a quarter less current), sources on the VSS rail; the holding
+    # drains inward to A_t1 (net2), the sensing drain to A_t2 (net1); dummies at 2 um
+    mfinger $xc -1 1 $YB_A 2 A_t1 rail $ckH
+    mfinger $xc 1 0 $YB_A 2 A_t2 rail $ckS
+    mfinger $xc 1 1 $YB_A 2 A_t1 rail $ckH
+    dummies $x0 $xc 2 $YB_A 2
 
-    # DATA ROWS, gate tracks g1 (A) and g2 (B) 1 um apart
-    switch $kind {
-        plain {
-            # MS1 (A, drain QN, gate DP) and MS2 (B, drain QP, gate DN), one finger of 1.5 each;
-            # channel QN, net1, QP. In the upper data row, next to the latch pair: the Q straps and
-            # the input straps are then 6 um shorter than from the lower row, which stays empty here
-            # (up to 1.4 fF less on a Q node, doc/design-notes.md)
-            pair1 $x0 $YB_B2 1.5 B2_t2 B2_t1 B2_t3 B2_g1 B2_g2
-            set net1B B2_t2
-            set qrow B2
-        }
-        nor {
-            # MB1 (A, drain QP, gate BP) and MB2 (B, drain n2, gate BN), channel net1, n2, QP; above,
-            # MA1 (A, drain QP, gate AP) and MA2 (B, drain QN, gate AN) from n2, channel QN, n2, QP;
-            # one finger of 2 each
-            pair1 $x0 $YB_B 2 B_t1 B_t3 B_t2 B_g1 B_g2
-            pair1 $x0 $YB_B2 2 B2_t2 B2_t3 B2_t1 B2_g1 B2_g2
-            set net1B B_t1
-            set qrow B
-        }
-        and {
-            # MA1 (A, drain n2, gate AP) and MA2 (B, drain QP, gate AN), channel net1, n2, QP; above,
-            # MM1 (A, drain QN, gate MC5P) and MM2 (B, drain QP, gate MC5N) from n2, channel QN, n2, QP;
-            # one finger of 2 each
-            pair1 $x0 $YB_B 2 B_t1 B_t2 B_t3 B_g1 B_g2
-            pair1 $x0 $YB_B2 2 B2_t2 B2_t1 B2_t3 B2_g1 B2_g2
-            set net1B B_t1
-            set qrow B
-        }
+    # LATCH PAIR: MH1 (drain QN, gate QP) on the QN side and MH2 (drain QP, gate QN) on the QP side,
+    # each two fingers about one shared drain, 0.25 from the centre line, sources on L_t1 (net2),
+    # drains outward on the split track L_q; each device's gate contacts joined by a metal1 bar. MH1's
+    # bar reaches L_g1 (QP), MH2's L_g2 (QN) over the shield L_sh, the pair's one crossing
+    foreach side [list [expr {-$s}] $s] q {N P} g {L_g1 L_g2} {
+        set x [expr {$side > 0 ? $xc + 0.25 : $xc - 1.62}]
+        nfet2 $x [expr {$YB_L - 0.13}]
+        stripe [expr {$x + 0.03}] $YB_L L_t1
+        stripe [expr {$x + 0.57}] $YB_L L_q$q
+        stripe [expr {$x + 1.11}] $YB_L L_t1
+        set bar [expr {$YB_L + 2.16}]
+        rect m1 [expr {$x + 0.27}] $bar [expr {$x + 1.10}] [expr {$bar + 0.23}]
+        rect m1 [expr {$x + 0.54}] $bar [expr {$x + 0.83}] [expr {[yhi $g] + 0.03}]
+        via1 [expr {$x + 0.685}] [ymid $g]
+        use $g [expr {$x + 0.685}]
     }
+    dummies $x0 $xc 2.265 $YB_L 2
+    # the shield between the cross-coupled gate tracks, tied to the column's VSS strap
+    rect m2 $x0 [ylo L_sh] [expr {$xc + 1.3}] [yhi L_sh]
+    via1 [expr {$x0 + 0.25}] [ymid L_sh]
 
-    # LATCH PAIR: MH1 (A, drain QN, gate QP) and MH2 (B, drain QP, gate QN) from net2, 2 fingers of
-    # 2 um each; channel QN, net2, QP; its gate tracks are QP (g1) and QN (g2) themselves
-    pair $x0 $YB_C 2 C_t2 C_t1 C_t3 C_g1 C_g2
-
-    # LOADS: RP and RN side by side, 1 um either side of the pair's centre line (x0 + 4.665), above
-    # the link channel; their lower heads drop between the latch pair's gate contacts to QP and QN,
-    # their upper heads are under the VDD rail
-    foreach xc [list [expr {$x0 + 3.665}] [expr {$x0 + 5.665}]] gt {C_g1 C_g2} {
-        rhigh [expr {$xc - 0.345}] $Y_RES 3.5
-        rect m1 [expr {$xc - 0.145}] [expr {[ylo $gt] - 0.03}] [expr {$xc + 0.145}] [expr {$Y_RES + 0.5}]
-        via1 $xc [ymid $gt]
-        use $gt $xc
-    }
-
-    # STRAPS. net2: clock row to latch pair; net1: clock row to data row
-    strap $x0 net2 [expr {[ylo A_t1] - 0.05}] [expr {[yhi C_t2] + 0.05}]
-    strapvia $x0 net2 A_t1
-    strapvia $x0 net2 C_t2
-    strap $x0 net1 [expr {[ylo A_t2] - 0.05}] [expr {[yhi $net1B] + 0.05}]
-    strapvia $x0 net1 A_t2
-    strapvia $x0 net1 $net1B
-
-    # outputs: QP and QN from the lowest data row's channel up to the output pair; both straps of one
-    # length
-    set outTop [expr {[yhi ${outT}b] + 0.05}]
-    set qBottom [expr {[ylo ${qrow}_t1] - 0.05}]
-    strap $x0 QP $qBottom $outTop
-    strap $x0 QN $qBottom $outTop
-    strapvia $x0 QP C_t3
-    strapvia $x0 QP C_g1
-    strapvia $x0 QN C_t1
-    strapvia $x0 QN C_g2
-    strapvia $x0 QP ${outT}a
-    strapvia $x0 QN ${outT}b
-    strapvia $x0 QP ${qrow}_t3
+    # DATA ROWS. kind plain: MS1 (drain QN, gate DP) and MS2 (drain QP, gate DN), 1.5 um, sources net1.
+    # nor: lower MB2 (drain n2, gate BN) and MB1 (drain QP, gate BP) from net1; upper MA2 (drain QN,
+    # gate AN) and MA1 (drain QP, gate AP) from n2. and: lower MA1 (drain n2, gate AP) and MA2 (drain QP,
+    # gate AN) from net1; upper MM1 (drain QN, gate MC5P) and MM2 (drain QP, gate MC5N) from n2; 2 um
+    # each gate track runs on to its input strap, on its own side (the links come down to them)
     if {$kind eq "plain"} {
-        strapvia $x0 QN B2_t1
+        datarow $x0 $xc $s $YB_D 1.5 D_t1 D_dN D_dP D_gN D_gP
     } else {
-        strapvia $x0 QP B2_t3
-        strapvia $x0 QN B2_t1
-        # n2: the lower data row's n2 track to the upper row's
-        strap $x0 n2 [expr {[ylo B_t2] - 0.05}] [expr {[yhi B2_t2] + 0.05}]
-        strapvia $x0 n2 B_t2
-        strapvia $x0 n2 B2_t2
+        datarow $x0 $xc $s $YB_D 2 D_t1 D_dN D_dP D_gN D_gP
+        datarow $x0 $xc $s $YB_E 2 E_t1 E_dN E_dP E_gN E_gP
+        use E_gN [sx $xc [expr {-$s}] in2]
+        use E_gP [sx $xc $s in2]
+    }
+    use D_gN [sx $xc [expr {-$s}] in1]
+    use D_gP [sx $xc $s in1]
+
+    # STRAPS. the holding tail net2, two straps from the clock row's drains to the latch pair's sources
+    foreach side {-1 1} { riser [sx $xc $side net2] A_t1 L_t1 }
+    # the sensing tail net1 on the centre line, from the clock row to the (lower) data row's sources
+    riser $xc A_t2 D_t1
+
+    # the outputs QN and QP, each on its own side, from the latch pair's drains up to the loads' lower
+    # heads; on the way they take the cross-coupled gate tracks and the data rows' drains
+    set xqn [sx $xc [expr {-$s}] Q]
+    set xqp [sx $xc $s Q]
+    set qtop [expr {$Y_RES + 1.4}]
+    foreach x [list $xqn $xqp] q {N P} g {L_g2 L_g1} {
+        strap $x [expr {[ylo L_qN] - 0.05}] $qtop
+        strapvia $x L_q$q
+        strapvia $x $g
+    }
+    if {$kind eq "plain"} {
+        strapvia $xqn D_dN
+        strapvia $xqp D_dP
+    } else {
+        # the lower row's QN-side drain is n2: up to the upper row's sources. QP's drain wire there has
+        # a twin on QN, a stub of metal2 from the QN strap towards the centre line, so that the halves
+        # keep equal wires
+        strapvia $xqp D_dP
+        riser [sx $xc [expr {-$s}] n2] D_dN E_t1
+        stub $xqn [expr {$xc - $s * 1.2}] [ymid D_dN]
+        strapvia $xqn E_dN
+        strapvia $xqp E_dP
     }
 
-    # inputs: in1 to the lowest data row's gates, in2 to the upper data row's gates, from their link
-    # pairs
-    lassign $inT t1 t2
-    inputs $x0 in1 ${qrow}_g1 ${qrow}_g2 $t1
-    if {$kind ne "plain"} { inputs $x0 in2 B2_g1 B2_g2 $t2 }
+    # LOADS: RN and RP over their own straps, lower heads on the straps (via1 and via2 stacked), upper
+    # heads under the VDD rail
+    foreach x [list $xqn $xqp] {
+        rhigh [expr {$x - 0.345}] $Y_RES 3.5
+        set yv [expr {$Y_RES + 0.9}]
+        rect m1 [expr {$x - 0.145}] [expr {$yv - 0.16}] [expr {$x + 0.145}] [expr {$yv + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$yv - 0.13}] [expr {$x + 0.13}] [expr {$yv + 0.13}]
+        rect m2 [expr {$x - 0.17}] [expr {$yv - 0.3}] [expr {$x + 0.17}] [expr {$yv + 0.3}]
+        via2 $x $yv
+    }
 
-    if {$kind eq "and"} { keeper [expr {$x0 + 6.7}] $x0 }
+    if {$kind eq "and"} {
+        keeper $xc $s
+        # the keeper's metal2 to QP has a twin on QN
+        stub $xqn [expr {$xc - $s * 1.2}] [expr {$Y_RES + 0.9}]
+    }
     tracks
 }
 
-# the AND latch's keeper MK (0.42/1, drain QP, source n2, gate VDD) beside the loads, 0.69 from RN
-# (0.525 at least from the precision resistor marker, which overhangs it): its gate contact runs straight up to the VDD rail, its
-# stripes over metal2 to the QP and n2 straps. The QP strap goes on up to meet it, and the QN strap as
-# far, so that the two halves keep equal wires; the n2 strap goes up from the data rows
-proc keeper {xk x0} {
-    global Y_MK VDD_LO SX
+# a metal2 stub from a strap at x1 (0.2 beyond its via) to x2 at height y
+proc stub {x1 x2 y} {
+    set a [expr {$x1 < $x2 ? $x1 - 0.2 : $x2}]
+    set b [expr {$x1 < $x2 ? $x2 : $x1 + 0.2}]
+    rect m2 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
+    via2 $x1 $y
+}
+
+# the AND latch's keeper MK (0.42/1, drain QP, source n2, gate VDD) between the loads, its left stripe
+# under the n2 strap (drawn on up from the upper data row), its right stripe on metal2 to the QP strap
+# beside RP's lower head; its gate contact straight up to the VDD rail. Drawn for s = +1 (M3)
+proc keeper {xc s} {
+    global Y_MK VDD_LO SD
+    set xn [sx $xc [expr {-$s}] n2]
+    set xk [expr {$xn - 0.145}]
     nfet $xk [expr {$Y_MK - 0.13}] 0.42 1
     set yc [expr {$Y_MK + 0.21}]
-    # left stripe (x+0.03..0.26) to QP at the stripe's height; the stripes of a 0.42 um finger are
+    # right stripe (x+1.32..1.56) to QP at the stripe's height; the stripes of a 0.42 um finger are
     # short, so the via gets metal1 of its own
-    rect m1 [expr {$xk - 0.02}] [expr {$yc - 0.13}] [expr {$xk + 0.31}] [expr {$yc + 0.13}]
-    via1 [expr {$xk + 0.145}] $yc
-    rect m2 [expr {$x0 + $SX(QP) - 0.2}] [expr {$yc - 0.15}] [expr {$xk + 0.32}] [expr {$yc + 0.15}]
-    via2 [expr {$x0 + $SX(QP)}] $yc
-    # right stripe (x+1.32..1.56) drawn on down 0.6 to n2, below the QP wire
+    rect m1 [expr {$xk + 1.27}] [expr {$yc - 0.13}] [expr {$xk + 1.61}] [expr {$yc + 0.13}]
+    via1 [expr {$xk + 1.44}] $yc
+    set xqp [sx $xc $s Q]
+    rect m2 [expr {$xk + 1.24}] [expr {$yc - 0.15}] [expr {$xqp + 0.2}] [expr {$yc + 0.15}]
+    via2 $xqp $yc
+    # left stripe (x+0.03..0.26) drawn on down 0.6 to n2, where the n2 strap ends
     set yn [expr {$yc - 0.55}]
-    rect m1 [expr {$xk + 1.32}] [expr {$yn - 0.16}] [expr {$xk + 1.56}] $yc
-    via1 [expr {$xk + 1.44}] $yn
-    rect m2 [expr {$x0 + $SX(n2) - 0.2}] [expr {$yn - 0.15}] [expr {$xk + 1.62}] [expr {$yn + 0.15}]
-    via2 [expr {$x0 + $SX(n2)}] $yn
-    strap $x0 n2 [expr {[yhi B2_t2]}] [expr {$yn + 0.2}]
-    strap $x0 QP [expr {[yhi T1b]}] [expr {$yc + 0.2}]
-    strap $x0 QN [expr {[yhi T1b]}] [expr {$yc + 0.2}]
+    rect m1 [expr {$xk + 0.03}] [expr {$yn - 0.16}] [expr {$xk + 0.26}] $yc
+    via1 [expr {$xk + 0.145}] $yn
+    rect m2 [expr {$xn - 0.2}] [expr {$yn - 0.15}] [expr {$xn + 0.2}] [expr {$yn + 0.15}]
+    via2 $xn $yn
+    strap $xn [yhi E_t1] [expr {$yn + 0.2}]
     rect m1 [expr {$xk + 0.31}] [expr {$Y_MK + 0.58}] [expr {$xk + 1.27}] [expr {$VDD_LO + 0.1}]
 }
 
 # ---------------------------------------------------------------------------------------------------
 # the core
 
-# ring order, kinds and clocks; each column's input pairs {in1 in2} and its output pair
-#   M3: in1 = Q2 (T2), in2 = MC5 (T1 from the port); S3: M3's output; M1: in1 = Q3 from S3 (T1),
-#   in2 = Q2 (T2); S1: M1's; M2: Q1 from S1; S2: M2's, its output Q2 on T2
+# ring order, kinds, orientations and clocks. Each link runs from a column's outputs to the next one's
+# inputs on the same sides, so the orientation alternates into a plain latch (whose P input drives the
+# QN side) and is kept into the NOR latch (whose P input drives the QP side)
 set COLS {
-    M3 and   CKP CKN {T2 T1} T1
-    S3 plain CKN CKP {T1 -}  T1
-    M1 nor   CKP CKN {T1 T2} T1
-    S1 plain CKN CKP {T1 -}  T1
-    M2 plain CKP CKN {T1 -}  T1
-    S2 plain CKN CKP {T1 -}  T2
+    M3 and    1 CKP CKN
+    S3 plain -1 CKN CKP
+    M1 nor   -1 CKP CKN
+    S1 plain  1 CKN CKP
+    M2 plain -1 CKP CKN
+    S2 plain  1 CKN CKP
 }
 set k 0
-foreach {name kind ckS ckH inT outT} $COLS {
-    latch [expr {$k * $COLW}] $kind $ckS $ckH $inT $outT
+foreach {name kind s ckS ckH} $COLS {
+    latch [expr {$k * $COLW}] $s $kind $ckS $ckH
+    set X0($name) [expr {$k * $COLW}]
+    set S($name) $s
     incr k
 }
+
+# the P input of a row drives the QN side in a plain latch and an AND latch, the QP side in the NOR
+# latch: the side (from the centre line) of the strap that takes a pair's P half
+proc pside {col kind} {
+    global S
+    expr {$kind eq "nor" ? $S($col) : -$S($col)}
+}
+proc xc {col} { global X0 XC; expr {$X0($col) + $XC} }
+# an output strap's place, and an input strap's (in1 or in2) for the P or N half
+proc xout {col half} { global S SD; expr {[xc $col] + ($half eq "P" ? 1 : -1) * $S($col) * $SD(Q)} }
+proc xin {col kind in half} {
+    global SD
+    set p [pside $col $kind]
+    expr {[xc $col] + ($half eq "P" ? $p : -$p) * $SD($in)}
+}
+
+# an input strap from a link track down to its data row's gate track
+proc instrap {x t g} {
+    strap $x [expr {[ylo $g] - 0.05}] [expr {[yhi $t] + 0.05}]
+    via2 $x [ymid $t]
+    via2 $x [ymid $g]
+}
+
+# T1 and T4: each column's output to the next one's first input, the halves apart by the shield T1s
+# or T4s, which reaches the tie strap between the two columns. A column's inputs lie inside its
+# outputs, so consecutive links overlap there: they alternate between the pairs T1 and T4
+set RING {M3 S3 M1 S1 M2 S2}
+set KIND {M3 and S3 plain M1 nor S1 plain M2 plain S2 plain}
+for {set k 0} {$k < 5} {incr k} {
+    set a [lindex $RING $k]
+    set b [lindex $RING [expr {$k + 1}]]
+    set kb [dict get $KIND $b]
+    set xp1 [xout $a P]; set xn1 [xout $a N]
+    set xp2 [xin $b $kb in1 P]; set xn2 [xin $b $kb in1 N]
+    set T [expr {$k % 2 ? "T4" : "T1"}]
+    if {$xp2 > $xn2} { set tp ${T}b; set tn ${T}a } else { set tp ${T}a; set tn ${T}b }
+    foreach x1 [list $xp1 $xn1] x2 [list $xp2 $xn2] t [list $tp $tn] {
+        track $t [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}]
+        via2 $x1 [ymid $t]
+    }
+    # the input straps down to the lower data row's gate tracks (P on the P input's side)
+    instrap $xp2 $tp D_g[expr {[pside $b $kb] * $S($b) > 0 ? "P" : "N"}]
+    instrap $xn2 $tn D_g[expr {[pside $b $kb] * $S($b) > 0 ? "N" : "P"}]
+    # the shield over the span that both halves share, to the tie strap at the columns' boundary
+    set lo [expr {max(min($xp1, $xp2), min($xn1, $xn2)) - 0.2}]
+    set hi [expr {min(max($xp1, $xp2), max($xn1, $xn2)) + 0.2}]
+    set xt [expr {$X0($b) + 0.25}]
+    track ${T}s [expr {min($lo, $xt - 0.2)}] [expr {max($hi, $xt + 0.2)}]
+    via1 $xt [ymid ${T}s]
+}
+
+# T2: Q2 from S2 back to M1's second input and M3's first, and out at the right edge, the halves apart
+# by the shield T2s the whole width
+set Q2P [xout S2 P]
+set Q2N [xout S2 N]
+set taps [list [xin M3 and in1 P] [xin M3 and in1 N] [xin M1 nor in2 P] [xin M1 nor in2 N]]
+set x2lo [expr {min([lindex $taps 0], [lindex $taps 1]) - 0.2}]
+track T2a $x2lo $WIDTH
+track T2b $x2lo $WIDTH
+track T2s 0 $WIDTH
+via2 $Q2P [ymid T2a]
+via2 $Q2N [ymid T2b]
+# each tap's strap goes down from its track: the P half's from T2a (the lower), the N half's from T2b
+instrap [xin M3 and in1 P] T2a D_gN
+instrap [xin M3 and in1 N] T2b D_gP
+instrap [xin M1 nor in2 P] T2a [expr {$S(M1) * [pside M1 nor] > 0 ? "E_gP" : "E_gN"}]
+instrap [xin M1 nor in2 N] T2b [expr {$S(M1) * [pside M1 nor] > 0 ? "E_gN" : "E_gP"}]
+
+# T3: MC5 from the port to M3's second input (a CMOS pair, settled long before it is sampled)
+track T3a 0 [expr {[xin M3 and in2 P] + 0.2}]
+track T3b 0 [expr {[xin M3 and in2 N] + 0.2}]
+instrap [xin M3 and in2 P] T3a E_gN
+instrap [xin M3 and in2 N] T3b E_gP
 
 # GUARD RING: substrate ties all round, the bottom row being the VSS rail of the clock rows' sources
 tie 0 0 $WIDTH 0.5
@@ -347,24 +439,14 @@ tie [expr {$WIDTH - 0.5}] 0.5 $WIDTH $TOP_LO
 # VDD rail over the loads' upper heads, inside the ring
 rect m1 0.7 $VDD_LO [expr {$WIDTH - 0.7}] $VDD_HI
 
-# CKP and CKN the whole width, 1.7 apart, each with a VSS shield on its other side; the shields are
-# tied to every column's VSS strap and to the ring
+# CKP and CKN the whole width with a VSS shield between them and on their other sides; the shields
+# are tied to every column's VSS strap and to the ring
 foreach t {CKP CKN} { track $t 0 [expr {$WIDTH - 0.6}] }
-foreach t {shield1 shield2} { track $t 0 $WIDTH }
+foreach t {shield1 shieldm shield2 T2s} { track $t 0 $WIDTH }
 for {set k 0} {$k <= $NCOL} {incr k} {
     set xs [expr {$k == $NCOL ? $WIDTH - 0.25 : $k * $COLW + 0.25}]
-    foreach t {shield1 shield2} { via1 $xs [ymid $t] }
+    foreach t {shield1 shieldm shield2 T2s} { via1 $xs [ymid $t] }
 }
-
-# T1: MC5 from the port to M3's second input, then each column's output to the next one's input,
-# both tracks of a pair over the same span
-proc link {t x1 x2} { track ${t}a $x1 $x2; track ${t}b $x1 $x2 }
-link T1 0 [expr {$SX(in2N) + 0.25}]
-for {set k 0} {$k < $NCOL - 1} {incr k} {
-    link T1 [expr {$k * $COLW + $SX(QP) - 0.25}] [expr {($k + 1) * $COLW + $SX(in1N) + 0.25}]
-}
-# T2: Q2 from S2 back to M1 and M3, and out at the right edge
-link T2 [expr {$SX(in1P) - 0.25}] $WIDTH
 
 # PORTS, labelled on metal in the top cell, in the schematic's order
 set QX [expr {$WIDTH - 0.3}]
@@ -372,24 +454,19 @@ pin VDD  m1 1.0 $VDD_LO 2.0 $VDD_HI 1
 pin VSS  m1 1.0 0 2.0 0.5 2
 pin CKP  m2 0 [ylo CKP] 0.3 [yhi CKP] 3
 pin CKN  m2 0 [ylo CKN] 0.3 [yhi CKN] 4
-pin MC5P m2 0 [ylo T1a] 0.3 [yhi T1a] 5
-pin MC5N m2 0 [ylo T1b] 0.3 [yhi T1b] 6
+pin MC5P m2 0 [ylo T3a] 0.3 [yhi T3a] 5
+pin MC5N m2 0 [ylo T3b] 0.3 [yhi T3b] 6
 pin Q2P  m2 $QX [ylo T2a] $WIDTH [yhi T2a] 7
 pin Q2N  m2 $QX [ylo T2b] $WIDTH [yhi T2b] 8
 
 # inner nets labelled (not ports), so that benches can set and probe them by the schematic's names:
 # each column's output on its QP and QN straps
-set k 0
-foreach {name kind ckS ckH inT outT} $COLS {
-    if {$name ne "S2"} {
-        set net [dict get {M3 M3 S3 Q3 M1 M1 S1 Q1 M2 M2} $name]
-        foreach s {P N} strapname {QP QN} {
-            set x [expr {$k * $COLW + $SX($strapname)}]
-            box [expr {$x - 0.17}]um [expr {$YB_C}]um [expr {$x + 0.17}]um [expr {$YB_C + 0.34}]um
-            label $net$s c m3
-        }
+foreach {name net} {M3 M3 S3 Q3 M1 M1 S1 Q1 M2 M2} {
+    foreach h {P N} {
+        set x [xout $name $h]
+        box [expr {$x - 0.17}]um [ylo L_g1]um [expr {$x + 0.17}]um [yhi L_g1]um
+        label $net$h c m3
     }
-    incr k
 }
 
 select top cell

@@ -42,7 +42,7 @@ set num_threads=1
 foreach f 2.0e9 2.6e9 2.8e9
  set ckmin = -1
  set going = 1
- foreach a 0.6 0.5 0.4 0.3 0.25 0.2 0.175 0.15 0.125 0.1 0.075 0.05
+ foreach a 0.6 0.5 0.4 0.35 0.3 0.275 0.25 0.225 0.2 0.175 0.15 0.125 0.1 0.075 0.05
   if $going > 0
    alterparam fin=$f
    alterparam ack=$a
