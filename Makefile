@@ -28,23 +28,43 @@ unit:
 	python3 -m pytest -q tests
 	python3 budget/budget.py
 
-# every configuration whole, with its wall time; FAIL or ERROR stops here
+# every configuration whole, with its wall time; FAIL or ERROR stops here. The drawn blocks' own
+# configurations run one after another on two jobs beside the whole prescaler's (on the rest), whose
+# long command benches leave cores idle; each one's report is printed when all have ended
+BLOCK_CONFIGS := $(filter-out signoff/husdiv.toml,$(CONFIGS))
 signoff: netlists layout
-	@for config in $(CONFIGS); do \
-	    start=$$(date +%s); \
-	    signoff run $$config; status=$$?; \
-	    echo "signoff run $$config: $$(( $$(date +%s) - start )) s wall"; \
-	    [ $$status -eq 0 ] || exit $$status; \
-	done
+	@mkdir -p build; rm -f build/signoff-*.rc build/signoff-*.log
+	@( for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); start=$$(date +%s); \
+	    signoff run $$config -j 2 > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; \
+	    echo "signoff run $$config: $$(( $$(date +%s) - start )) s wall" >> build/signoff-$$name.log; \
+	done ) & blocks=$$!; \
+	start=$$(date +%s); \
+	signoff run signoff/husdiv.toml; status=$$?; \
+	echo "signoff run signoff/husdiv.toml: $$(( $$(date +%s) - start )) s wall"; \
+	wait $$blocks; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/signoff-$$name.log; \
+	    rc=$$(cat build/signoff-$$name.rc 2>/dev/null || echo 1); \
+	    [ "$$rc" -eq 0 ] || status=$$rc; \
+	done; \
+	echo "signoff, every configuration: $$(( $$(date +%s) - start )) s wall"; \
+	[ $$status -eq 0 ] || exit $$status
 	@echo "signoff/pending:"; cat signoff/pending
 
 budget:
 	python3 budget/budget.py
 
 # block benches at every corner and one timed whole-circuit run, into budget/measured.toml
-BLOCK_BENCHES := bias_op inbuf_gain inbuf_supply div45_divide div45_sens lshift_delay div8_func div8_delay
-budget-measure: deps netlists
+# (bias_op and inbuf_supply probe devices by their schematic names, which an extraction renumbers:
+# they run on the schematic, every other bench on the drawn blocks' extractions)
+BLOCK_BENCHES := inbuf_gain div45_divide div45_sens lshift_delay div8_func div8_delay
+SCHEMATIC_BENCHES := bias_op inbuf_supply
+budget-measure: deps netlists layout
 	signoff sim signoff/husdiv.toml $(BLOCK_BENCHES) --corner tt,ss_hot,ss_cold,ff_cold --out build/budget
+	signoff sim signoff/husdiv.toml $(SCHEMATIC_BENCHES) --corner tt,ss_hot,ss_cold,ff_cold --schematic \
+	    --out build/budget-schematic
+	cp -r build/budget-schematic/spec/. build/budget/spec/
 	start=$$(date +%s); \
 	signoff sim signoff/husdiv.toml divide --corner tt --at fin=2.5e9 --at ain=0.4 --at mc_phase=0 \
 	    --samples 0 -j 1 --out build/budget-divide; \
@@ -64,17 +84,22 @@ DRAWN := $(filter-out prims,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 layout: $(GDS)
 
+# Magic exits 0 when a script stops on an error: the old GDS goes first, so that only a script that
+# ran to its end leaves one
 build/layout/%.gds: layout/%.tcl layout/prims.tcl
 	@mkdir -p build
+	@rm -f $@
 	$(MAGIC) $< </dev/null >build/layout-$*.log 2>&1 || { tail -20 build/layout-$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout-$*.log; echo "layout: $< wrote no $@"; exit 1; }
 	@tail -1 build/layout-$*.log
-	@test -s $@
 
 # the drawn blocks' picture for the documents, a generated file (KLayout in the Python that carries it)
 PYTHON_EXE ?= python3
+# in the signal's order: input buffer, core, level shifter, then the bias
+PICTURE_GDS := $(addprefix build/layout/,inbuf.gds div45.gds lshift.gds bias.gds)
 picture: doc/blocks-layout.png
-doc/blocks-layout.png: $(GDS) layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $@ $(GDS)
+doc/blocks-layout.png: $(PICTURE_GDS) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $@ $(PICTURE_GDS)
 
 # each differential pair's extracted loads and the coupling between its halves in the drawn core
 DIV45_PAIRS := m3p/m3n q3p/q3n m1p/m1n q1p/q1n m2p/m2n Q2P/Q2N CKP/CKN MC5P/MC5N

@@ -23,23 +23,32 @@ CI_AIM_MINUTES = 30.0
 # ALLOCATIONS (plan)
 # the bias at its design (DR-22) draws 0.20 mA with IREF and a wake timer beside it: 0.05 mA moved to
 # it from the buffer's 1.50 (which draws 1.29)
-CURRENT_MA = {"bias": 0.25, "inbuf": 1.45, "div45": 2.50, "lshift": 0.50, "div8": 0.80}
+# the drawn level shifter switches 50 fF of wire at 650 MHz and draws 0.54 mA at tt (div8_func,
+# extracted): 0.05 mA moved to it from div45's 2.50 (which draws 1.30)
+CURRENT_MA = {"bias": 0.25, "inbuf": 1.45, "div45": 2.45, "lshift": 0.55, "div8": 0.80}
 # the split after DR-15 (div8_delay and div45_divide at ss_hot and ss_cold): the OR has 0.28 of the
 # plan's 0.25, because its MC5N stage gets no faster without MC5N falling before MC5P rises (the
-# starving order of DR-6); Q2 0.12 and the level shifter 0.19, as measured at ss_hot with the wider
-# shifter of DR-14; toggle A keeps 0.15 of its 0.18, the skewed toggles measuring 0.12 to 0.14;
-# the sum is 1.20 of the 1.25
-MODULUS_PATH_NS = {"q2": 0.12, "lshift": 0.19, "toggle_a": 0.15, "toggle_b": 0.18,
+# starving order of DR-6). Re-split with the drawn blocks (make budget-measure, extracted): the level
+# shifter is timed to LCKN's rise, the edge that toggle A's slave fires on (toggle A from there, so
+# it keeps 0.08 of its 0.15), and takes 0.27 (0.260 at ss_hot on its extraction); Q2 0.18 (0.175 at
+# ss_hot, 300 mVppd of clock). The sum is 1.27, over the plan's 1.25 (a finding: 17% under the 1.54
+# ns limit, where the plan kept 20%); the stages measured sum to 1.23 at ss_hot with setup's 0.10
+MODULUS_PATH_NS = {"q2": 0.18, "lshift": 0.27, "toggle_a": 0.08, "toggle_b": 0.18,
                    "toggle_c": 0.18, "or": 0.28, "setup": 0.10}
 MODULUS_ALLOC_NS = 1.25
-BUFFER_GAIN_MIN = 2.5
-CK_MIN_MVPPD = 250.0
+# the least input these two give is 100 mVppd (3.5 dB under the specification's 150). DR-26: the
+# redrawn core divides at 2.6 GHz on at most 100 mVppd of clock at every corner (div45_sens,
+# extracted), so its allocation comes down from 250 to 200 mVppd and the buffer's least gain from 2.5
+# to 2.0, which the drawn buffer keeps with 20% to spare (its wiring took 7% of its gain); the least
+# input stays 100 mVppd
+BUFFER_GAIN_MIN = 2.0
+CK_MIN_MVPPD = 200.0
 RIPPLE_ALLOC_PS = 55.0
 RIPPLE_OUT_PATH_NS = 0.55
 RIPPLE_SENS_PER_V = 1.6
 RIPPLE_CK_KICK_PS = 10.0
 JITTER_ALLOC_PS = 0.7
-# DR-22: each bias branch within 5% of its design current (M2 stacks 44.4 uA, VBCK and VCMI 50 uA)
+# DR-22: each bias branch within 5% of its design current (M2 stacks 44.4 uA, VBCK 55.6, VCMI 50 uA)
 BIAS_BRANCH_TOL_PCT = 5.0
 # DR-21: VDDI is fed by MS in triode beside R13, not by a current source; the ripple rows are met
 # with the VDD-to-VDDI pole that this gives, 4.4 to 6.4 ns (inbuf_supply), so the budget holds the

@@ -11,6 +11,13 @@ RIPPLE_VPP = 0.050
 SLOW_CORNERS = ("ss_hot", "ss_cold")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 BIAS_BRANCHES = ("m2", "vbck", "vcmi")
+# benches that probe devices by their schematic names, which an extraction renumbers: make
+# budget-measure runs them with --schematic; every other bench runs the drawn blocks' extractions
+SCHEMATIC_BENCHES = ("bias_op", "inbuf_supply")
+
+
+def how(bench):
+    return "schematic" if bench in SCHEMATIC_BENCHES else "drawn blocks extracted"
 
 # key: (bench, corner, figure, scale)
 DIRECT = {
@@ -24,7 +31,7 @@ DIRECT = {
 }
 for _corner in SLOW_CORNERS:
     DIRECT[f"mod_q2_ns_{_corner}"] = ("div45_divide", _corner, "clk_to_q_ps_div4_2600mhz_ck300", 1e-3)
-    DIRECT[f"mod_lshift_ns_{_corner}"] = ("div8_delay", _corner, "lshift_fall_ps", 1e-3)
+    DIRECT[f"mod_lshift_ns_{_corner}"] = ("div8_delay", _corner, "lshift_ckn_ps", 1e-3)
     DIRECT[f"mod_toggle_a_ns_{_corner}"] = ("div8_delay", _corner, "toggle_a_ps", 1e-3)
     DIRECT[f"mod_toggle_b_ns_{_corner}"] = ("div8_delay", _corner, "toggle_b_ps", 1e-3)
     DIRECT[f"mod_toggle_c_ns_{_corner}"] = ("div8_delay", _corner, "toggle_c_ps", 1e-3)
@@ -60,20 +67,20 @@ def measured(folder):
 
     result = {}
     for key, (bench, corner, name, scale) in DIRECT.items():
-        result[key] = (figure(bench, corner, name) * scale, f"{bench} at {corner}, schematic: {name}")
+        result[key] = (figure(bench, corner, name) * scale, f"{bench} at {corner}, {how(bench)}: {name}")
     for corner in CORNERS:
         # the bias branch furthest from its design current, either sign (DR-22)
         errors = {name: figure("bias_op", corner, f"err_{name}_pct") for name in BIAS_BRANCHES}
         worst = max(errors, key=lambda name: abs(errors[name]))
         result[f"bias_err_pct_{corner}"] = (
-            abs(errors[worst]), f"bias_op at {corner}, schematic: err_{worst}_pct, the largest of three")
+            abs(errors[worst]), f"bias_op at {corner}, {how('bias_op')}: err_{worst}_pct, the largest of three")
         result[f"vddi_tau_ns_{corner}"] = (
             figure("inbuf_supply", corner, "vddi_tau_ns"),
-            f"inbuf_supply at {corner}, schematic: vddi_tau_ns, the VDD-to-VDDI pole")
+            f"inbuf_supply at {corner}, {how('inbuf_supply')}: vddi_tau_ns, the VDD-to-VDDI pole")
         sensitivity = abs(figure("div8_delay", corner, "retime_ps_per_v"))
         result[f"ripple_sum_ps_{corner}"] = (
             sensitivity * RIPPLE_VPP,
-            f"div8_delay at {corner}, schematic: Q2 fall to OUT, retime_ps_per_v x 50 mV")
+            f"div8_delay at {corner}, {how('div8_delay')}: Q2 fall to OUT, retime_ps_per_v x 50 mV")
     return result
 
 

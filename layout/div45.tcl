@@ -36,7 +36,7 @@ load div45
 select top cell
 
 # ---------------------------------------------------------------------------------------------------
-# drawing primitives: rect, via1, via2, tie, gendev and pin from layout/prims.tcl
+# drawing primitives: rect, via1, via2, tie, ntie, gendev and pin from layout/prims.tcl
 
 source [file join $root layout prims.tcl]
 

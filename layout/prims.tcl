@@ -27,6 +27,15 @@ proc tie {x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
 }
 
+# a strip of N-well ties: n+ tap, contacts, local interconnect, metal1 (inside the well)
+proc ntie {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+}
+
 # a kit device from its generator, as a subcell named PREFIX and a running number, lower left at
 # (x, y); params replace the generator's defaults
 set ndev 0

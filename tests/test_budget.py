@@ -24,7 +24,7 @@ def test_phase_noise_allocation_is_three_db_better():
 
 def test_modulus_limit_is_four_periods_at_2g6():
     assert budget.modulus_limit_ns() == pytest.approx(1.538, abs=1e-3)
-    assert budget.path_delay(budget.MODULUS_PATH_NS) == pytest.approx(1.20)
+    assert budget.path_delay(budget.MODULUS_PATH_NS) == pytest.approx(1.27)
 
 
 def test_plan_current_sums_to_5p5():
@@ -129,7 +129,7 @@ def write_block_logs(tmp_path, bias_text):
         (folder / "run.log").write_text(text)
 
     for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
-        log("div8_delay", corner, "lshift_fall_ps = 175\ntoggle_a_ps = 140\ntoggle_b_ps = 220\n"
+        log("div8_delay", corner, "lshift_ckn_ps = 175\ntoggle_a_ps = 140\ntoggle_b_ps = 220\n"
             "toggle_c_ps = 225\nor_assert_ps = 420\nretime_ps_per_v = -684\n")
         log("div45_divide", corner, "clk_to_q_ps_div4_2600mhz_ck300 = 110\n")
         log("bias_op", corner, "idd_ma = 0.114\n" + bias_text)

@@ -152,25 +152,6 @@ C {devices/lab_pin.sym} 800 90 0 0 {name=l3 lab=VSS}
 T {0.8 pF: VBCK feeds the
 clock gates via inbuf} 890 30 0 0 0.2 0.2 {}
 N 800 0 800 30 {lab=VBCK}
-C {devices/capa.sym} -20 250 0 0 {name=Cw1 value=20f m=1 footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 40 240 0 0 0.2 0.2 {}
-N -20 200 -20 220 {lab=VBN}
-N -20 280 -20 320 {lab=VSS}
-C {devices/capa.sym} 1080 60 0 0 {name=Cw2 value=10f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1080 90 0 0 {name=l4 lab=VSS}
-T {wire load
-estimate} 1140 40 0 0 0.2 0.2 {}
-N 1080 0 1080 30 {lab=VBCK}
-C {devices/capa.sym} 1500 -60 0 0 {name=Cw3 value=5f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l5 lab=VSS}
-T {wire load
-estimate} 1560 -80 0 0 0.2 0.2 {}
-N 1500 -120 1500 -90 {lab=VCMI}
-C {devices/capa.sym} 120 -50 0 0 {name=Cw4 value=2f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 120 -20 0 0 {name=l2 lab=VSS}
-T {wire load estimate} -20 -70 0 0 0.2 0.2 {}
-N 120 -80 120 -120 {lab=pg}
-N 120 -120 220 -120 {lab=pg}
 T {POWER-DOWN (PD high)} -800 400 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} -800 480 0 1 {name=l101 lab=PD}
 C {sky130_fd_pr/pfet_01v8.sym} -600 540 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -154,33 +154,6 @@ C {devices/lab_pin.sym} 860 40 0 0 {name=l18 lab=VBCK}
 T {5.1 kohm: 2.7 ns with C5
 (3.1 ns at high res)} 960 -10 0 0 0.2 0.2 {}
 N 860 -40 860 -20 {lab=CKN}
-C {devices/capa.sym} 60 -120 0 1 {name=Cw1 value=15f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 60 -90 0 1 {name=l19 lab=VSS}
-T {wire load estimate,
-with C4 bottom plate} 20 -50 0 0 0.2 0.2 {}
-N 140 -180 60 -180 {}
-N 60 -180 60 -150 {}
-C {devices/capa.sym} -60 -120 0 0 {name=Cw2 value=15f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -60 -90 0 0 {name=l20 lab=VSS}
-T {wire load estimate,
-with C5 bottom plate} -125 -50 0 0 0.2 0.2 {}
-N -140 -180 -60 -180 {}
-N -60 -180 -60 -150 {}
-C {devices/capa.sym} -260 260 0 0 {name=Cw3 value=3f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -260 290 0 0 {name=l21 lab=VSS}
-T {wire load estimate} -450 250 0 0 0.2 0.2 {}
-N -260 200 -260 230 {}
-C {devices/capa.sym} 260 260 0 1 {name=Cw4 value=3f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 260 290 0 1 {name=l22 lab=VSS}
-T {wire load estimate} 300 310 0 0 0.2 0.2 {}
-N 260 200 260 230 {}
-C {devices/capa.sym} 100 380 0 0 {name=Cw5 value=5f m=1 footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 160 370 0 0 0.2 0.2 {}
-N 100 260 100 350 {}
-N 100 410 100 460 {lab=VSS}
-C {devices/capa.sym} -660 -30 0 0 {name=Cw6 value=5f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -660 0 0 0 {name=l23 lab=VSS}
-T {wire load estimate} -700 15 0 0 0.2 0.2 {}
 N -140 -400 140 -400 {lab=VDDI}
 N 140 -400 520 -400 {lab=VDDI}
 N 520 -400 700 -400 {lab=VDDI}
@@ -229,8 +202,6 @@ MD, VDD to VDDI has one pole at 25 to 36 MHz
 (4.4 to 6.4 ns, inbuf_supply), not 10 ns} 560 -470 0 0 0.2 0.2 {}
 N 700 -550 700 -640 {lab=VDD}
 N 700 -490 700 -400 {lab=VDDI}
-C {devices/capa.sym} 780 -430 2 0 {name=Cw7 value=10f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 780 -460 0 0 {name=l27 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -480 0 0 {name=MD L=10 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {32 pF gate decap on the
 loads' rail VDDI (7.9 fF/um2)} 1000 -560 0 0 0.2 0.2 {}

@@ -40,8 +40,9 @@ N 0 200 100 200 {lab=VSS}
 N 0 200 0 160 {lab=VSS}
 C {devices/lab_pin.sym} 0 160 0 1 {name=l2 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -340 -200 0 0 {name=M4 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {diode load: small swing, master of the mirrors;
-6 um, so its low Vsg leaves the pair Vds at ss, 1.62 V, -40 C} -600 -215 0 0 0.2 0.2 {}
+T {diode load: small swing, master of the mirrors; 6 um: at ss,
+1.62 V, -40 C its Vsg of 1.16 V leaves the balanced pair only
+0.08 V of Vds, which sets the least Q2 there} -600 -215 0 0 0.2 0.2 {}
 N -320 -230 -320 -320 {lab=VDD}
 N -320 -200 -312.5 -200 {lab=VDD}
 N -312.5 -200 -312.5 -230 {lab=VDD}
@@ -92,10 +93,10 @@ N 107.5 -230 100 -230 {lab=VDD}
 N 60 -200 40 -200 {lab=AN}
 N 40 -200 -40 -140 {lab=AN}
 N -40 -140 -100 -140 {lab=AN}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=M8 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=M8 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -200 0 0 {name=l5 lab=AN}
-T {mirror x1.33 of the AN diode:
-270 uA pulls YP up} 810 -300 0 0 0.2 0.2 {}
+T {mirror x2 of the AN diode: 400 uA pulls YP up;
+nf = 2, its drain shared: half the junction on YP} 810 -300 0 0 0.2 0.2 {}
 N 800 -230 800 -320 {lab=VDD}
 N 800 -200 807.5 -200 {lab=VDD}
 N 807.5 -200 807.5 -230 {lab=VDD}
@@ -105,10 +106,10 @@ N 800 -60 800 0 {lab=YP}
 N 800 0 800 170 {lab=YP}
 N 800 -60 860 -60 {lab=YP}
 C {devices/lab_pin.sym} 860 -60 0 1 {name=l6 lab=YP}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -200 0 0 {name=M9 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -200 0 0 {name=M9 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -200 0 0 {name=l7 lab=AP}
 T {mirror of the AP diode:
-pulls YN up} 1010 -300 0 0 0.2 0.2 {}
+pulls YN up (the fall of OUTP)} 1010 -300 0 0 0.2 0.2 {}
 N 1000 -230 1000 -320 {lab=VDD}
 N 1000 -200 1007.5 -200 {lab=VDD}
 N 1007.5 -200 1007.5 -230 {lab=VDD}
@@ -118,27 +119,28 @@ N 1000 -60 1000 0 {lab=YN}
 N 1000 0 1000 170 {lab=YN}
 N 1000 -60 1060 -60 {lab=YN}
 C {devices/lab_pin.sym} 1060 -60 0 1 {name=l8 lab=YN}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -200 0 0 {name=M10 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -200 0 0 {name=M10 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -200 0 0 {name=l9 lab=AN}
-T {mirror of AN into
-the ZP diode} 1210 -300 0 0 0.2 0.2 {}
+T {mirror x1 of AN into
+the 0.75 diode: 200 uA} 1210 -300 0 0 0.2 0.2 {}
 N 1200 -230 1200 -320 {lab=VDD}
 N 1200 -200 1207.5 -200 {lab=VDD}
 N 1207.5 -200 1207.5 -230 {lab=VDD}
 N 1207.5 -230 1200 -230 {lab=VDD}
 N 1200 -170 1200 120 {}
 N 1200 120 1200 170 {}
-C {sky130_fd_pr/pfet_01v8.sym} 580 -200 0 0 {name=M11 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {mirror of AP into
-the ZN diode} 610 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -200 0 0 {name=M11 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror x1 of AP into
+the 0.75 diode} 610 -300 0 0 0.2 0.2 {}
 N 600 -230 600 -320 {lab=VDD}
 N 600 -200 607.5 -200 {lab=VDD}
 N 607.5 -200 607.5 -230 {lab=VDD}
 N 607.5 -230 600 -230 {lab=VDD}
 N 600 -170 600 120 {}
 N 600 120 600 170 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 200 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NMOS diode: 1:1 master} 1215 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 200 0 0 {name=M16 L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NMOS diode, 1:2.5 master: 500 uA of pull-down
+for 200 uA of static current} 1215 260 0 0 0.2 0.2 {}
 N 1200 230 1200 440 {lab=VSS}
 N 1200 200 1207.5 200 {lab=VSS}
 N 1207.5 200 1207.5 230 {lab=VSS}
@@ -146,8 +148,8 @@ N 1207.5 230 1200 230 {lab=VSS}
 N 1160 200 1140 200 {}
 N 1140 200 1140 120 {}
 N 1140 120 1200 120 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 1 {name=M17 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NMOS diode: 1:1 master} 470 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 1 {name=M17 L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NMOS diode, 1:2.5 master} 470 260 0 0 0.2 0.2 {}
 N 600 230 600 440 {lab=VSS}
 N 600 200 592.5 200 {lab=VSS}
 N 592.5 200 592.5 230 {lab=VSS}
@@ -155,23 +157,25 @@ N 592.5 230 600 230 {lab=VSS}
 N 640 200 660 200 {}
 N 660 200 660 120 {}
 N 660 120 600 120 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 1 {name=M18 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1:1 mirror: pulls YN down} 930 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 1 {name=M18 L=0.15 W=1.875 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {x2.5: 500 uA pulls YN down, 1.25 times
+the pull-up, the least Q2 at ss -40 C} 930 260 0 0 0.2 0.2 {}
 N 1000 230 1000 440 {lab=VSS}
 N 1000 200 992.5 200 {lab=VSS}
 N 992.5 200 992.5 230 {lab=VSS}
 N 992.5 230 1000 230 {lab=VSS}
 N 1040 200 1140 200 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=M19 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1:1 mirror: pulls YP down} 730 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=M19 L=0.15 W=1.875 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {x2.5: pulls YP down} 730 260 0 0 0.2 0.2 {}
 N 800 230 800 440 {lab=VSS}
 N 800 200 807.5 200 {lab=VSS}
 N 807.5 200 807.5 230 {lab=VSS}
 N 807.5 230 800 230 {lab=VSS}
 N 660 200 760 200 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {output inverter: 12 fF
-of div8 clock gates} 1430 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output inverter: 12 fF of div8 clock gates;
+PMOS 4 over NMOS 2: OUTN's rise (it fires div8's
+slaves) close behind OUTP's fall (it stops the masters)} 1430 -300 0 0 0.2 0.2 {}
 N 1420 -230 1420 -320 {lab=VDD}
 N 1420 -200 1427.5 -200 {lab=VDD}
 N 1427.5 -200 1427.5 -230 {lab=VDD}
@@ -181,7 +185,7 @@ N 1360 -200 1360 0 {lab=YN}
 N 1420 -170 1420 0 {lab=OUTP}
 N 1420 0 1500 0 {lab=OUTP}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l10 lab=YN}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {output inverter} 1430 260 0 0 0.2 0.2 {}
 N 1420 230 1420 440 {lab=VSS}
 N 1420 200 1427.5 200 {lab=VSS}
@@ -190,7 +194,7 @@ N 1427.5 230 1420 230 {lab=VSS}
 N 1380 200 1360 200 {lab=YN}
 N 1360 200 1360 0 {lab=YN}
 N 1420 0 1420 170 {lab=OUTP}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {output inverter} 1730 -300 0 0 0.2 0.2 {}
 N 1720 -230 1720 -320 {lab=VDD}
 N 1720 -200 1727.5 -200 {lab=VDD}
@@ -201,7 +205,7 @@ N 1660 -200 1660 0 {lab=YP}
 N 1720 -170 1720 0 {lab=OUTN}
 N 1720 0 1800 0 {lab=OUTN}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l11 lab=YP}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {output inverter} 1730 260 0 0 0.2 0.2 {}
 N 1720 230 1720 440 {lab=VSS}
 N 1720 200 1727.5 200 {lab=VSS}
@@ -256,19 +260,3 @@ T {HOLD inverter} 1980 260 0 0 0.2 0.2 {}
 N 1680 200 1660 200 {lab=YP}
 N 1660 200 1660 0 {lab=YP}
 N 1720 0 1720 170 {lab=OUTN}
-C {devices/capa.sym} 60 30 0 1 {name=Cw1 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 60 60 0 1 {name=l12 lab=VSS}
-T {wire load estimate} 110 20 0 0 0.2 0.2 {}
-N 100 0 60 0 {lab=AP}
-C {devices/capa.sym} -60 30 0 0 {name=Cw2 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -60 60 0 0 {name=l13 lab=VSS}
-T {wire load estimate} -200 20 0 0 0.2 0.2 {}
-N -100 0 -60 0 {lab=AN}
-C {devices/capa.sym} 860 30 0 0 {name=Cw3 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 860 60 0 1 {name=l14 lab=VSS}
-T {wire load estimate} 875 75 0 0 0.2 0.2 {}
-N 800 0 860 0 {lab=YP}
-C {devices/capa.sym} 1060 30 0 0 {name=Cw4 value=1f m=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1060 60 0 1 {name=l15 lab=VSS}
-T {wire load estimate} 1075 75 0 0 0.2 0.2 {}
-N 1000 0 1060 0 {lab=YN}

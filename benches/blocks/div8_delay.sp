@@ -26,7 +26,7 @@ cm5n mc5n 0 15f
 + v(xdiv.xa.m)={vdd} v(xdiv.xa.mb)=0 v(xdiv.xb.m)={vdd} v(xdiv.xb.mb)=0 v(xdiv.xc.m)={vdd} v(xdiv.xc.mb)=0
 + v(xdiv.r)=0 v(xdiv.rb)={vdd} v(xdiv.xr.m)=0 v(xdiv.xr.mb)={vdd}
 .csparam vdd0={vdd}
-.save v(q2p) v(q2n) v(ckp) v(xdiv.rb) v(xdiv.a) v(xdiv.b) v(xdiv.c) v(mc5p) v(mc5n) v(out)
+.save v(q2p) v(q2n) v(ckp) v(ckn) v(xdiv.rb) v(xdiv.a) v(xdiv.b) v(xdiv.c) v(mc5p) v(mc5n) v(out)
 .tran 2p 30n
 .control
 set num_threads=1
@@ -48,7 +48,9 @@ foreach k 0 1
   let w0 = tc - 1.5n
   meas tran tb when v(xdiv.b)=$&vh fall=last from=$&w0 to=$&tc
   meas tran ta when v(xdiv.a)=$&vh fall=last from=$&w0 to=$&tb
-  meas tran tk when v(ckp)=$&vh fall=last from=$&w0 to=$&ta
+  * the level shifter's edge that toggle A's slave fires on: CKN (LCKN) rising; CKP falls 15 to
+  * 35 ps before it, so that the masters stop first
+  meas tran tk when v(ckn)=$&vh rise=last from=$&w0 to=$&ta
   meas tran tq when vd=0 fall=last from=$&w0 to=$&tk
   meas tran tp when v(mc5p)=$&v9 rise=1 from=$&tc
   meas tran tn when v(mc5n)=$&v1 fall=1 from=$&tc
@@ -127,7 +129,7 @@ foreach k 0 1
     set e3 = "$&d_rd"
   end
 end
-let lshift_fall_ps = $a1 * 1e12
+let lshift_ckn_ps = $a1 * 1e12
 let toggle_a_ps = $a2 * 1e12
 let toggle_b_ps = $a3 * 1e12
 let toggle_c_ps = $a4 * 1e12
@@ -136,7 +138,7 @@ let or_release_ps = $a6 * 1e12
 let retime_ps = $a7 * 1e12
 let mc_assert_ps = $a8 * 1e12
 let mc_release_ps = $a9 * 1e12
-let lshift_fall_ps_per_v = ($b1 - $a1) * 1e12 / 0.025
+let lshift_ckn_ps_per_v = ($b1 - $a1) * 1e12 / 0.025
 let toggle_a_ps_per_v = ($b2 - $a2) * 1e12 / 0.025
 let toggle_b_ps_per_v = ($b3 - $a3) * 1e12 / 0.025
 let toggle_c_ps_per_v = ($b4 - $a4) * 1e12 / 0.025
@@ -151,7 +153,7 @@ let mc_cross_assert_v = $xa
 let mc_cross_release_v = $xr
 let out_rise_ps = $tr * 1e12
 let out_fall_ps = $tf * 1e12
-echo "lshift_fall_ps = $&lshift_fall_ps"
+echo "lshift_ckn_ps = $&lshift_ckn_ps"
 echo "toggle_a_ps = $&toggle_a_ps"
 echo "toggle_b_ps = $&toggle_b_ps"
 echo "toggle_c_ps = $&toggle_c_ps"
@@ -160,7 +162,7 @@ echo "or_release_ps = $&or_release_ps"
 echo "retime_ps = $&retime_ps"
 echo "mc_assert_ps = $&mc_assert_ps"
 echo "mc_release_ps = $&mc_release_ps"
-echo "lshift_fall_ps_per_v = $&lshift_fall_ps_per_v"
+echo "lshift_ckn_ps_per_v = $&lshift_ckn_ps_per_v"
 echo "toggle_a_ps_per_v = $&toggle_a_ps_per_v"
 echo "toggle_b_ps_per_v = $&toggle_b_ps_per_v"
 echo "toggle_c_ps_per_v = $&toggle_c_ps_per_v"

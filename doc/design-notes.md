@@ -671,3 +671,142 @@ leaves from their schematics.
   than the 31% of the ripple_shift row at 2.6 GHz (55.1 ps) and under the project's 20% aim; the
   row is judged at 2.6 GHz, and the edge-shift model is made at 2.6 GHz only. The crossings'
   figures equal those of the same runs without the gate resistors (31.41 and 19.73 ps).
+
+## Every block drawn but the divide-by-8
+
+The input buffer, the bias and the level shifter are drawn in Magic (`layout/inbuf.tcl`,
+`layout/bias.tcl`, `layout/lshift.tcl`) and the core is redrawn (`layout/div45.tcl`), each DRC-
+(KLayout and Magic) and LVS-clean with a configuration of its own (`signoff/BLOCK.toml`); every
+whole-circuit bench simulates the four extractions. Figures below name their runs; "extracted" is
+Magic's extraction, capacitance only.
+
+- **The core redrawn with its halves apart (DR-26).** The first drawing put both halves of every pair
+  in the same channels: their tracks crossed each other's straps, the A B B A latch pair faced QN's
+  outer stripes to the tail where QP's faced each other, and each latch-pair finger was its own
+  diffusion island. `layout/div45.tcl` now draws each column mirror-symmetric about its centre line:
+  QN's devices, tracks, strap and load on one side, QP's at the mirrored places on the other, the
+  column's orientation alternating along the ring so that each link pair runs straight across one
+  column pitch. Where two halves must run side by side a VSS track runs between them: the latch
+  pair's cross-coupled gate tracks, the link pairs, Q2, and CK (CKP and CKN now have a shield between
+  them as well as outside). The latch pair sits right above the clock row (its holding tail is two
+  5 um straps, not one of 20) and is two nf = 2 devices with shared drains. The clock devices stay
+  H S H in common centroid about the centre line. Each pair's extraction (`make pair-caps`, the
+  layout of this commit; whole capacitance of each half to ground and to every other net, and the
+  part between the halves, fF):
+
+  | pair | P | N | between | halves apart |
+  |---|---|---|---|---|
+  | M3 (and) | 11.18 | 10.76 | 0.73 | 3.9% |
+  | Q3 (S3) | 10.34 | 10.59 | 0.77 | 2.5% |
+  | M1 (nor) | 11.01 | 10.29 | 0.76 | 7.1% |
+  | Q1 (S1) | 9.89 | 10.12 | 0.86 | 2.4% |
+  | M2 | 9.54 | 9.27 | 0.82 | 2.9% |
+  | Q2 (S2, out) | 20.04 | 19.61 | 1.05 | 2.2% |
+  | CK | 15.57 | 15.63 | 1.38 | 0.4% |
+  | MC5 | 2.64 | 2.67 | 0.42 | 1.2% |
+
+  Against the first drawing, the coupling between the halves fell from 2.7 to 4.7 fF a pair to 0.72
+  to 1.05, and the holding tails from 10.1 to 7.8 fF. Two findings: Q2's halves keep 1.05 fF
+  between them, over the 1 fF aimed at (Q2 runs the width of the core to M1, M3 and the port, with
+  a shield between its halves, and its taps cross each other's track once each); M1's halves are
+  7.1% apart, over the 5% aimed at. M1 is the NOR latch: its QP side carries two data drains where
+  its QN side carries one, and QP's link to S1 starts at the far strap and crosses two input straps
+  (M3's QN carries a stub of metal2 as the twin of QP's drain wire, and M1's the same; M1's link
+  crossings are left). div45_ck_min_2g6 (`signoff sim signoff/div45.toml div45_sens`, extracted, this
+  drawing before its last DRC mends): 50 mVppd at tt, 100 at ss_hot (250 before), 50 at ss_cold, 75 at
+  ff_cold, 100 at ss_cold_rclow.
+- **The generator alternates the gate contacts of a two-finger device at L = 0.15.** Below its
+  min_allc (0.26 um) the nfet generator puts one finger's poly contact under the diffusion and the
+  other's above it, so a shared-drain pair had a gate contact in its source channel. Fix: the contact
+  columns drawn 0.06 um wider (gate_to_diffcont 0.175 in place of 0.145, min_allc 0 passed to the
+  generator): both contacts fit on top at a 0.54 um finger pitch and a metal1 bar joins them. The
+  generator's w is one finger's width: the first call with w = 4, nf = 2 drew 4 um fingers, and LVS
+  found every QP shorted to its QN through the unconnected gates.
+- **Consecutive links overlapped.** With each column's inputs inside its outputs (inputs 2.2 um and
+  outputs 2.9 um from the centre line) a link from one column and the next column's own link meet
+  on the same tracks: LVS found the halves shorted. Fix: consecutive links alternate between two
+  track pairs, T1 and T4. Moving Q2's pair under the links, to spare M1's taps a crossing, made the
+  halves 8 to 14% apart (every input strap then crossed Q2) and was taken back.
+- **DRC on the core (KLayout and Magic).** A via1 at the end of a shield track needs 0.085 um of
+  metal2 beyond it (the latch pair's shield now starts at the column's edge); a via2 stacked on a
+  load's head needs its metal2 pad 0.6 um tall (Magic wants 0.045 in one direction) and metal3
+  above it.
+- **The budget re-split after the core was redrawn.** The budget gave div45 250 mVppd of clock at
+  2.6 GHz and the buffer a least gain of 2.5, so that 100 mVppd at the pins (3.5 dB under the
+  specification's 150) divides. Drawn, the buffer's gain fell by 7% (its wiring: next notes) to 2.44
+  at ss_hot; the redrawn core needs at most 100 mVppd at every corner. The allocations are now 200
+  mVppd for div45 (its row div45_ck_min_2g6 tightened from 250 to 200) and 2.0 V/V for the buffer
+  (its row inbuf_gain_2g6), the same 100 mVppd at the pins.
+- **The input buffer's wiring was twice its estimate (`signoff run signoff/inbuf.toml`, ss_hot).**
+  The schematic carried 15 fF on each drain and 3 fF on each gate; the extraction carries about 25
+  on each (drains: C4/C5's bottom plates 8 to 9 fF, the finger stripes 6 to 7 fF to the tail net,
+  2.2 fF between DN and DP; gates 8 to 9 fF to ground, 5.9 fF GP-GN). The first clean drawing gave
+  2.358 V/V at ss_hot (2.629 on the schematic with its estimates). What took it back to 2.434: the
+  drain stripes in full metal1 beside the sources (2.380 to 2.424; a net2 track moved from between
+  DN and DP changed nothing, the coupling was the stripes), GP and GN tracks 1.0 um apart in place
+  of 0.3 (10 to 5.9 fF between them; 2.434), C4 and C5 4.4 um apart in place of 1.2 (3.5 to 2.2 fF
+  DN-DP). With div45's redrawn CK wiring in its load it reads 2.447 at ss_hot.
+- **DRC and LVS on the buffer.** LVS refused the schematic's ideal wire estimates (Cw1..Cw7), which
+  the drawn block loses; a MIM's via stack needs 1.2 um (KLayout capm.2b_a) to 1.34 um (Magic capm.11)
+  from another cap's plate, so the stacks moved 1.4 to 1.6 um off and C2/C3 3.7 um apart; the pair's
+  upper half stood 15.5 um from its only tap (LU.2; a tie row now runs above the pair); with
+  `full_metal 0` alone the generator still contacts the middle stripe, and a drawn contact beside it
+  made an mcon over 0.17 um long (ct.1_b; `viasrc 0` as well).
+- **The input's differential resistance at the low-resistance corners (finding).** 82.1 ohm at
+  ss_cold_rclow and 82.3 at ff_cold against a window of 80 to 125 ohm (a reflection of at most 1/9
+  against the 100 ohm source), 96.6 at tt (`signoff run signoff/inbuf.toml`): the res_high_po
+  termination follows the kit's resistor corner; no trim is drawn.
+- **DRC and LVS on the bias.** LVS matched at the first extraction. DRC: the via3 on each MIM's top
+  plate 0.45 um above the bottom plate (Magic capm.11 wants 1.34 um to unrelated metal3, KLayout 1.2
+  um to the bottom plate; now 1.7 um), and C1 and C2 1.0 um apart (now 1.6). A trial fault showed a
+  port used by nothing else inside the block left unconnected inside it (fixed in the port lanes).
+- **An extraction carries no nrd and nrs.** The kit's xschem symbols give every device nrd = nrs =
+  0.29/W; Magic's extraction writes w, l, ad, as, pd and ps only, and the kit's model makes a device
+  with them 0.8% (5/0.5) to 2.4% (2/0.15) weaker at the same bias. An extracted block runs that much
+  stronger than its schematic. Ratios inside one drawn block cancel it (the bias's branches move by
+  0.03%); a schematic block biased from a drawn one does not. bias_op's probes name schematic
+  devices, which the extraction renumbers: its figures stay schematic (`make budget-measure` runs it
+  with `--schematic`), and `benches/blocks/bias_branches.sp` reads each extracted branch from a copy
+  of its device at the branch's own voltages, written as the extraction writes devices.
+- **The bias on its extraction (`signoff run signoff/bias.toml`).** Each branch against its design
+  (M2 stacks 44.4 uA, VBCK 55.6 uA, VCMI 50 uA): worst 2.75% (VBCK, ff_cold) of the 5% limit; 2.71%
+  on the schematic (VCMI, ss_cold).
+- **DRC and LVS on the level shifter.** `sideways` after `select top cell` mirrored the whole block
+  drawn so far, not the new device (LVS: VDD shorted to INP and INN; the instance is now selected
+  first); the generator's w is a finger's (w 4 nf 2 drew W = 8); its two-finger L = 0.15 gate is
+  contacted below and above (a poly bridge above the diffusion joins them; drawn short, it failed
+  poly.1a and poly.2); the inner finger's contact pad under the least metal1 area (met1.6, grown to
+  0.29 x 0.33).
+- **The level shifter was 80 ps slower on its extraction than on its schematic (lshift_delay,
+  ss_hot).** The schematic carried 1 fF on AN/AP and on YP/YN; the first drawing's extraction
+  carried 8.8 and 6.2 fF, with 7.8 on net2/net3, and the diode nodes' slow return towards VDD - |Vt|
+  gates every edge: the rise went from 240 to 344 ps, the fall from 194 to 273, and the whole
+  prescaler's mc_settle at ss_hot from 3.01 to 3.22 input periods (over the project's 3.2 with
+  mismatch; `signoff sim signoff/husdiv.toml divide --corner ss_hot`). Fix, drawn in
+  `xschem/lshift.sch` and `layout/lshift.tcl`: the PMOS mirrors onto YP/YN twice the diode (W = 12,
+  nf = 2 with a shared drain: half the drain junction), a 1:2.5 NMOS mirror (200 uA static for 500
+  uA of pull-down), the output inverter P 4 / N 2, the NMOS diodes beside their mirrors. Extracted
+  at ss_hot: rise 274 ps, fall 257, OUTN's rise 272; mc_settle 3.045 at ss_hot and 2.964 at ss_cold
+  (same command, ss_hot and ss_cold). The block's own fall at 190 ps was missed in three recorded
+  attempts (234, 256 and 257 ps); 190 needs about 280 uA of tail, 0.2 mA more, with the least Q2
+  near its limit.
+- **The modulus path's level-shifter edge is LCKN's rise, not CKP's fall.** Toggle A's slave is
+  clocked by CKB, the level shifter's OUTN. Skewing the output inverter towards OUTP's fall slowed
+  the divider (mc_settle at ss_hot 3.057 to 3.145); it is skewed towards OUTN's rise, OUTP's fall
+  still 15 to 35 ps ahead so that the masters stop first. `div8_delay` now times the level shifter
+  to CKN's rise (`lshift_ckn_ps`; toggle A from there), and the budget's split follows it.
+- **The level shifter's least Q2 at ss -40 C, 566 mVppd (schematic).** At balance the input pair
+  sat in triode (0.08 V across it) under a PMOS diode needing 1.16 V of Vsg, and the YP/YN pull-down
+  and pull-up were equal, so the least swing rested on the mirrors' mismatch of strength. Fix: a
+  pull-down of 1.25 times the pull-up and the stronger inverter: 367.6 mVppd extracted at
+  ss_cold_rclow (`signoff run signoff/lshift.toml`), 21.8% under the row's 470 (80% of the Q2 swing
+  that div45 delivers at its worst corner).
+- **The level shifter's current (finding).** 0.542 mA at tt extracted against its 0.50 mA
+  allocation (0.494 on the schematic; lshift_delay): the 650 MHz switching of about 50 fF of wire.
+  Within 0.5 mA costs about 15 ps and 25 mVppd of least Q2.
+- **DRC and LVS on the redrawn level shifter.** For L = 0.15 the generator contacts a two-finger
+  PMOS's second finger above the diffusion whatever topc and botc say: the outer source stripe,
+  drawn up to the VDD rail, ran through that contact (LVS: VDD on pfet gates); it now joins its
+  neighbour's source over the diffusion. That contact's pad was under the least metal1 area (met1.6;
+  grown to 0.29 x 0.295). A via1 pad and a diode's gate contact met at a corner with a notch under
+  0.14 um (met1.1; one piece of metal1 now).
