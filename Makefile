@@ -222,20 +222,25 @@ curves:
 # every row at every corner from the last signoff run of each configuration (make signoff, or CI)
 ELECTRICAL_RUN ?= the last signoff run of this tree
 CORNERS_ALL := tt,ss_hot,ss_cold,ff_cold,ss_cold_rclow
+DRAWN_SOURCE := transistors, inbuf, bias, div45 and lshift extracted
 electrical:
 	python3 benches/electrical_table.py --values build/signoff/husdiv/spec/values.csv \
 	    --rows signoff/husdiv.limits.toml signoff/husdiv.toml --corners $(CORNERS_ALL) \
-	    --source "divide=transistors, div45 extracted" --source "ripple=transistors, div45 extracted" \
-	    --source "startup=transistors, div45 extracted" \
-	    --source "powerdown=transistors, div45 extracted" \
-	    --source "sensmodel=model against transistors, div45 extracted" \
+	    --source "divide=$(DRAWN_SOURCE)" --source "ripple=$(DRAWN_SOURCE)" \
+	    --source "startup=$(DRAWN_SOURCE)" \
+	    --source "powerdown=$(DRAWN_SOURCE)" \
+	    --source "sensmodel=model against $(DRAWN_SOURCE)" \
 	    --source "noise=estimate: model from .noise" --source "logic=RTL in Icarus" \
 	    --source "flow=routed netlist in OpenSTA" \
 	    --run "$(ELECTRICAL_RUN) (signoff run signoff/husdiv.toml)" --output doc/electrical.md
-	python3 benches/electrical_table.py --values build/signoff/div45/spec/values.csv \
-	    --rows signoff/div45.toml --corners $(CORNERS_ALL) \
-	    --source "div45_sens=transistors, div45 extracted" \
-	    --run "$(ELECTRICAL_RUN) (signoff run signoff/div45.toml)" --output doc/electrical-div45.md
+	for pair in inbuf:inbuf_alone div45:div45_sens lshift:lshift_alone bias:bias_branches; do \
+	    block=$${pair%%:*}; bench=$${pair#*:}; \
+	    python3 benches/electrical_table.py --values build/signoff/$$block/spec/values.csv \
+	        --rows signoff/$$block.toml --corners $(CORNERS_ALL) \
+	        --source "$$bench=transistors, $$block extracted alone" \
+	        --run "$(ELECTRICAL_RUN) (signoff run signoff/$$block.toml)" --output doc/electrical-$$block.md \
+	    || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -96,8 +96,11 @@ def render(rows, values, corners, sources, run):
             share = relative_margin(row, value)
             if margin(row, value) < 0:
                 margin_text = "**unmet**"
-            elif row["min"] is not None and row["max"] is not None:
+            elif row["min"] is not None and row["max"] is not None and row["unit"] == "cycles":
                 margin_text = "exact count"
+            elif row["min"] is not None and row["max"] is not None:
+                # a window: the distance inside its nearer bound, in the row's unit
+                margin_text = f"{margin(row, value):.3g} {row['unit']}".strip()
             elif share is None or row["unit"].startswith("dB"):
                 # a bound at zero, or a figure in dB: the margin in the row's own unit
                 unit = "dB" if row["unit"].startswith("dB") else row["unit"]

@@ -54,6 +54,11 @@ BIAS_BRANCH_TOL_PCT = 5.0
 # with the VDD-to-VDDI pole that this gives, 4.4 to 6.4 ns (inbuf_supply), so the budget holds the
 # least of it, not the 10 ns once planned (no limit of its own: ripple_shift judges)
 VDDI_TAU_MIN_NS = 4.0
+# the last clean-clone .ci/run, wall time on 8 cores: with the four drawn blocks' extractions each
+# whole-circuit run takes half as long again (divide at tt 1.08 core-min from 0.72), and the ripple
+# bench's runs 19 min each; over the 30-minute aim (a finding), within the 120-minute limit
+CI_MEASURED_MINUTES = 44.6
+CI_MEASURED_RUN = "the clean-clone .ci/run of 0af70fe, 2675 s wall"
 CI_CORES = 8
 CI_RUNS = 80
 CI_RUN_CORE_MINUTES = 1.5
@@ -221,6 +226,9 @@ def rows(figures):
                f"{planned:.3g} min", f"{ci_minutes(CI_RUNS, per_run, CI_CORES):.3g} min",
                f"{CI_AIM_MINUTES - ci_minutes(CI_RUNS, per_run, CI_CORES):+.3g} min to aim",
                "from the row above")
+    yield ("CI wall time, measured", f"{CI_LIMIT_MINUTES} min (aim {CI_AIM_MINUTES})", "-",
+           f"{CI_MEASURED_MINUTES} min", f"{CI_AIM_MINUTES - CI_MEASURED_MINUTES:+.3g} min to aim",
+           CI_MEASURED_RUN)
 
 
 def main(argv):

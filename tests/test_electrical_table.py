@@ -33,6 +33,10 @@ def test_worst_values_margins_and_sources(tmp_path):
     assert rows["noise"][2:] == ["not measured", "not measured", "not measured", "-", "not stated"]
     # a bound at zero: the margin in the row's unit
     assert rows["slack"][4:6] == ["2.5", "2.5 ns"]
+    # a window (not a count): the distance inside the nearer bound, 82 is 2 ohm above 80
+    assert rows["window"][2:6] == ["96.5", "82", "82", "2 ohm"]
+    # a count met at every corner
+    assert rows["count33"][2:6] == ["33", "33", "33", "exact count"]
 
 
 def test_missing_or_garbled_values_fail(tmp_path):

@@ -1,4 +1,4 @@
-div45 sens: least CK amplitude that divides by 4 at 2.0, 2.6, 2.8 GHz; current against CK amplitude
+div45 sens: least CK amplitude that divides by 4 at 2.6 GHz; current against CK amplitude
 * ack: CK amplitude (ppd) at the pins at tt: the EMF is 1.15 x ack
 .param fin=2.5e9 ack=0.7 mc5=0 tr5=100n tf5=200n skew=0
 .include "$ROOT/spice/div45.spice"
@@ -38,8 +38,11 @@ cwn q2n 0 5f
 .control
 set num_threads=1
 * each step from the same .ic; 5 ns settling, then every Q2 period up to 14 ns must be 4 input cycles
-* the scan goes down in amplitude and stops at the first failure
-foreach f 2.0e9 2.6e9 2.8e9
+* the scan goes down in amplitude and stops at the first failure; a core that fails at the first
+* step prints no figure, so that its row fails. At 2.6 GHz only, the row's frequency (2.0 and 2.8 GHz
+* were scanned too until the drawn blocks made CI's runs half as long again; the whole prescaler's
+* rows judge the band's edges)
+foreach f 2.6e9
  set ckmin = -1
  set going = 1
  foreach a 0.6 0.5 0.4 0.35 0.3 0.275 0.25 0.225 0.2 0.175 0.15 0.125 0.1 0.075 0.05
@@ -93,7 +96,9 @@ foreach f 2.0e9 2.6e9 2.8e9
    destroy all
   end
  end
- echo "ck_min_mvppd_$ftag = $ckmin"
+ if $ckmin > 0
+  echo "ck_min_mvppd_$ftag = $ckmin"
+ end
 end
 * current against CK amplitude at 2.5 GHz, MC5 = 0, averaged over whole Q2 periods
 foreach a 0.2 0.4 0.6 0.8

@@ -32,3 +32,17 @@ min = 0
 unit = "ns"
 corners = ["tt"]
 reason = "one command"
+
+[[spec]]
+name = "window"
+figure = "alone.rin_ohm"
+min = 80
+max = 125
+unit = "ohm"
+
+[[spec]]
+name = "count33"
+figure = "divide.n33"
+min = 32.9
+max = 33.1
+unit = "cycles"
