@@ -56,9 +56,10 @@ BIAS_BRANCH_TOL_PCT = 5.0
 VDDI_TAU_MIN_NS = 4.0
 # the last clean-clone .ci/run, wall time on 8 cores: with the four drawn blocks' extractions each
 # whole-circuit run takes half as long again (divide at tt 1.08 core-min from 0.72), and the ripple
-# bench's runs 19 min each; over the 30-minute aim (a finding), within the 120-minute limit
-CI_MEASURED_MINUTES = 44.6
-CI_MEASURED_RUN = "the clean-clone .ci/run of 0af70fe, 2675 s wall"
+# bench's runs 19 min each; over the 30-minute aim (a finding), within the 120-minute limit (44.6 min
+# for 0af70fe, whose div45 configuration still scanned three frequencies)
+CI_MEASURED_MINUTES = 35.8
+CI_MEASURED_RUN = "the clean-clone .ci/run of d938bb4, 2145 s wall"
 CI_CORES = 8
 CI_RUNS = 80
 CI_RUN_CORE_MINUTES = 1.5

@@ -7,7 +7,9 @@ that covers it and the result; the power-down mode, added with DR-21 to DR-23 an
 of its own (PD). Results name the run
 that made them; "schematic" means the xschem leaves with wire-load estimates, nothing extracted;
 "extracted core" means the same runs with div45 simulated from its drawn layout (Magic, C only)
-and the other leaves from their schematics.
+and the other leaves from their schematics; from the run of 0af70fe on, the input buffer, the bias
+and the level shifter are simulated from their drawn layouts too (each with a configuration of its
+own, ``signoff/BLOCK.toml``).
 ``signoff run`` is ``signoff run signoff/husdiv.toml`` on this tree at its five corners (tt, ss_hot,
 ss_cold, ff_cold and ss_cold_rclow).
 
@@ -307,18 +309,32 @@ ss_cold, ff_cold and ss_cold_rclow).
    * - DR-26
      - div45's pairs carry 2.7 to 4.7 fF between their halves and long holding tails;
        div45_ck_min_2g6 on its limit at ss_hot.
-     - Not yet built: the step after (div45 redrawn).
-     - none yet
-     - Open.
+     - ``layout/div45.tcl`` redrawn: each column mirror-symmetric about its centre line (QN's devices,
+       tracks, strap and load on one side, QP's at the mirrored places), orientations alternating
+       so that each link runs straight across one column; VSS shields between halves that must
+       run side by side (latch pair's gate tracks, links, Q2, CK); the latch pair right above the
+       clock row (holding tail 5 um, not 20) as two nf = 2 devices with shared drains; clock
+       devices H S H in common centroid. div45_sens scans in 25 mVppd steps (one between 200 and
+       250), at the row's 2.6 GHz, and prints no figure for a core that fails its first step. The
+       budget re-split: div45 200 mVppd (the row tightened from 250), the buffer 2.0 V/V.
+     - ``signoff run signoff/div45.toml`` (div45_sens at the five corners); ``make pair-caps``
+       (``layout/pair_caps.py``, tests ``tests/test_pair_caps.py``: a known pair, both orders,
+       garbled, short and empty netlists, a missing net).
+     - div45_ck_min_2g6 50 mVppd at tt, 100 at ss_hot (250 before), 50 at ss_cold, 75 at ff_cold,
+       100 at ss_cold_rclow: 50% under its 200 (the clean-clone run of 0af70fe). Between the
+       halves 0.72 to 0.86 fF a pair, Q2 1.05 (a finding: over the 1 fF aimed at), CK 1.38; halves
+       within 2.2 to 3.9% but M1, the NOR latch, 7.1% apart (a finding: its QP side carries two data
+       drains to QN's one); holding tails 7.8 fF from 10.1 (``doc/design-notes.md``). Closed, with
+       the two findings.
    * - DR-27
      - startup_time 116.6 of 125 ns at ss_cold (7% to spare); div45_ck_min_2g6 on its limit.
      - After DR-22, the bias's branches at their design and the start-up kick; the bound unchanged.
-       div45_ck_min_2g6 waits for DR-26.
-     - ``startup`` at every corner (``signoff run``).
-     - startup_time 64.4 ns at ss_cold, 61.7 at ss_hot, 61.6 at ss_cold_rclow, 32.3 at tt, 23.4 at
-       ff_cold (the clean-clone run of fbc2bf1, ``signoff run``, div45 extracted): 49% under the
-       125 ns bound, which did not move. div45_ck_min_2g6 is still 250 of 250 mVppd at ss_hot
-       (``signoff run signoff/div45.toml``, same run): open until DR-26.
+       div45_ck_min_2g6 after DR-26.
+     - ``startup`` at every corner (``signoff run``); ``signoff run signoff/div45.toml``.
+     - startup_time 72.4 ns at ss_cold, 60.2 at ss_hot, 49.8 at ss_cold_rclow, 26.5 at ff_cold, 23.5
+       at tt, with inbuf, bias, div45 and lshift extracted (the clean-clone run of 0af70fe): 42%
+       under 125 ns (64.4 before the blocks were drawn). div45_ck_min_2g6 100 of 200 mVppd at
+       ss_hot and ss_cold_rclow, 50% (same run). Closed.
    * - DR-28
      - The ripple bench cannot be read at 2.0 GHz (ngspice's steps under 1e-17 s print as equal
        times).

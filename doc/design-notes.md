@@ -712,20 +712,21 @@ Magic's extraction, capacitance only.
   7.1% apart, over the 5% aimed at. M1 is the NOR latch: its QP side carries two data drains where
   its QN side carries one, and QP's link to S1 starts at the far strap and crosses two input straps
   (M3's QN carries a stub of metal2 as the twin of QP's drain wire, and M1's the same; M1's link
-  crossings are left). div45_ck_min_2g6 (`signoff sim signoff/div45.toml div45_sens`, extracted, this
-  drawing before its last DRC mends): 50 mVppd at tt, 100 at ss_hot (250 before), 50 at ss_cold, 75 at
-  ff_cold, 100 at ss_cold_rclow.
+  crossings are left). div45_ck_min_2g6 (`signoff run signoff/div45.toml`, the clean-clone run of
+  0af70fe): 50 mVppd at tt, 100 at ss_hot (250 before), 50 at ss_cold, 75 at ff_cold, 100 at
+  ss_cold_rclow.
 - **The generator alternates the gate contacts of a two-finger device at L = 0.15.** Below its
   min_allc (0.26 um) the nfet generator puts one finger's poly contact under the diffusion and the
   other's above it, so a shared-drain pair had a gate contact in its source channel. Fix: the contact
   columns drawn 0.06 um wider (gate_to_diffcont 0.175 in place of 0.145, min_allc 0 passed to the
   generator): both contacts fit on top at a 0.54 um finger pitch and a metal1 bar joins them. The
-  generator's w is one finger's width: the first call with w = 4, nf = 2 drew 4 um fingers, and LVS
-  found every QP shorted to its QN through the unconnected gates.
+  generator's w is one finger's width: the first call with w = 4, nf = 2 drew 4 um fingers, whose
+  drain stripes ran through the metal1 bar drawn for 2 um fingers, and LVS found every QP shorted to
+  its QN.
 - **Consecutive links overlapped.** With each column's inputs inside its outputs (inputs 2.2 um and
   outputs 2.9 um from the centre line) a link from one column and the next column's own link meet
-  on the same tracks: LVS found the halves shorted. Fix: consecutive links alternate between two
-  track pairs, T1 and T4. Moving Q2's pair under the links, to spare M1's taps a crossing, made the
+  on the same tracks (seen in the floor plan before the first extraction). Fix: consecutive links
+  alternate between two track pairs, T1 and T4. Moving Q2's pair under the links, to spare M1's taps a crossing, made the
   halves 8 to 14% apart (every input strap then crossed Q2) and was taken back.
 - **DRC on the core (KLayout and Magic).** A via1 at the end of a shield track needs 0.085 um of
   metal2 beyond it (the latch pair's shield now starts at the column's edge); a via2 stacked on a
@@ -810,3 +811,29 @@ Magic's extraction, capacitance only.
   neighbour's source over the diffusion. That contact's pad was under the least metal1 area (met1.6;
   grown to 0.29 x 0.295). A via1 pad and a diode's gate contact met at a corner with a notch under
   0.14 um (met1.1; one piece of metal1 now).
+- **div45_sens passed a core that never divided.** Its scan set the figure to -1 before the first
+  step and printed it whatever happened, so a core that failed at 600 mVppd would have read -1
+  mVppd, under the row's bound. Found while shortening the scan; the deck now prints no figure then,
+  and a row with no figure fails (an ngspice check of the condition: -1 is not printed, 50 is).
+- **The electrical tables called a window a count.** `benches/electrical_table.py` wrote "exact
+  count" for every row with both bounds, so the buffer's 80 to 125 ohm and the bias's -5 to 5%
+  read as counts. Now only a row in cycles is a count; a window gives the distance inside its nearer
+  bound in its unit (test `test_worst_values_margins_and_sources`: 82 ohm is 2 ohm inside 80).
+- **What drawing the front end moved in the whole prescaler (the clean-clone run of 0af70fe, four
+  blocks extracted, against 96b695f, the core alone).** mc_settle 3.04 at ss_hot (3.01) and
+  mc_settle_margin 3.10 (3.07): the level shifter's extraction, after its re-sizing. ripple_shift
+  45.3 ps at ss_cold_rclow (55.1). model_agreement 0.22 at worst (0.59; the buffer's and the level
+  shifter's extractions now in every fit and in the transistors' bisection alike). startup_time
+  72.4 ns at ss_cold (64.4). pd_wake_time 106.9 ns at ss_cold (95.8), 14% under its 125 ns bound, a
+  finding: the wake waits for the bias to charge VBCK and VCMI again and for the core to lock, and
+  the drawn blocks add to both; not mended. The supply current 3.72 mA (3.75).
+- **CI took 44.6 minutes (the clean-clone run of 0af70fe), over its 30-minute aim; 35.8 with the
+  div45 configuration's scan at 2.6 GHz only (d938bb4).** The
+  extraction writes every finger of a drawn device as a transistor of its own (the buffer 154, the
+  core 99, the bias 56, the level shifter 27), where a schematic instance with nf fingers is one:
+  a whole-circuit divide run at tt took 1.08 core-minutes against 0.72, and each of the ripple
+  bench's five runs 19 minutes; the husdiv configuration's spec check took 2408 s against 1201.
+  KLU in place of ngspice's default solver took a divide run from 60.8 to 57.9 s (one run, tt), not
+  worth a change. The div45 configuration's scan now runs at the row's 2.6 GHz only (its
+  configuration 286 s in place of 809). Not mended further: the next step is the project's own
+  extraction with each device's parallel fingers joined, through signoff's `extracted` key.
